@@ -1,0 +1,24 @@
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := wmf_core wmf_trim wmf_sink wmf_ref
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+
+.PHONY: all schematic layout test signoff clean
+
+all: schematic layout
+
+schematic: $(SCHEMATICS)
+
+$(SCHEMATICS) &: cells/wmf_ref/design.tcl cells/wmf_ref/schematic.tcl
+	tclsh cells/wmf_ref/schematic.tcl
+
+layout: build/wmf_core/wmf_core.gds
+
+build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/wmf_ref/design.tcl
+	mkdir -p build/wmf_core
+	$(MAGIC) cells/wmf_core/layout.tcl > build/wmf_core/magic.log 2>&1 || { tail -20 build/wmf_core/magic.log; exit 1; }
+	test -s $@
+
+clean:
+	rm -rf build
