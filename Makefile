@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all schematic layout test signoff clean
+.PHONY: all schematic rebuilt layout test clean
 
 all: schematic layout
 
@@ -13,12 +13,19 @@ schematic: $(SCHEMATICS)
 $(SCHEMATICS) &: cells/wmf_ref/design.tcl cells/wmf_ref/schematic.tcl
 	tclsh cells/wmf_ref/schematic.tcl
 
+# Rebuilt copies that signoff holds the committed netlists to
+rebuilt:
+	tclsh cells/wmf_ref/schematic.tcl cells/wmf_ref/design.tcl build/schematic
+
 layout: build/wmf_core/wmf_core.gds
 
 build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/wmf_ref/design.tcl
 	mkdir -p build/wmf_core
 	$(MAGIC) cells/wmf_core/layout.tcl > build/wmf_core/magic.log 2>&1 || { tail -20 build/wmf_core/magic.log; exit 1; }
 	test -s $@
+
+test: schematic rebuilt layout
+	bash tests/stages.sh
 
 clean:
 	rm -rf build

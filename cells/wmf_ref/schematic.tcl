@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set design_file [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here design.tcl]}]
+set design_name [expr {[llength $argv] > 0 ? [lindex $argv 0] : "cells/wmf_ref/design.tcl"}]
 set out_dir [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file normalize [file join $here ..]]}]
 
 if {![file readable $design_file]} {
@@ -67,8 +68,9 @@ proc slot_count {array group} {
 }
 
 proc write_cell {path header ports lines} {
+    file mkdir [file dirname $path]
     set out [open $path w]
-    puts $out "* Written by cells/wmf_ref/schematic.tcl from cells/wmf_ref/design.tcl. $header"
+    puts $out "* Written by cells/wmf_ref/schematic.tcl from $::design_name. $header"
     puts $out ".subckt [file rootname [file tail $path]] $ports"
     foreach line $lines {puts $out $line}
     puts $out ".ends"

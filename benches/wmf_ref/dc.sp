@@ -1,0 +1,62 @@
+wmf_ref dc: output currents and supply sensitivity over 1.2 to 1.8 V at code 16
+
+.param vdd=1.8
+
+* SUPPLY AND LOADS
+* The load pins follow vdd through controlled sources, so the vdd source carries the block's current alone.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vsrc0 isrc0 0 0.5
+Vsrc1 isrc1 0 0.5
+Esnk snkref 0 vdd 0 1
+Vsnk0 snkref isnk0 0.5
+Vsnk1 snkref isnk1 0.5
+
+* CODE 16
+Xdut vdd vss vdd vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
+
+* RUNNING STATE
+* Guesses at 1.2 V, the first point of the sweep. Plain zeros can need gmin stepping, which can overflow in the
+* resistor model.
+.nodeset v(xdut.xcore.pg)=0.6 v(xdut.xcore.pc)=0.51 v(xdut.xcore.ng)=0.39 v(xdut.xcore.x)=0.3
+.nodeset v(xdut.s)=0.084 v(xdut.vc)=0.75 v(xdut.nd)=0.45 v(xdut.xcore.nb1)=0.29
+.nodeset v(xdut.xcore.j)=0 v(xdut.xcore.jb)=1.2
+
+* TOLERANCES
+* S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05.
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+dc Vdd 1.2 1.8 0.01
+
+let src0 = i(Vsrc0)
+let src1 = i(Vsrc1)
+let snk0 = i(Vsnk0)
+let snk1 = i(Vsnk1)
+
+let low = vecmin(src0)
+let low = min(low, vecmin(src1))
+let low = min(low, vecmin(snk0))
+let low = min(low, vecmin(snk1))
+let high = vecmax(src0)
+let high = max(high, vecmax(src1))
+let high = max(high, vecmax(snk0))
+let high = max(high, vecmax(snk1))
+
+* SENSITIVITY
+let supply = v(vdd)
+let s_src0 = vecmax(abs(supply / src0 * deriv(src0)))
+let s_src1 = vecmax(abs(supply / src1 * deriv(src1)))
+let s_snk0 = vecmax(abs(supply / snk0 * deriv(snk0)))
+let s_snk1 = vecmax(abs(supply / snk1 * deriv(snk1)))
+let s_max = max(max(s_src0, s_src1), max(s_snk0, s_snk1))
+
+meas dc i_vdd_top find i(Vdd) at=1.8
+
+let i_out_min_na = low * 1e9
+let i_out_max_na = high * 1e9
+let i_vdd_ua = -i_vdd_top * 1e6
+print i_out_min_na i_out_max_na s_max i_vdd_ua
+.endc
+
+.end

@@ -1,0 +1,63 @@
+wmf_ref dc_diode: output currents into diode loads over 1.2 to 1.8 V at code 16
+
+.param vdd=1.8
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* DIODE LOADS
+* Each isnk pin is loaded by a pfet diode from a source of its own that follows vdd, and each isrc pin by an
+* nfet diode, so the outputs sit where a real load puts them (about vdd - 0.64 V for a sink at sf).
+Eload load 0 vdd 0 1
+XPL0 isnk0 isnk0 lsnk0 load sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+XPL1 isnk1 isnk1 lsnk1 load sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+Vsnk0 load lsnk0 0
+Vsnk1 load lsnk1 0
+XNL0 isrc0 isrc0 lsrc0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XNL1 isrc1 isrc1 lsrc1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+Vsrc0 lsrc0 0 0
+Vsrc1 lsrc1 0 0
+
+* CODE 16
+Xdut vdd vss vdd vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
+
+* RUNNING STATE
+* Guesses at 1.2 V, the first point of the sweep.
+.nodeset v(xdut.xcore.pg)=0.6 v(xdut.xcore.pc)=0.51 v(xdut.xcore.ng)=0.39 v(xdut.xcore.x)=0.3
+.nodeset v(xdut.s)=0.084 v(xdut.vc)=0.75 v(xdut.nd)=0.45 v(xdut.xcore.nb1)=0.29
+.nodeset v(xdut.xcore.j)=0 v(xdut.xcore.jb)=1.2 v(isnk0)=0.6 v(isnk1)=0.6 v(isrc0)=0.42 v(isrc1)=0.42
+
+* TOLERANCES
+* S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05.
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+dc Vdd 1.2 1.8 0.01
+
+let src0 = i(Vsrc0)
+let src1 = i(Vsrc1)
+let snk0 = i(Vsnk0)
+let snk1 = i(Vsnk1)
+
+let low = min(min(vecmin(src0), vecmin(src1)), min(vecmin(snk0), vecmin(snk1)))
+let high = max(max(vecmax(src0), vecmax(src1)), max(vecmax(snk0), vecmax(snk1)))
+
+* SENSITIVITY
+let supply = v(vdd)
+let s_src0 = vecmax(abs(supply / src0 * deriv(src0)))
+let s_src1 = vecmax(abs(supply / src1 * deriv(src1)))
+let s_snk0 = vecmax(abs(supply / snk0 * deriv(snk0)))
+let s_snk1 = vecmax(abs(supply / snk1 * deriv(snk1)))
+let s_max = max(max(s_src0, s_src1), max(s_snk0, s_snk1))
+
+* PIN VOLTAGES AT 1.2 V
+let v_snk_low = v(isnk0)[0]
+let v_src_low = v(isrc0)[0]
+
+let i_out_min_na = low * 1e9
+let i_out_max_na = high * 1e9
+print i_out_min_na i_out_max_na s_max v_snk_low v_src_low
+.endc
+
+.end

@@ -1,0 +1,70 @@
+wmf_ref startup: 90% time after a supply ramp and escape from the zero state, at code 0
+
+.param vdd=1.8
+.param up=1
+.param guess=1
+
+* SUPPLY AND LOADS
+* With up=0 the supply ramps from 0 in 10 us, with up=1 it is already at vdd.
+Vdd vdd 0 PWL(0 {up*vdd} 10u {vdd})
+Vss vss 0 0
+Vsrc0 isrc0 0 0.5
+Vsrc1 isrc1 0 0.5
+Bsnk snkref 0 V = max(v(vdd) - 0.5, 0)
+Vsnk0 snkref isnk0 0
+Vsnk1 snkref isnk1 0
+
+* CODE 0
+Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
+
+* ZERO STATE
+* Core gates at their off rails. Only the uic run starts from these values, the ramp run starts from its own
+* operating point with the supply at 0.
+.ic v(xdut.xcore.pg)={up*vdd} v(xdut.xcore.pc)={up*vdd} v(xdut.xcore.ng)=0 v(xdut.vc)=0
+
+* RUNNING STATE
+* Plain Newton from these guesses lands on the running point, where gmin stepping overflows in the resistor
+* model. ngspice also starts a uic run from the nodesets, so the transients run with guess=0.
+.nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
+.nodeset v(xdut.xcore.x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
+.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)=0 v(xdut.xcore.jb)={guess*vdd}
+
+.option method=gear
+
+.control
+* OPERATING CURRENT
+op
+* Values are carried between analyses in variables, because each analysis starts a new plot.
+let i_op = i(Vsnk0)
+let threshold = 0.9 * i_op
+set i_op = "$&i_op"
+set threshold = "$&threshold"
+
+* ZERO STATE, SUPPLY UP
+alterparam guess=0
+reset
+tran 50n 200u uic
+let i_uic_end = i(Vsnk0)[length(i(Vsnk0)) - 1]
+set i_uic_end = "$&i_uic_end"
+
+* RAMP
+alterparam up=0
+reset
+tran 50n 200u
+let i_ramp_end = i(Vsnk0)[length(i(Vsnk0)) - 1]
+let zero_ratio_min = min(i_ramp_end, $i_uic_end) / $i_op
+let i_op_na = $i_op * 1e9
+print i_op_na zero_ratio_min
+
+* 90% TIME
+* A core that never reaches the threshold prints no t90_us, so that its row fails.
+if i_ramp_end ge $threshold
+  meas tran t90 when i(Vsnk0)=$threshold cross=last
+  let t90_us = t90 * 1e6
+  print t90_us
+else
+  echo "isnk0 never reaches 90% of the operating current"
+end
+.endc
+
+.end

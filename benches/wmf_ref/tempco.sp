@@ -1,0 +1,61 @@
+wmf_ref tempco: isnk0 from -40 to 125 C at 1.5 V and code 16
+
+.param vdd=1.8
+
+* SUPPLY AND LOADS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vsrc0 isrc0 0 0.5
+Vsrc1 isrc1 0 0.5
+Esnk snkref 0 vdd 0 1
+Vsnk0 snkref isnk0 0.5
+Vsnk1 snkref isnk1 0.5
+
+* CODE 16
+Xdut vdd vss vdd vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
+
+* RUNNING STATE
+* Guesses at 1.5 V. A dc temp sweep restarts every point from zeros, where gmin stepping fails in the
+* resistor model, so each temperature gets an operating point of its own from these guesses.
+.nodeset v(xdut.xcore.pg)=0.9 v(xdut.xcore.pc)=0.81 v(xdut.xcore.ng)=0.39 v(xdut.xcore.x)=0.3
+.nodeset v(xdut.s)=0.084 v(xdut.vc)=0.75 v(xdut.nd)=0.45 v(xdut.xcore.nb1)=0.29
+.nodeset v(xdut.xcore.j)=0 v(xdut.xcore.jb)=1.5
+
+.control
+alter Vdd dc = 1.5
+
+* TEMPERATURE STEPS
+* Each operating point starts a new plot, so the extremes are carried in variables.
+set first = 1
+foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+  option temp = $celsius
+  op
+  let current = i(Vsnk0)
+  if $first eq 1
+    set low = "$&current"
+    set high = "$&current"
+    set cold = "$&current"
+    set first = 0
+  end
+  if current lt $low
+    set low = "$&current"
+  end
+  if current gt $high
+    set high = "$&current"
+  end
+  if $celsius eq 25
+    set room = "$&current"
+  end
+  set hot = "$&current"
+  destroy
+end
+
+* BOX TEMPCO
+* Spread over the range, against the current at 25 C, the nearest step to the 27 C trim point.
+let ppm_per_c = ($high - $low) / $room / 165 * 1e6
+let i_cold_na = $cold * 1e9
+let i_hot_na = $hot * 1e9
+print ppm_per_c i_cold_na i_hot_na
+.endc
+
+.end

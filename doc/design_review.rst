@@ -1,0 +1,115 @@
+Design review findings
+======================
+
+We keep here our own record of the findings of the design review of the plan, DR1 to DR9, and of the cases
+from the second review. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
+run that covers it. Where that part is not built yet, the entry names the part that will cover it, and the item
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - DR1
+     - A core with no start-up stays parked, yet a t90 taken against its own 200 us value and a zero-state
+       operating point both passed, so the start-up fault could not fail.
+     - blocker
+     - ``startup`` bench: t90 against the operating current of an ``op`` run, and zero_ratio_min from the
+       ramp run and from a ``uic`` run from the zero state with the supply up, both at 1.2 and 1.8 V.
+     - Rows ``startup_time`` and ``zero_state``. The fault ``startup_opened`` (injector drain open in
+       netlist and layout) must fail ``spec:zero_state`` in ``signoff run``. The bench tests in
+       ``tests/benches.test`` run the deck on a parked stand-in, which must give a ratio near 0 and no t90.
+   * - DR2
+     - Fits and solver without body effect put the solver 22% high and the sized R 20% high.
+     - blocker
+     - Body factor in the fitter, each device at its own V_SB in the solver.
+     - Not built yet: ``furrow:fitter`` and ``furrow:solver`` in ``signoff/pending``. The hand sizing of
+       ``wmf_ref`` was set by ngspice runs of the real netlist, with M2's bulk at vss.
+   * - DR3
+     - A trim unit of 1.3% of R(16) misses the 0.80 range bound, and the 1/R law is off by 1.5% at the ends.
+     - major
+     - Trim unit R(16)/60 (60 units at code 16, 45 fixed), five segments at the vss end with nfet_01v8
+       switches. The calibration law with the exponent g is not built yet.
+     - Own rows ``trim_range_low`` (at most 0.80), ``trim_range_high`` (at least 1.20) and
+       ``trim_step_min`` from the ``trim`` bench, all 32 codes at every corner. The calibration and the
+       res high and low runs are ``furrow:calibration`` in ``signoff/pending``.
+   * - DR4
+     - ``m=`` on a kit device gives all units one mismatch draw, about twice the true sigma of a pair.
+     - major
+     - Every multi-unit device of the schematic is written as repeated unit instances, no ``m=``.
+     - The ``mc`` bench on the netlist as written. The netlist writer's own Monte Carlo test comes with
+       ``furrow:netlist_writer``.
+   * - DR5
+     - A current-limited 60 nA kick gave t90 of 68 to 90 us at code 0 and 1.2 V.
+     - blocker
+     - The start-up latch pulls pg down through NSU until the sense copy NS, a copy of M1, releases it, so
+       only leakage flows once the core runs.
+     - Row ``startup_time`` at code 0, 1.2 and 1.8 V, every corner (design target 20 us).
+   * - DR6
+     - WTV headroom at sf and 1.2 V and its trim margin.
+     - blocker for wtv_ref
+     - Not built yet.
+     - ``wtv_ref:*`` rows in ``signoff/pending``.
+   * - DR7
+     - About 150 kit loads and an unbounded sizer put CI over its hour.
+     - major
+     - One ngspice launch per bench run, transients only where a row needs them, and ``make test`` prints
+       the time of each stage.
+     - ``tests/stages.sh`` prints each stage's time in every CI run.
+   * - DR8
+     - Uncascoded bank copies reach S of 0.033 to 0.037.
+     - minor
+     - Every isrc copy and the sink feeder PF sit under a pfet cascode (gate pc), and the sink copies under
+       an nfet cascode (gate vc).
+     - Row ``supply_sensitivity`` (design target 0.03), and the own row ``supply_sensitivity_diode_load``.
+   * - DR9
+     - The fault ``m_equals_m_prime`` plants nothing when its build re-sizes or does not rebuild.
+     - minor
+     - Its build will run ``furrow netlist`` and ``make layout`` from the patched design file.
+     - Not built yet: ``furrow:fault:m_equals_m_prime`` in ``signoff/pending``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 54
+
+   * - case
+     - failing case
+     - answer
+     - what we did
+   * - 1
+     - The WTV trim unit is sized from the spread over the binding corners, which use nominal resistors,
+       so a part at the resistor's low corner cannot be trimmed to 104 nA.
+     - not built yet
+     - The rule goes into the sizer and ``wtv_ref``: the trim range covers the corner spread times the
+       res_xhigh_po spread of 2000 +/- 300 Ohm per square, plus mismatch, and the trimmed current is checked
+       at res high and res low on every binding corner. Listed in ``signoff/pending``.
+   * - 2
+     - No bench looks at codes other than 16 and 0, so a swapped pair of segments passes sign-off.
+     - fixed, in part
+     - The ``trim`` bench runs all 32 codes at every corner, with the own rows ``trim_range_low``,
+       ``trim_range_high`` and ``trim_step_min``. The fault ``trim_segments_swapped`` exchanges the 4-unit
+       and 8-unit switches and must fail ``spec:trim_step_min``. Calibration at res high and res low comes
+       with the calibration routine and is listed in ``signoff/pending``.
+   * - 3
+     - A pfet diode load leaves the sink outputs less headroom than the 0.5 V of the benches.
+     - RESULT3
+     - RESULT3TEXT
+   * - 4
+     - The feed copy of P1 and the sink mirror are in no matched array.
+     - already handled
+     - ``design.tcl`` puts the feed copy PF in the ``mirror_p`` common-centroid array with P1, P2, PS0 and
+       PS1, and the sink diode ND with NS0 and NS1 in the common-centroid ``sink_n`` array, each with a
+       dummy ring. ``mirror_p`` is drawn in ``wmf_core``. ``sink_n`` belongs to ``wmf_sink``, whose layout
+       is not built yet, and neither is the layout check that reads these groups. Both are listed in
+       ``signoff/pending``.

@@ -1,0 +1,46 @@
+# furrow-bias
+
+furrow-bias sizes self-biased Widlar current references on SKY130 for supplies of 1.2 to 1.8 V, and proves each sizing with a block that is laid out and signed off. The sizing tool, `furrow`, is written in Tcl. It fits device parameters from the kit's models at every corner, solves the reference loop with channel-length modulation at each device's real drain voltage, keeps the nonzero root, sizes the devices and a 5-bit res_xhigh_po trim, and writes the netlist that the layout script and the benches read.
+
+The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start-up, trim and a bank of two sourced and two sunk outputs. The second, `wtv_ref`, takes its loop voltage from the threshold difference of nfet_03v3_nvt and nfet_01v8_lvt. Both follow "Low Current References with Supply Insensitive Biasing", sections 3 and 4.
+
+## State
+
+The tool is not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | writes the netlists from `design.tcl` and draws the layout of `wmf_core` into `build/` |
+| `make test` | runs the bench tests, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
+
+`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, installed on the machine. `signoff run signoff/wmf_ref.toml` judges DRC, LVS and extraction of the laid-out cells and every row of the specification over corners and mismatch, and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so the block is not signed off yet.
+
+The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml` are copies of the specification's and are never edited here.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off of layouts and specification rows |
+| ngspice 45 | benches and tests |
+| Magic 8.3 with the sky130A tech files | layout, DRC and extraction |
+| Netgen 1.5 | LVS, called by signoff |
+| KLayout 0.30 | the kit's DRC deck, called by signoff |
+| tclsh 8.6 | schematic generator, tests, and later the tool |
+| sky130A under `$PDK_ROOT` | models, device generators and rules |
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `cells/NAME/` | design file, schematic generator, netlists and layout scripts |
+| `benches/wmf_ref/` | ngspice decks that signoff runs |
+| `signoff/` | sign-off configuration, limits and the pending list |
+| `tests/` | tests of our own measurements, stand-in cells in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes and the design review table |
