@@ -1,0 +1,308 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+
+# STARTUP HAND CALCULATIONS
+# A first-order lag of time constant tau behind a target that ramps to its final value in ramp seconds and
+# then holds. After the ramp the shortfall, as a fraction of the final value, is
+# (tau / ramp) (exp(ramp / tau) - 1) exp(-t / tau).
+proc ramp_shortfall {tau ramp t} {
+    expr {$tau / $ramp * (exp($ramp / $tau) - 1) * exp(-$t / $tau)}
+}
+
+# Time at which the shortfall reaches 10%, valid when that is after the ramp.
+proc ramp_t90 {tau ramp} {
+    expr {$tau * log(10 * $tau / $ramp * (exp($ramp / $tau) - 1))}
+}
+
+proc tau_for_t90 {target ramp} {
+    set low 1e-7
+    set high 1e-3
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[ramp_t90 $middle $ramp] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $middle
+}
+
+# TRIM HAND CALCULATION
+# The stand-in's isnk0 is k / (offset + 31 - weighted code). Returns the four trim figures in percent and
+# ratios over codes 0 to 31.
+proc trim_figures {offset weights} {
+    set currents {}
+    for {set code 0} {$code < 32} {incr code} {
+        set weighted 0
+        foreach weight $weights bit {4 3 2 1 0} {
+            incr weighted [expr {$weight * (($code >> $bit) & 1)}]
+        }
+        lappend currents [expr {1.0 / ($offset + 31 - $weighted)}]
+    }
+    set steps {}
+    for {set code 1} {$code < 32} {incr code} {
+        lappend steps [expr {([lindex $currents $code] / [lindex $currents $code-1] - 1) * 100}]
+    }
+    set steps [lsort -real $steps]
+    list [expr {[lindex $currents 0] / [lindex $currents 16]}] \
+        [expr {[lindex $currents 31] / [lindex $currents 16]}] \
+        [lindex $steps 0] [lindex $steps end]
+}
+
+set dc_figures {i_out_min_na i_out_max_na s_max i_vdd_ua}
+set startup_figures {i_op_na zero_ratio_min}
+
+# HARNESS
+test harness-ngspice-missing {a simulator missing from PATH fails the run} -setup {
+    set saved $bench::simulator
+    set bench::simulator ngspice_not_on_this_path
+} -body {
+    bench::run dc outputs -expect $dc_figures
+} -cleanup {
+    set bench::simulator $saved
+} -returnCodes error -match glob -result {*not found on PATH*}
+
+test harness-stand-in-missing {an include of a stand-in that does not exist fails the run} -body {
+    bench::run dc no_such_stand_in -expect $dc_figures
+} -returnCodes error -match glob -result {*exited with status 1*}
+
+test harness-netlist-error {a netlist error in the stand-in fails the run} -body {
+    bench::run dc garbled -expect $dc_figures
+} -returnCodes error -match glob -result {*exited with status 1*}
+
+test harness-missing-port {a stand-in with one port short fails the run} -body {
+    bench::run dc missing_port -expect $dc_figures
+} -returnCodes error -match glob -result {*exited with status 1*}
+
+# ngspice exits 0 here, so the Error line is what fails the run.
+test harness-floating-output {an output left open inside the stand-in fails the run} -body {
+    bench::run dc floating -expect $dc_figures
+} -returnCodes error -match glob -result {*reported "Error: argument out of range for divide"*}
+
+test harness-figure-missing {a figure the deck does not print fails the run} -body {
+    bench::run dc outputs -expect [linsert $dc_figures end t90_us]
+} -returnCodes error -match glob -result {*printed no t90_us*}
+
+test harness-number-check {nan and inf are not figures} -body {
+    lmap text {nan -nan inf -inf 1.000000e+02 -1.5e-03 0.000000e+00 abc} {bench::is_number $text}
+} -result {0 0 0 0 1 1 1 0}
+
+# DC
+test dc-order-rising {lowest output on isrc0, highest on isnk1} -body {
+    set figures [bench::run dc outputs -expect $dc_figures -param {
+        i_src0 90n i_src1 95n i_snk0 100n i_snk1 110n i_quiescent 5u
+    }]
+    # Sources are fed from vdd: 5 + 0.090 + 0.095 uA.
+    concat [bench::near $figures i_out_min_na 90 0.005] \
+        [bench::near $figures i_out_max_na 110 0.005] \
+        [bench::within $figures s_max 0 1e-6] \
+        [bench::near $figures i_vdd_ua 5.185 0.005]
+} -result {}
+
+test dc-order-falling {lowest output on isnk1, highest on isrc0} -body {
+    set figures [bench::run dc outputs -expect $dc_figures -param {
+        i_src0 110n i_src1 100n i_snk0 95n i_snk1 90n i_quiescent 2u
+    }]
+    # 2 + 0.110 + 0.100 uA
+    concat [bench::near $figures i_out_min_na 90 0.005] \
+        [bench::near $figures i_out_max_na 110 0.005] \
+        [bench::near $figures i_vdd_ua 2.21 0.005]
+} -result {}
+
+test dc-sensitivity-sink {largest sensitivity on isnk1} -body {
+    set figures [bench::run dc outputs -expect $dc_figures -param {
+        k_src0 0.01 k_src1 0.02 k_snk0 0.03 k_snk1 0.05
+    }]
+    # S = vdd k / (1 + k (vdd - 1.5)) is largest at 1.8 V for k > 0. Outputs span 100 (1 - 0.05 * 0.3) nA at
+    # 1.2 V to 100 (1 + 0.05 * 0.3) nA at 1.8 V, both on isnk1. Supply current at 1.8 V is
+    # 5 + 0.1 (1 + 0.01 * 0.3) + 0.1 (1 + 0.02 * 0.3) uA.
+    concat [bench::near $figures s_max [expr {1.8 * 0.05 / (1 + 0.05 * 0.3)}] 0.01] \
+        [bench::near $figures i_out_min_na 98.5 0.005] \
+        [bench::near $figures i_out_max_na 101.5 0.005] \
+        [bench::near $figures i_vdd_ua [expr {5 + 0.1 * 1.003 + 0.1 * 1.006}] 0.005]
+} -result {}
+
+test dc-sensitivity-source {largest sensitivity on isrc0, with a falling current} -body {
+    set figures [bench::run dc outputs -expect $dc_figures -param {
+        k_src0 -0.08 k_src1 0.01 k_snk0 0.02 k_snk1 0.03
+    }]
+    # |S| on isrc0 peaks at 1.8 V: 1.8 * 0.08 / (1 - 0.08 * 0.3). isrc0 also holds both extremes, 100 (1 - 0.024)
+    # nA at 1.8 V and 100 (1 + 0.024) nA at 1.2 V.
+    concat [bench::near $figures s_max [expr {1.8 * 0.08 / (1 - 0.08 * 0.3)}] 0.01] \
+        [bench::near $figures i_out_min_na 97.6 0.005] \
+        [bench::near $figures i_out_max_na 102.4 0.005]
+} -result {}
+
+# MC
+test mc-outputs {each output under its own name} -body {
+    set figures [bench::run mc outputs -expect {i_src0_na i_src1_na i_snk0_na i_snk1_na} -param {
+        i_src0 91n i_src1 97n i_snk0 103n i_snk1 109n
+    }]
+    concat [bench::near $figures i_src0_na 91 0.005] \
+        [bench::near $figures i_src1_na 97 0.005] \
+        [bench::near $figures i_snk0_na 103 0.005] \
+        [bench::near $figures i_snk1_na 109 0.005]
+} -result {}
+
+# TEMPCO
+set tempco_figures {ppm_per_c i_cold_na i_hot_na}
+
+test tempco-rising {current rising 0.1%/C, highest at 125 C} -body {
+    set figures [bench::run tempco tempco -expect $tempco_figures -param {slope 1e-3}]
+    # 100 (1 - 0.065) nA at -40 C, 100 (1 + 0.1) nA at 125 C, 100 nA at 25 C
+    concat [bench::near $figures ppm_per_c [expr {(110 - 93.5) / 100 / 165 * 1e6}] 0.005] \
+        [bench::near $figures i_cold_na 93.5 0.005] \
+        [bench::near $figures i_hot_na 110 0.005]
+} -result {}
+
+test tempco-falling {current falling 0.1%/C, highest at -40 C} -body {
+    set figures [bench::run tempco tempco -expect $tempco_figures -param {slope -1e-3}]
+    concat [bench::near $figures ppm_per_c [expr {(106.5 - 90) / 100 / 165 * 1e6}] 0.005] \
+        [bench::near $figures i_cold_na 106.5 0.005] \
+        [bench::near $figures i_hot_na 90 0.005]
+} -result {}
+
+test tempco-curved {parabola with its vertex at 28 C} -body {
+    set figures [bench::run tempco tempco -expect $tempco_figures -param {
+        curvature 1e-5 t_vertex 28
+    }]
+    # Lowest step 30 C: 1 + 4e-5, 25 C: 1 + 9e-5, 125 C: 1 + 97^2 * 1e-5, -40 C: 1 + 68^2 * 1e-5, times 100 nA.
+    set low [expr {100 * (1 + 4e-5)}]
+    set room [expr {100 * (1 + 9e-5)}]
+    set hot [expr {100 * (1 + 97 * 97 * 1e-5)}]
+    set cold [expr {100 * (1 + 68 * 68 * 1e-5)}]
+    concat [bench::near $figures ppm_per_c [expr {($hot - $low) / $room / 165 * 1e6}] 0.005] \
+        [bench::near $figures i_cold_na $cold 0.005] \
+        [bench::near $figures i_hot_na $hot 0.005]
+} -result {}
+
+# TRIM
+set trim_figures {trim_ratio_low trim_ratio_high trim_step_min_pct trim_step_max_pct}
+
+test trim-monotonic {isnk0 = 2.5u / (41 - code)} -body {
+    set figures [bench::run trim trim -expect $trim_figures -param {k_trim 2.5u offset 10}]
+    # Code 0: 1/41, code 16: 1/25, code 31: 1/10. Steps 100 / (41 - code) percent, smallest into code 1,
+    # largest into code 31.
+    concat [bench::near $figures trim_ratio_low [expr {25.0 / 41}] 0.005] \
+        [bench::near $figures trim_ratio_high 2.5 0.005] \
+        [bench::near $figures trim_step_min_pct 2.5 0.005] \
+        [bench::near $figures trim_step_max_pct 10 0.005]
+} -result {}
+
+test trim-monotonic-hand {hand figures agree with the closed form} -body {
+    lmap value [trim_figures 10 {16 8 4 2 1}] {format %.4f $value}
+} -result {0.6098 2.5000 2.5000 10.0000}
+
+test trim-bits-exchanged {bits 2 and 3 exchanged give a falling step} -body {
+    set figures [bench::run trim trim -expect $trim_figures -param {k_trim 2.5u offset 10 w3 4 w2 8}]
+    # Worst fall 23 to 24, weighted 27 to 20: 14 / 21 - 1. Worst rise 27 to 28, weighted 23 to 28: 18 / 13 - 1.
+    # Codes 0, 16 and 31 keep their weights.
+    concat [bench::near $figures trim_ratio_low [expr {25.0 / 41}] 0.005] \
+        [bench::near $figures trim_ratio_high 2.5 0.005] \
+        [bench::near $figures trim_step_min_pct [expr {(14.0 / 21 - 1) * 100}] 0.005] \
+        [bench::near $figures trim_step_max_pct [expr {(18.0 / 13 - 1) * 100}] 0.005] \
+        [bench::within $figures trim_step_min_pct -100 0]
+} -result {}
+
+test trim-bits-exchanged-hand {hand figures agree with the exchanged weights} -body {
+    lmap value [trim_figures 10 {16 4 8 2 1}] {format %.4f $value}
+} -result {0.6098 2.5000 -33.3333 38.4615}
+
+# STARTUP
+set ramp 10e-6
+set run_end 200e-6
+
+test startup-rc-fast {RC core, 90% at 20 us} -body {
+    set tau [tau_for_t90 20e-6 $ramp]
+    set figures [bench::run startup startup_rc -expect [linsert $startup_figures end t90_us] \
+        -param [list tau $tau]]
+    set uic_end [expr {1 - exp(-$run_end / $tau)}]
+    set ramp_end [expr {1 - [ramp_shortfall $tau $ramp $run_end]}]
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [bench::near $figures t90_us 20 0.005] \
+        [bench::near $figures zero_ratio_min [expr {min($uic_end, $ramp_end)}] 0.005]
+} -result {}
+
+test startup-rc-limit {RC core, 90% just past the 50 us limit} -body {
+    set tau [tau_for_t90 50.5e-6 $ramp]
+    set figures [bench::run startup startup_rc -expect [linsert $startup_figures end t90_us] \
+        -param [list tau $tau]]
+    concat [bench::near $figures t90_us 50.5 0.001] \
+        [bench::within $figures t90_us 50.0 51.0]
+} -result {}
+
+test startup-parked {a core that stays at zero prints no t90_us} -body {
+    set figures [bench::run startup startup_parked -expect $startup_figures]
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [bench::within $figures zero_ratio_min -1e-3 1e-3] \
+        [bench::absent $figures t90_us]
+} -result {}
+
+test startup-ramp-lower {ramp run ends lower than the uic run} -body {
+    set figures [bench::run startup startup_rc -expect $startup_figures -param {tau 200u}]
+    # uic run 1 - exp(-1) = 0.6321, ramp run 0.6228, and the ramp run never reaches 90%.
+    set ramp_end [expr {1 - [ramp_shortfall 200e-6 $ramp $run_end]}]
+    concat [bench::near $figures zero_ratio_min $ramp_end 0.002] \
+        [bench::absent $figures t90_us]
+} -result {}
+
+test startup-uic-lower {uic run ends lower than the ramp run} -body {
+    set figures [bench::run startup startup_gate -expect [linsert $startup_figures end t90_us] \
+        -param {tau_gate 100u}]
+    # The uic run starts with pg at vdd and ends at 1 - exp(-2) of the operating current. The ramp run
+    # follows the supply to the full current and crosses 90% at 0.9 of the 10 us ramp.
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [bench::near $figures zero_ratio_min [expr {1 - exp(-2)}] 0.005] \
+        [bench::near $figures t90_us 9 0.005]
+} -result {}
+
+test startup-dip-last-crossing {t90_us is the last of three crossings} -body {
+    set figures [bench::run startup startup_dip -expect [linsert $startup_figures end t90_us]]
+    # Up through 90% at 9 us on the ramp, down at 15.33 us, up again on the 1 us recovery edge where
+    # 1 - 0.3 (26 - t) = 0.9, at 25.67 us.
+    concat [bench::near $figures t90_us [expr {26 - 1.0 / 3}] 0.005] \
+        [bench::near $figures zero_ratio_min 1 0.005]
+} -result {}
+
+test startup-supply-param {an appended vdd reaches the deck} -body {
+    set figures [bench::run startup startup_gate -vdd 1.2 -expect [linsert $startup_figures end t90_us] \
+        -param {tau_gate 100u supply 1.8}]
+    # Operating current 100 * 1.2 / 1.8 nA. The uic run starts with pg at 1.2 V, so it ends at
+    # 1 - (1.2 / 1.8) exp(-2) of that.
+    concat [bench::near $figures i_op_na [expr {100 * 1.2 / 1.8}] 0.005] \
+        [bench::near $figures zero_ratio_min [expr {1 - 1.2 / 1.8 * exp(-2)}] 0.005] \
+        [bench::near $figures t90_us 9 0.005]
+} -result {}
+
+# STARTUP WITH THE LATCH RELEASED
+test released-parked {a parked core stays at zero} -body {
+    set figures [bench::run startup_released startup_parked -expect zero_ratio]
+    bench::within $figures zero_ratio -1e-3 1e-3
+} -result {}
+
+test released-starting {an RC core reaches its operating current} -body {
+    set figures [bench::run startup_released startup_rc -expect zero_ratio -param {tau 6.5u}]
+    bench::near $figures zero_ratio [expr {1 - exp(-$run_end / 6.5e-6)}] 0.005
+} -result {}
+
+test released-gate {a core held by pg recovers as pg discharges} -body {
+    set figures [bench::run startup_released startup_gate -expect zero_ratio -param {tau_gate 100u}]
+    bench::near $figures zero_ratio [expr {1 - exp(-2)}] 0.005
+} -result {}
+
+# DIODE LOADS
+test dc-diode-order {unequal outputs into kit diode loads, lowest on isnk0, highest on isrc1} -body {
+    set figures [bench::run dc_diode outputs -kit 1 \
+        -expect {i_out_min_na i_out_max_na s_max v_snk_low v_src_low} -param {
+            i_src0 100n i_src1 108n i_snk0 92n i_snk1 104n
+        }]
+    concat [bench::near $figures i_out_min_na 92 0.005] \
+        [bench::near $figures i_out_max_na 108 0.005] \
+        [bench::within $figures s_max 0 1e-6] \
+        [bench::within $figures v_snk_low 0 1.2] \
+        [bench::within $figures v_src_low 0 1.2]
+} -result {}
+
+cleanupTests
