@@ -31,6 +31,16 @@ else
     failed=$(( failed + 1 ))
 fi
 
+# EXTRACTED CORE
+# signoff judges wmf_ref on its schematic until the top layout exists. These runs put the extracted
+# wmf_core inside it and report the figures, so that a core that breaks after extraction is seen.
+if stage extracted bash -c 'signoff extract signoff/wmf_ref.toml wmf_core > build/test/extract.out 2>&1 &&
+        tclsh tools/extracted_runs.tcl build/extracted/wmf_core.spice build/extracted_runs dc:1.8 startup:1.2 startup:1.8'; then
+    passed=$(( passed + 1 ))
+else
+    failed=$(( failed + 1 ))
+fi
+
 # SIGN-OFF
 # SIGNOFF OPEN exits 0: what failed is all on signoff/pending.
 if stage signoff signoff run signoff/wmf_ref.toml; then

@@ -23,8 +23,9 @@ Xdut vdd vss vdd vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 .nodeset v(xdut.xcore.j)=0 v(xdut.xcore.jb)=1.2
 
 * TOLERANCES
-* S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05.
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+* S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05. The tighter
+* tolerance needs more Newton steps at some points of the sweep, hence itl2.
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200
 
 .control
 dc Vdd 1.2 1.8 0.01

@@ -1,0 +1,114 @@
+#!/usr/bin/env tclsh
+# Runs benches on wmf_ref with the extracted wmf_core in place of its schematic, at every corner.
+# usage: tclsh tools/extracted_runs.tcl EXTRACTED_NETLIST OUT_DIR BENCH:VDD ...
+#
+# signoff judges wmf_ref on its schematic until the top layout exists, so this is the run that shows the
+# laid-out core inside the block. It reports figures and judges none of them. A run that fails or prints no
+# figure makes the script exit non-zero.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh tools/extracted_runs.tcl EXTRACTED_NETLIST OUT_DIR BENCH:VDD ..."
+    exit 2
+}
+lassign $argv extracted out_dir
+set runs [lrange $argv 2 end]
+set corners {tt ss ff sf fs}
+
+if {![file readable $extracted]} {
+    puts stderr "extracted_runs: cannot read $extracted"
+    exit 1
+}
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "extracted_runs: PDK_ROOT is not set"
+    exit 1
+}
+if {[auto_execok ngspice] eq ""} {
+    puts stderr "extracted_runs: ngspice not found"
+    exit 1
+}
+
+# MODELS
+# The kit's combined model set, which is also the one that signoff simulates with.
+proc models {corner} {
+    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
+    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
+    foreach file [list \
+            continuous/parameters_fet_$corner.spice continuous/parameters_res_nom.spice \
+            continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
+            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$corner.spice corners/$corner/specialized_cells.spice \
+            rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice] {
+        set path [file join $combined $file]
+        if {![file readable $path]} {
+            error "model file missing: $path"
+        }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# RUNS
+file mkdir $out_dir
+set failures 0
+set table {}
+foreach run $runs {
+    lassign [split $run :] bench vdd
+    set deck [file join $root benches wmf_ref $bench.sp]
+    if {![file readable $deck] || $vdd eq ""} {
+        puts stderr "extracted_runs: bad run $run"
+        exit 2
+    }
+    set body [join [lrange [split [read_file $deck] \n] 1 end] \n]
+
+    foreach corner $corners {
+        set folder [file join $out_dir ${bench}_${corner}_$vdd]
+        file delete -force $folder
+        file mkdir $folder
+        set text "wmf_ref $bench on the extracted wmf_core at $corner, $vdd V\n"
+        append text [models $corner] \n
+        append text ".include [file normalize $extracted]\n"
+        foreach cell {wmf_trim wmf_sink wmf_ref} {
+            append text ".include [file join $root cells $cell $cell.spice]\n"
+        }
+        append text $body \n ".param vdd=$vdd\n"
+        set channel [open [file join $folder run.sp] w]
+        puts $channel $text
+        close $channel
+
+        set status [catch {exec ngspice -b [file join $folder run.sp] > [file join $folder run.log] 2>@1} message]
+        set log [read_file [file join $folder run.log]]
+        set figures {}
+        foreach line [split $log \n] {
+            if {[regexp {^([a-z_0-9]+)\s+=\s+([-+0-9.eE]+)\s*$} $line -> name value]} {
+                dict set figures $name $value
+            }
+        }
+        set errors [regexp -line {^.*[Ee]rror.*$} $log error_line]
+        if {$status || $errors || [dict size $figures] == 0} {
+            set reason [expr {$errors ? $error_line : ($status ? $message : "no figures")}]
+            puts "$bench $corner $vdd V: FAILED ($reason)"
+            incr failures
+            continue
+        }
+        set text "$bench $corner $vdd V:"
+        dict for {name value} $figures {append text " $name=[format %.5g $value]"}
+        puts $text
+        lappend table $text
+    }
+}
+
+set channel [open [file join $out_dir summary.txt] w]
+puts $channel [join $table \n]
+close $channel
+exit [expr {$failures > 0}]
