@@ -103,8 +103,15 @@ Second review
        with the calibration routine and is listed in ``signoff/pending``.
    * - 3
      - A pfet diode load leaves the sink outputs less headroom than the 0.5 V of the benches.
-     - RESULT3
-     - RESULT3TEXT
+     - already handled
+     - The sink diode ND is a wide-swing diode. Its drain sits under the cascode NDC, whose gate is vc, the
+       same as that of the output cascodes NS0C and NS1C, so ND and the copies NS0 and NS1 see the same
+       V_DS of about 0.29 V whatever the pin voltage is. The own bench ``dc_diode`` loads each isnk pin with
+       a pfet_01v8_lvt W/L 2/4 diode and each isrc pin with an nfet_01v8_lvt 2/4 diode. At sf and 1.2 V the
+       sink pin sits at 0.561 V, as the case says, and the outputs stay at 99.78 to 100.03 nA with S of
+       0.0066, against 99.76 to 100.03 nA and 0.0066 in the ``dc`` bench. The rows
+       ``i_out_low_diode_load``, ``i_out_high_diode_load`` and ``supply_sensitivity_diode_load`` keep the
+       case.
    * - 4
      - The feed copy of P1 and the sink mirror are in no matched array.
      - already handled
