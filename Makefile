@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all schematic rebuilt layout test clean
+.PHONY: all schematic rebuilt layout fits test clean
 
 all: schematic layout
 
@@ -23,6 +23,10 @@ build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/wmf_ref/design.tcl
 	mkdir -p build/wmf_core
 	$(MAGIC) cells/wmf_core/layout.tcl > build/wmf_core/magic.log 2>&1 || { tail -20 build/wmf_core/magic.log; exit 1; }
 	test -s $@
+
+# Device fits from the kit, one ngspice run per corner
+fits:
+	bin/furrow fit
 
 test: schematic rebuilt layout
 	bash tests/stages.sh

@@ -1,0 +1,159 @@
+package provide furrow 0.1
+
+namespace eval furrow {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+foreach part {ekv lm kit fit run} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+proc furrow::usage {} {
+    return {usage: furrow COMMAND ...
+
+commands:
+  fit [--kit sky130] [--corners tt,ss,ff,sf,fs] [--out fits/sky130] [--run build/fit] [--jobs N]
+      Sweeps the kit's devices with ngspice, one launch per corner, fits the
+      EKV parameters, lambda tables, A_VT, resistor and switch figures, and
+      writes OUT/CORNER.tcl. Fails where a fitted model misses its own sweep
+      by more than 5% between 5 nA and 2 uA.
+  fit-corner --corner C --run DIR --out FILE [--kit sky130]
+      Fits one corner from a run folder whose ngspice run has finished
+      (fit runs one of these per corner).
+  help
+      Prints this text.}
+}
+
+proc furrow::cpu_count {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+proc furrow::options {arguments defaults} {
+    set options $defaults
+    foreach {name value} $arguments {
+        set key [string trimleft $name -]
+        if {![string match --* $name] || ![dict exists $defaults $key]} {
+            error "furrow: unknown option $name\n[usage]"
+        }
+        if {$value eq ""} {
+            error "furrow: option $name needs a value"
+        }
+        dict set options $key $value
+    }
+    if {[llength $arguments] % 2} {
+        error "furrow: option [lindex $arguments end] needs a value"
+    }
+    return $options
+}
+
+proc furrow::command_fit {arguments} {
+    variable root
+    set kitname sky130
+    if {[set at [lsearch -exact $arguments --kit]] >= 0} {
+        set kitname [lindex $arguments $at+1]
+    }
+    set kit [furrow::kit::get $kitname]
+    set options [options $arguments [dict create kit $kitname \
+        corners [join [dict get $kit corners] ,] \
+        out [file join $root fits $kitname] \
+        run [file join $root build fit] \
+        jobs [cpu_count]]]
+    set corners [split [dict get $options corners] ,]
+    foreach corner $corners {
+        furrow::kit::check_corner $kit $corner
+    }
+    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+        error "furrow: --jobs must be a positive count"
+    }
+    furrow::kit::library $kit
+
+    set started [clock milliseconds]
+    set jobs {}
+    foreach corner $corners {
+        set dir [file normalize [file join [dict get $options run] $corner]]
+        furrow::fit::prepare_run $kitname $corner $dir [file join $root fit sweep.sp]
+        lappend jobs [list $corner $dir [list ngspice -b sweep.sp -o ngspice.out]]
+    }
+    set launched [clock milliseconds]
+    set failures [furrow::run::batch $jobs [dict get $options jobs]]
+    set simulated [clock milliseconds]
+    foreach {corner message} $failures {
+        error "furrow: ngspice failed at corner $corner: $message"
+    }
+
+    # One fitting process per corner, as many at once as ngspice had
+    file mkdir [dict get $options out]
+    set jobs {}
+    foreach corner $corners {
+        set dir [file normalize [file join [dict get $options run] $corner]]
+        lappend jobs [list $corner $dir [list [info nameofexecutable] [file join $root bin furrow] fit-corner \
+            --kit $kitname --corner $corner --run $dir --out [file join $dir $corner.tcl]]]
+    }
+    set failures [furrow::run::batch $jobs [dict get $options jobs]]
+    foreach {corner message} $failures {
+        error $message
+    }
+    # Nothing is written to the output folder unless every corner passed
+    set fits {}
+    foreach corner $corners {
+        set dir [file normalize [file join [dict get $options run] $corner]]
+        lappend fits $corner [furrow::fit::load $dir $corner]
+    }
+    foreach corner $corners {
+        set dir [file normalize [file join [dict get $options run] $corner]]
+        file copy -force [file join $dir $corner.tcl] [file join [dict get $options out] $corner.tcl]
+    }
+    set finished [clock milliseconds]
+    puts [format "furrow fit: %d corners, %d ngspice launches (%d at once), simulation %.1f s, fitting %.1f s, %.1f s in all" \
+        [llength $corners] [llength $jobs] [expr {min([dict get $options jobs], [llength $jobs])}] \
+        [expr {($simulated - $launched) / 1000.0}] [expr {($finished - $simulated) / 1000.0}] \
+        [expr {($finished - $started) / 1000.0}]]
+    foreach {corner fit} $fits {
+        set worst 0.0
+        set where ""
+        dict for {device spec} [dict get $fit mos] {
+            dict for {l result} [dict get $spec lengths] {
+                set error [dict get $result worst error]
+                if {abs($error) >= abs($worst)} {
+                    set worst $error
+                    set where "$device L=$l"
+                }
+            }
+        }
+        puts [format "  %s: worst model error %+.2f%% (%s), written to %s" $corner [expr {100.0 * $worst}] \
+            $where [file join [dict get $options out] $corner.tcl]]
+    }
+}
+
+proc furrow::command_fit_corner {arguments} {
+    set options [options $arguments [dict create kit sky130 corner "" run "" out ""]]
+    foreach key {corner run out} {
+        if {[dict get $options $key] eq ""} {
+            error "furrow: fit-corner needs --$key"
+        }
+    }
+    set corner [dict get $options corner]
+    set fit [furrow::fit::collect [dict get $options kit] $corner [dict get $options run]]
+    furrow::fit::write_fit $fit [dict get $options out]
+}
+
+proc furrow::main {arguments} {
+    set command [lindex $arguments 0]
+    switch -- $command {
+        fit {
+            command_fit [lrange $arguments 1 end]
+        }
+        fit-corner {
+            command_fit_corner [lrange $arguments 1 end]
+        }
+        help - "" - --help - -h {
+            puts [usage]
+        }
+        default {
+            error "furrow: unknown command $command\n[usage]"
+        }
+    }
+}

@@ -1,0 +1,183 @@
+namespace eval furrow::kit {
+    variable kits {
+        sky130 {
+            library {sky130A libs.tech combined sky130.lib.spice}
+            corners {tt ss ff sf fs}
+            prefix sky130_fd_pr__
+            mos {
+                nfet_01v8_lvt {polarity n w 4 lengths {0.5 1 2 4 8 20} pair {w 4 l 2}}
+                pfet_01v8_lvt {polarity p w 4 lengths {0.5 1 2 4 8 20} pair {w 4 l 2}}
+                nfet_03v3_nvt {polarity n w 5 lengths {0.5 0.6 0.7 0.8 0.9} pair {w 5 l 0.9}}
+            }
+            switch {
+                nfet_01v8 {w 8 l 0.15 vds 0.01 vgs {0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8}}
+            }
+            res {
+                res_xhigh_po {widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} lengths {2 4 8 16} volts 0.1}
+            }
+        }
+    }
+
+    # SWEEP GRID
+    variable grid {
+        vgs {-0.4 1.8 0.01}
+        vds {0.05 1.8 0.05}
+        vsb {0.0 0.6 0.1}
+        v_ref 0.9
+        temp 27
+        pairs 10
+        samples 20
+        pair_current 10e-9
+        seed 1
+        check_low 5e-9
+        check_high 2e-6
+        tolerance 0.05
+        fit_low 1e-10
+        fit_high 3e-6
+        res_tolerance 0.01
+        ic_per_decade 3
+        table_vds {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.75 0.9 1.2 1.5 1.8}
+        iterations 100
+    }
+}
+
+proc furrow::kit::get {name} {
+    variable kits
+    if {![dict exists $kits $name]} {
+        error "furrow: unknown kit $name (known: [join [dict keys $kits] {, }])"
+    }
+    return [dict get $kits $name]
+}
+
+proc furrow::kit::grid {} {
+    variable grid
+    return $grid
+}
+
+# Points of a {from to step} range, counted so that rounding cannot drop the end
+proc furrow::kit::points {range} {
+    lassign $range from to step
+    set count [expr {int(round(($to - $from) / $step)) + 1}]
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [expr {double(round(($from + $i * $step) * 1e6)) / 1e6}]
+    }
+    return $values
+}
+
+proc furrow::kit::library {kit} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "furrow: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) {*}[dict get $kit library]]
+    if {![file readable $path]} {
+        error "furrow: model library $path is missing"
+    }
+    return $path
+}
+
+proc furrow::kit::check_corner {kit corner} {
+    if {$corner ni [dict get $kit corners]} {
+        error "furrow: unknown corner $corner (known: [join [dict get $kit corners] {, }])"
+    }
+}
+
+# DEVICE LIST
+# Writes devices.sp and pairs.sp for fit/sweep.sp and returns the column map:
+# a list of {column kind device key} in the order of the probe lists.
+proc furrow::kit::write_devices {kit path} {
+    set prefix [dict get $kit prefix]
+    set grid [grid]
+    set lines {}
+    set sweep_probes {v(b) v(d)}
+    set res_probes {}
+    set pair_probes {}
+    set map {}
+    set index 0
+
+    lappend lines "* DEVICES UNDER SWEEP"
+    dict for {device spec} [dict get $kit mos] {
+        set w [dict get $spec w]
+        foreach l [dict get $spec lengths] {
+            incr index
+            if {[dict get $spec polarity] eq "n"} {
+                lappend lines "Vm$index d dm$index 0"
+                lappend lines "Xm$index dm$index g 0 b $prefix$device w=$w l=$l"
+            } else {
+                lappend lines "Vm$index dp dm$index 0"
+                lappend lines "Xm$index dm$index gp 0 bp $prefix$device w=$w l=$l"
+            }
+            lappend sweep_probes "vm$index#branch"
+            lappend map [list sweep mos $device $l]
+        }
+    }
+
+    lappend lines "* SWITCHES AT A FIXED SMALL V_DS"
+    dict for {device spec} [dict get $kit switch] {
+        incr index
+        lappend lines "Vm$index dm$index 0 [dict get $spec vds]"
+        lappend lines "Xm$index dm$index g 0 b $prefix$device w=[dict get $spec w] l=[dict get $spec l]"
+        lappend sweep_probes "vm$index#branch"
+        lappend map [list sweep switch $device [dict get $spec l]]
+    }
+
+    lappend lines "* RESISTORS"
+    dict for {device spec} [dict get $kit res] {
+        foreach {suffix width} [dict get $spec widths] {
+            foreach l [dict get $spec lengths] {
+                incr index
+                lappend lines "Vm$index dm$index 0 [dict get $spec volts]"
+                lappend lines "Xm$index dm$index 0 0 $prefix${device}_$suffix l=$l"
+                lappend res_probes "vm$index#branch"
+                lappend map [list res res $device [list $width $l]]
+            }
+        }
+    }
+
+    set pair_lines {}
+    lappend pair_lines "furrow fit: mismatch pairs (written by lib/furrow/kit.tcl)"
+    lappend pair_lines ".include corner.lib"
+    lappend pair_lines ".temp [dict get $grid temp]"
+    lappend pair_lines "* MISMATCH PAIRS"
+    lappend pair_lines "* Each device is a follower with its bulk on its source, so that the"
+    lappend pair_lines "* source moves by exactly the threshold offset, also for the native device."
+    lappend pair_lines "Vpair vpair 0 1.8"
+    lappend pair_lines "Vgn gn 0 1.0"
+    lappend pair_lines "Vgp gp 0 0.8"
+    dict for {device spec} [dict get $kit mos] {
+        set w [dict get $spec pair w]
+        set l [dict get $spec pair l]
+        for {set pair 0} {$pair < [dict get $grid pairs]} {incr pair} {
+            foreach side {a b} {
+                incr index
+                set node "q$index"
+                if {[dict get $spec polarity] eq "n"} {
+                    lappend pair_lines "Iq$index $node 0 [dict get $grid pair_current]"
+                    lappend pair_lines "Xq$index vpair gn $node $node $prefix$device w=$w l=$l"
+                } else {
+                    lappend pair_lines "Iq$index vpair $node [dict get $grid pair_current]"
+                    lappend pair_lines "Xq$index 0 gp $node $node $prefix$device w=$w l=$l"
+                }
+                lappend pair_probes "v($node)"
+                lappend map [list pair mos $device [list $pair $side]]
+            }
+        }
+    }
+
+    set channel [open [file join [file dirname $path] pairs.sp] w]
+    puts $channel [join $pair_lines \n]
+    puts $channel ".end"
+    close $channel
+
+    lappend lines ".control"
+    lappend lines "set sweep_probes = ( $sweep_probes )"
+    lappend lines "set res_probes = ( $res_probes )"
+    lappend lines "set pair_probes = ( $pair_probes )"
+    lappend lines ".endc"
+
+    set channel [open $path w]
+    puts $channel "* Written by furrow fit (lib/furrow/kit.tcl)"
+    puts $channel [join $lines \n]
+    close $channel
+    return $map
+}

@@ -6,14 +6,16 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The tool is not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first part of the tool, `furrow fit`, is built: it fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`). The solver, sizer, netlist writer and calibration are not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | writes the netlists from `design.tcl` and draws the layout of `wmf_core` into `build/` |
-| `make test` | runs the bench tests, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
+| `make test` | runs the tests of benches, tools and fits, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
+| `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
+| `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
@@ -32,13 +34,16 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | Magic 8.3 with the sky130A tech files | layout, DRC and extraction |
 | Netgen 1.5 | LVS, called by signoff |
 | KLayout 0.30 | the kit's DRC deck, called by signoff |
-| tclsh 8.6 | schematic generator, tests, and later the tool |
+| tclsh 8.6 | the tool `furrow`, the schematic generator and the tests |
 | sky130A under `$PDK_ROOT` | models, device generators and rules |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
+| `bin/furrow`, `lib/furrow/` | the sizing tool and its Tcl package |
+| `fit/` | the ngspice deck that `furrow fit` runs at each corner |
+| `fits/sky130/` | fitted device parameters per corner, written by `furrow fit` |
 | `cells/NAME/` | design file, schematic generator, netlists and layout scripts |
 | `benches/wmf_ref/` | ngspice decks that signoff runs |
 | `signoff/` | sign-off configuration, limits and the pending list |
