@@ -118,7 +118,6 @@ proc furrow::lm::minimise {command start {iterations 100}} {
             break
         }
         set gain [expr {($current - $trial_cost) / max($current, 1e-300)}]
-        if {[info exists ::env(FURROW_DEBUG)]} { puts "lm $iteration cost $trial_cost damping $damping" }
         set p $trial
         set r $trial_r
         set current $trial_cost
