@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all schematic rebuilt layout fits test clean
+.PHONY: all schematic rebuilt layout fits test test-solver clean
 
 all: schematic layout
 
@@ -27,6 +27,10 @@ build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/wmf_ref/design.tcl
 # Device fits from the kit, one ngspice run per corner
 fits:
 	bin/furrow fit
+
+# The solver's own tests, also the command of the fault solver_zero_root
+test-solver:
+	tclsh tests/solve.test
 
 test: schematic rebuilt layout
 	bash tests/stages.sh

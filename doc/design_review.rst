@@ -4,7 +4,8 @@ Design review findings
 We keep here our own record of the findings of the design review of the plan, DR1 to DR9, and of the cases
 from the second review. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
 run that covers it. Where that part is not built yet, the entry names the part that will cover it, and the item
-stands in ``signoff/pending``.
+stands in ``signoff/pending``. Figures of ``wmf_ref`` here come from ``signoff run signoff/wmf_ref.toml`` inside
+the clean-clone CI run of commit 59040fc on 2026-12-25, on the schematic.
 
 First review
 ------------
@@ -31,8 +32,12 @@ First review
      - Fits and solver without body effect put the solver 22% high and the sized R 20% high.
      - blocker
      - Body factor in the fitter, each device at its own V_SB in the solver.
-     - Not built yet: ``furrow:fitter`` and ``furrow:solver`` in ``signoff/pending``. The hand sizing of
-       ``wmf_ref`` was set by ngspice runs of the real netlist, with M2's bulk at vss.
+     - The fitter fits gamma and phi at every length and corner (``doc/fitter.rst``), and
+       ``tests/fit.test`` holds the fitted V_GS shift from V_SB 0 to 0.1 V to a second ngspice run within
+       10%. The solver evaluates M2 at V_SB = I_OUT R, and ``tests/solve.test`` checks that the bulk at vss
+       gives at least 5% less current than the bulk at the source, and that the plain core of the
+       feasibility deck comes within 3% of ngspice (0.1% at tt and 1.5 V, ``doc/solver.rst``). The hand
+       sizing of ``wmf_ref`` was set by ngspice runs of the real netlist, with M2's bulk at vss.
    * - DR3
      - A trim unit of 1.3% of R(16) misses the 0.80 range bound, and the 1/R law is off by 1.5% at the ends.
      - major
@@ -108,7 +113,7 @@ Second review
        same as that of the output cascodes NS0C and NS1C, so ND and the copies NS0 and NS1 see the same
        V_DS of about 0.29 V whatever the pin voltage is. The own bench ``dc_diode`` loads each isnk pin with
        a pfet_01v8_lvt W/L 2/4 diode and each isrc pin with an nfet_01v8_lvt 2/4 diode. At sf and 1.2 V the
-       sink pin sits at 0.561 V, as the case says, and the outputs stay at 99.78 to 100.03 nA with S of
+       sink pin sits at 0.561 V, as the case says, and the outputs stay at 99.78 to 100.02 nA with S of
        0.0066, against 99.76 to 100.03 nA and 0.0066 in the ``dc`` bench. The rows
        ``i_out_low_diode_load``, ``i_out_high_diode_load`` and ``supply_sensitivity_diode_load`` keep the
        case.

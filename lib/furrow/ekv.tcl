@@ -72,6 +72,11 @@ proc furrow::ekv::gate_for_ic {model ic vsb low high} {
 # table's V_DS list, both from the kit's sweep. prepare turns them into
 # ln(I_sweep / I_core) on the table's points.
 proc furrow::ekv::prepare {model} {
+    if {![dict exists $model lambda]} {
+        # A model without a table is the bare core
+        dict set model lnm {}
+        return $model
+    }
     set table [dict get $model lambda]
     set vds_list [dict get $table vds]
     set v_ref [dict get $model v_ref]
@@ -148,5 +153,8 @@ proc furrow::ekv::correction {model vds ic vsb} {
 # Drain current of a prepared model, magnitudes for either polarity
 proc furrow::ekv::drain_current {model vgs vds vsb} {
     lassign [core $model $vgs $vds $vsb] id ic
+    if {[dict get $model lnm] eq ""} {
+        return $id
+    }
     return [expr {$id * exp([correction $model $vds $ic $vsb])}]
 }

@@ -4,7 +4,7 @@ namespace eval furrow {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {ekv lm kit fit run} {
+foreach part {ekv lm kit fit run solve} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -20,6 +20,11 @@ commands:
   fit-corner --corner C --run DIR --out FILE [--kit sky130]
       Fits one corner from a run folder whose ngspice run has finished
       (fit runs one of these per corner).
+  solve DESIGN --corner C --vdd FROM:TO:STEP [--fits fits/sky130] [--code 16] [--bulk vss|source]
+      Solves the reference loop of a design file at one corner's fits and
+      prints I_OUT, S, the region of each device and the kept root at each
+      supply, then the same as a Tcl dict. --bulk source ties M2's bulk to
+      its source, as eq. (13) assumes.
   help
       Prints this text.}
 }
@@ -140,6 +145,54 @@ proc furrow::command_fit_corner {arguments} {
     furrow::fit::write_fit $fit [dict get $options out]
 }
 
+proc furrow::command_solve {arguments} {
+    variable root
+    set path [lindex $arguments 0]
+    if {$path eq "" || [string match --* $path]} {
+        error "furrow: solve needs a design file\n[usage]"
+    }
+    set options [options [lrange $arguments 1 end] [dict create corner "" vdd "" \
+        fits [file join $root fits sky130] code 16 bulk vss]]
+    foreach key {corner vdd} {
+        if {[dict get $options $key] eq ""} {
+            error "furrow: solve needs --$key"
+        }
+    }
+    set range [split [dict get $options vdd] :]
+    if {[llength $range] != 3} {
+        error "furrow: --vdd takes FROM:TO:STEP, not [dict get $options vdd]"
+    }
+    foreach value $range {
+        if {![string is double -strict $value]} {
+            error "furrow: --vdd takes numbers, not [dict get $options vdd]"
+        }
+    }
+    lassign $range from to step
+    if {$step <= 0.0 || $to < $from} {
+        error "furrow: --vdd needs FROM <= TO and a positive STEP"
+    }
+    set code [dict get $options code]
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "furrow: --code must be 0 to 31"
+    }
+
+    set design [furrow::solve::load_design $path]
+    set fit [furrow::fit::load [dict get $options fits] [dict get $options corner]]
+    set started [clock milliseconds]
+    set solver_options [furrow::solve::options $fit $design code $code bulk [dict get $options bulk]]
+    set points [furrow::solve::sweep $fit $design $from $to $step $solver_options]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    puts [format "%-6s %-10s %-9s %-6s %s" "V_DD" "I_OUT (nA)" "S" "root" "regions"]
+    foreach point $points {
+        puts [format "%-6s %-10.3f %-9.5f %-6s %s" [dict get $point vdd] [expr {[dict get $point i_out] * 1e9}] \
+            [dict get $point s] [dict get $point root] [dict get $point regions]]
+    }
+    puts [format "R = %.4g Ohm at code %d, corner %s, M2 bulk at %s, %.1f s" \
+        [dict get $solver_options resistance] $code [dict get $options corner] [dict get $options bulk] $seconds]
+    puts [list set solution [dict create corner [dict get $options corner] resistance [dict get $solver_options resistance] points $points]]
+}
+
 proc furrow::main {arguments} {
     set command [lindex $arguments 0]
     switch -- $command {
@@ -148,6 +201,9 @@ proc furrow::main {arguments} {
         }
         fit-corner {
             command_fit_corner [lrange $arguments 1 end]
+        }
+        solve {
+            command_solve [lrange $arguments 1 end]
         }
         help - "" - --help - -h {
             puts [usage]

@@ -6,7 +6,7 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first part of the tool, `furrow fit`, is built: it fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`). The solver, sizer, netlist writer and calibration are not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first two parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), and `furrow solve` solves the reference loop on them (see `doc/solver.rst`). The sizer, netlist writer and calibration are not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -15,6 +15,8 @@ The first part of the tool, `furrow fit`, is built: it fits device parameters fr
 | `make` | writes the netlists from `design.tcl` and draws the layout of `wmf_core` into `build/` |
 | `make test` | runs the tests of benches, tools and fits, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
 | `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
+| `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
+| `make test-solver` | runs the solver's own tests |
 | `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
@@ -36,6 +38,7 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | KLayout 0.30 | the kit's DRC deck, called by signoff |
 | tclsh 8.6 | the tool `furrow`, the schematic generator and the tests |
 | sky130A under `$PDK_ROOT` | models, device generators and rules |
+| Python 3 with sympy | the independent evaluation of eq. (13) in the solver's tests |
 
 ## Layout of the repository
 
