@@ -621,18 +621,9 @@ proc furrow::fit::load {directory corner} {
     if {![file exists $path]} {
         error "furrow: no fits for corner $corner ($path is missing)"
     }
-    set interpreter [interp create -safe]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[catch {$interpreter eval $text} message]} {
-        interp delete $interpreter
-        error "furrow: $path does not read: $message"
-    }
-    set fit [$interpreter eval {set fit}]
-    interp delete $interpreter
-    if {[dict get $fit corner] ne $corner} {
-        error "furrow: $path holds corner [dict get $fit corner], not $corner"
+    set fit [furrow::read_setting $path fit "fit file"]
+    if {![dict exists $fit corner] || [dict get $fit corner] ne $corner} {
+        error "furrow: $path does not hold the fits of corner $corner"
     }
     return $fit
 }

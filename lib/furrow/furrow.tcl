@@ -4,8 +4,30 @@ namespace eval furrow {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {ekv lm kit fit run solve} {
+foreach part {ekv lm kit fit run solve netlist size track} {
     source [file join [file dirname [info script]] $part.tcl]
+}
+
+# Reads a file of ours that sets one variable, in a safe interpreter, and
+# returns that variable's value as a dict
+proc furrow::read_setting {path name what} {
+    set interpreter [interp create -safe]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set failed [catch {$interpreter eval $text} message]
+    if {!$failed} {
+        set failed [catch {$interpreter eval [list set $name]} value]
+        set message "it sets no $name"
+    }
+    interp delete $interpreter
+    if {$failed} {
+        error "furrow: $what $path does not read: $message"
+    }
+    if {[catch {dict size $value}]} {
+        error "furrow: $what $path does not set a dict"
+    }
+    return $value
 }
 
 proc furrow::usage {} {
@@ -25,6 +47,14 @@ commands:
       prints I_OUT, S, the region of each device and the kept root at each
       supply, then the same as a Tcl dict. --bulk source ties M2's bulk to
       its source, as eq. (13) assumes.
+  size SPEC [--fits fits/sky130] [--out cells/NAME]
+      Sizes m, m', the unit widths and lengths and the resistor of a plain
+      core from a spec file: screening at the nominal corner and supply, then
+      every corner over the supply range for the survivors, smallest area
+      first. Writes OUT/design.tcl and OUT/size_report.txt.
+  netlist DESIGN [--out cells/NAME/NAME.spice]
+      Writes the netlist of a design file, with every multi-unit device as
+      repeated unit instances.
   help
       Prints this text.}
 }
@@ -193,6 +223,41 @@ proc furrow::command_solve {arguments} {
     puts [list set solution [dict create corner [dict get $options corner] resistance [dict get $solver_options resistance] points $points]]
 }
 
+proc furrow::command_size {arguments} {
+    variable root
+    set path [lindex $arguments 0]
+    if {$path eq "" || [string match --* $path]} {
+        error "furrow: size needs a spec file\n[usage]"
+    }
+    set spec [furrow::size::load_spec $path]
+    set options [options [lrange $arguments 1 end] [dict create fits [file join $root fits sky130] \
+        out [file join $root cells [dict get $spec cell]]]]
+    set started [clock milliseconds]
+    set result [furrow::size::search $spec [dict get $options fits]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set out [dict get $options out]
+    set shown [string map [list "$root/" ""] [file normalize [dict get $options fits]]]
+    furrow::size::write_design $result $path $shown [file join $out design.tcl]
+    set report [furrow::size::format_report $result $path]
+    set channel [open [file join $out size_report.txt] w]
+    puts $channel $report
+    close $channel
+    puts $report
+    puts [format "furrow size: %.1f s, design written to %s" $seconds [file join $out design.tcl]]
+}
+
+proc furrow::command_netlist {arguments} {
+    variable root
+    set path [lindex $arguments 0]
+    if {$path eq "" || [string match --* $path]} {
+        error "furrow: netlist needs a design file\n[usage]"
+    }
+    set design [furrow::solve::load_design $path]
+    set cell [dict get $design cell]
+    set options [options [lrange $arguments 1 end] [dict create out [file join $root cells $cell $cell.spice]]]
+    puts [furrow::netlist::write $design $path [dict get $options out]]
+}
+
 proc furrow::main {arguments} {
     set command [lindex $arguments 0]
     switch -- $command {
@@ -204,6 +269,12 @@ proc furrow::main {arguments} {
         }
         solve {
             command_solve [lrange $arguments 1 end]
+        }
+        size {
+            command_size [lrange $arguments 1 end]
+        }
+        netlist {
+            command_netlist [lrange $arguments 1 end]
         }
         help - "" - --help - -h {
             puts [usage]

@@ -12,22 +12,7 @@ proc furrow::solve::load_design {path} {
     if {![file exists $path]} {
         error "furrow: design file $path is missing"
     }
-    set interpreter [interp create -safe]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set failed [catch {$interpreter eval $text} message]
-    if {!$failed} {
-        set failed [catch {$interpreter eval {set design}} design]
-        set message "it sets no design dict"
-    }
-    interp delete $interpreter
-    if {$failed} {
-        error "furrow: design file $path does not read: $message"
-    }
-    if {[catch {dict size $design}]} {
-        error "furrow: design file $path does not set a dict"
-    }
+    set design [furrow::read_setting $path design "design file"]
     foreach key {m m_prime nmos_unit pmos_unit} {
         if {![dict exists $design $key]} {
             error "furrow: design file $path has no $key"
@@ -362,6 +347,28 @@ proc furrow::solve::point {fit design vdd options} {
     return [dict merge $op [dict create root nonzero rejected $rejected]]
 }
 
+# The stable root next to a guess, for sweeps that move in small steps.
+# Falls back to the full search where no falling crossing is found nearby.
+proc furrow::solve::point_near {fit design vdd options guess} {
+    foreach spread {0.02 0.05 0.1 0.2 0.5} {
+        set low [expr {$guess * exp(-$spread)}]
+        set high [expr {$guess * exp($spread)}]
+        try {
+            set r_low [dict get [operating_point $fit $design $vdd $low $options] residual]
+            set r_high [dict get [operating_point $fit $design $vdd $high $options] residual]
+        } trap {FURROW CANNOT_CARRY} {} {
+            continue
+        }
+        if {$r_low > 0.0 && $r_high < 0.0} {
+            set kept [refine $fit $design $vdd $options $low $high $r_low]
+            set op [operating_point $fit $design $vdd $kept $options]
+            return [dict merge $op [dict create root nonzero rejected \
+                [list [dict create i_out 0.0 reason "zero root of eq. (11)"]] search near]]
+        }
+    }
+    return [dict merge [point $fit $design $vdd $options] [dict create search full]]
+}
+
 proc furrow::solve::regions {fit design op} {
     set i_out [dict get $op i_out]
     set m [dict get $design m]
@@ -382,17 +389,25 @@ proc furrow::solve::regions {fit design op} {
 
 # SUPPLY SWEEP
 # S is eq. (18) by a central difference of 5 mV on the solved loop.
-proc furrow::solve::sweep {fit design from to step options} {
+# With near, every point after the first starts from the one before and
+# lists only the zero root as rejected.
+proc furrow::solve::sweep {fit design from to step options {search full}} {
     set count [expr {int(round(($to - $from) / $step)) + 1}]
     if {$count < 1 || $count > 1000} {
         error "furrow: the supply range $from:$to:$step gives $count points"
     }
     set points {}
+    set guess ""
     for {set i 0} {$i < $count} {incr i} {
         set vdd [expr {$from + $i * $step}]
-        set op [point $fit $design $vdd $options]
-        set up [dict get [point $fit $design [expr {$vdd + 0.005}] $options] i_out]
-        set down [dict get [point $fit $design [expr {$vdd - 0.005}] $options] i_out]
+        if {$search eq "near" && $guess ne ""} {
+            set op [point_near $fit $design $vdd $options $guess]
+        } else {
+            set op [point $fit $design $vdd $options]
+        }
+        set guess [dict get $op i_out]
+        set up [dict get [point_near $fit $design [expr {$vdd + 0.005}] $options $guess] i_out]
+        set down [dict get [point_near $fit $design [expr {$vdd - 0.005}] $options $guess] i_out]
         dict set op vdd [format %.4g $vdd]
         dict set op s [expr {$vdd / [dict get $op i_out] * ($up - $down) / 0.01}]
         dict set op regions [regions $fit $design $op]

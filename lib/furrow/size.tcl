@@ -1,0 +1,254 @@
+namespace eval furrow::size {
+    variable r_steps 25
+}
+
+proc furrow::size::load_spec {path} {
+    if {![file exists $path]} {
+        error "furrow: spec file $path is missing"
+    }
+    set spec [furrow::read_setting $path spec "spec file"]
+    foreach key {cell target vdd corners targets grid} {
+        if {![dict exists $spec $key]} {
+            error "furrow: spec file $path has no $key"
+        }
+    }
+    foreach key {i_low i_high s_max headroom sigma supply_current} {
+        if {![dict exists $spec targets $key]} {
+            error "furrow: spec file $path has no target $key"
+        }
+    }
+    return $spec
+}
+
+# CANDIDATES
+proc furrow::size::candidates {spec} {
+    set grid [dict get $spec grid]
+    set result {}
+    foreach m [dict get $grid m] {
+        foreach m_prime [dict get $grid m_prime] {
+            if {$m <= $m_prime} {
+                continue
+            }
+            foreach wn [dict get $grid nmos w] {
+                foreach ln [dict get $grid nmos l] {
+                    foreach wp [dict get $grid pmos w] {
+                        foreach lp [dict get $grid pmos l] {
+                            set design [dict create cell [dict get $spec cell] m $m m_prime $m_prime]
+                            dict set design nmos_unit [dict create type [dict get $grid nmos type] w $wn l $ln]
+                            dict set design pmos_unit [dict create type [dict get $grid pmos type] w $wp l $lp]
+                            dict set design resistor [dict create type [dict get $grid resistor type] \
+                                w [dict get $grid resistor w] l 100.0]
+                            lappend result $design
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# Resistor length for the target current at the nominal corner and supply.
+# In weak inversion I_OUT goes as 1/R, so each step scales L by I_OUT / target.
+proc furrow::size::fit_resistor {fit design spec} {
+    variable r_steps
+    set target [dict get $spec target]
+    set vdd [dict get $spec nominal vdd]
+    set guess ""
+    for {set step 0} {$step < $r_steps} {incr step} {
+        set options [furrow::solve::options $fit $design]
+        if {$guess eq ""} {
+            set op [furrow::solve::point $fit $design $vdd $options]
+        } else {
+            set op [furrow::solve::point_near $fit $design $vdd $options $guess]
+        }
+        set guess [dict get $op i_out]
+        set ratio [expr {$guess / $target}]
+        if {abs($ratio - 1.0) < 1e-4} {
+            return $design
+        }
+        set length [expr {[dict get $design resistor l] * $ratio}]
+        if {$length > 5000.0} {
+            error "furrow: [dict get $design cell] needs more than 5 mm of resistor"
+        }
+        dict set design resistor l [format %.3f $length]
+    }
+    error "furrow: the resistor for [dict get $spec target] A did not settle in $r_steps steps"
+}
+
+# FIGURES
+# V_DS headroom of M2 over the EKV saturation voltage 2 U_T sqrt(ic + 1/4) + 3 U_T
+proc furrow::size::headroom {fit design op} {
+    set u_t [dict get $fit u_t]
+    set ic [furrow::solve::inversion $fit [dict get $design nmos_unit] [expr {[dict get $op i_out] / [dict get $design m]}]]
+    set saturation [expr {2.0 * $u_t * sqrt($ic + 0.25) + 3.0 * $u_t}]
+    return [expr {[dict get $op v_x] - [dict get $op v_s] - $saturation}]
+}
+
+# Pelgrom estimate of sigma(I_OUT) / I_OUT: the loop turns an offset dV into
+# dI / I = dV / (I_OUT R). M1 against the M2 array, and the pfet mirror's
+# offset seen through M1's slope.
+proc furrow::size::sigma {fit design op} {
+    set u_t [dict get $fit u_t]
+    set n_unit [dict get $design nmos_unit]
+    set p_unit [dict get $design pmos_unit]
+    set m [dict get $design m]
+    set m_prime [dict get $design m_prime]
+    set a_n [dict get $fit avt [dict get $n_unit type] avt]
+    set a_p [dict get $fit avt [dict get $p_unit type] avt]
+    set gate_n [expr {[dict get $n_unit w] * [dict get $n_unit l]}]
+    set series [expr {[dict exists $p_unit series] ? [dict get $p_unit series] : 1}]
+    set gate_p [expr {[dict get $p_unit w] * [dict get $p_unit l] * $series}]
+    set offset_n [expr {$a_n / sqrt(2.0) * sqrt(1.0 / $gate_n + 1.0 / ($m * $gate_n))}]
+    set offset_p [expr {$a_p / sqrt(2.0) * sqrt(1.0 / $gate_p + 1.0 / ($m_prime * $gate_p))}]
+    set ic_p [furrow::solve::inversion $fit $p_unit [dict get $op i_ref]]
+    set n_p [dict get [lindex [dict values [dict get $fit mos [dict get $p_unit type] lengths]] 0] n0]
+    set n_n [dict get [lindex [dict values [dict get $fit mos [dict get $n_unit type] lengths]] 0] n0]
+    set gm_p [expr {1.0 / ($n_p * $u_t * (0.5 + sqrt(0.25 + $ic_p)))}]
+    set loop [expr {sqrt($offset_n ** 2 + ($n_n * $u_t * $gm_p * $offset_p) ** 2)}]
+    return [expr {$loop / ([dict get $op i_out] * [furrow::solve::resistance $fit $design 16 1.5])}]
+}
+
+# Gate area of every device times two, and the resistor's length times 2 um
+proc furrow::size::area {design} {
+    set n_unit [dict get $design nmos_unit]
+    set p_unit [dict get $design pmos_unit]
+    set series [expr {[dict exists $p_unit series] ? [dict get $p_unit series] : 1}]
+    set gates [expr {([dict get $design m] + 1) * [dict get $n_unit w] * [dict get $n_unit l] \
+        + ([dict get $design m_prime] + 1) * $series * [dict get $p_unit w] * [dict get $p_unit l]}]
+    return [expr {2.0 * $gates + 2.0 * [dict get $design resistor l]}]
+}
+
+# Every row at one corner over the supply range
+proc furrow::size::corner_rows {fit design spec} {
+    lassign [dict get $spec vdd] from to step
+    set options [furrow::solve::options $fit $design]
+    set points [furrow::solve::sweep $fit $design $from $to $step $options near]
+    set currents [lmap point $points {dict get $point i_out}]
+    set sensitivities [lmap point $points {dict get $point s}]
+    set first [lindex $points 0]
+    set supply [expr {max(0.0, [tcl::mathfunc::max {*}[lmap point $points {
+        expr {[dict get $point i_out] + [dict get $point i_ref]}
+    }]])}]
+    return [dict create i_low [tcl::mathfunc::min {*}$currents] i_high [tcl::mathfunc::max {*}$currents] \
+        s_max [tcl::mathfunc::max {*}$sensitivities] headroom [headroom $fit $design $first] \
+        supply_current $supply points $points]
+}
+
+# Margin of a row: positive where the row is met, as a fraction of its limit
+proc furrow::size::margins {rows targets} {
+    set result [dict create]
+    dict set result i_low [expr {[dict get $rows i_low] / [dict get $targets i_low] - 1.0}]
+    dict set result i_high [expr {1.0 - [dict get $rows i_high] / [dict get $targets i_high]}]
+    dict set result s_max [expr {1.0 - [dict get $rows s_max] / [dict get $targets s_max]}]
+    dict set result headroom [expr {[dict get $rows headroom] / [dict get $targets headroom] - 1.0}]
+    dict set result supply_current [expr {1.0 - [dict get $rows supply_current] / [dict get $targets supply_current]}]
+    if {[dict exists $rows sigma]} {
+        dict set result sigma [expr {1.0 - [dict get $rows sigma] / [dict get $targets sigma]}]
+    }
+    return $result
+}
+
+proc furrow::size::worst {margins} {
+    tcl::mathfunc::min {*}[dict values $margins]
+}
+
+# SEARCH
+# Every candidate gets its resistor at the nominal point and is screened
+# there; the survivors, smallest first, run every corner over the supply
+# range until one meets every target.
+proc furrow::size::search {spec fits_dir} {
+    set nominal [dict get $spec nominal corner]
+    set fits [dict create]
+    foreach corner [dict get $spec corners] {
+        dict set fits $corner [furrow::fit::load $fits_dir $corner]
+    }
+    set fit [dict get $fits $nominal]
+    set targets [dict get $spec targets]
+
+    set screened {}
+    set log {}
+    foreach design [candidates $spec] {
+        set label "m [dict get $design m] m' [dict get $design m_prime] n [dict get $design nmos_unit w]/[dict get $design nmos_unit l] p [dict get $design pmos_unit w]/[dict get $design pmos_unit l]"
+        if {[catch {fit_resistor $fit $design $spec} sized]} {
+            lappend log "$label: $sized"
+            continue
+        }
+        set options [furrow::solve::options $fit $sized]
+        set op [furrow::solve::point $fit $sized [dict get $spec nominal vdd] $options]
+        set estimate [sigma $fit $sized $op]
+        if {$estimate > [dict get $targets sigma]} {
+            lappend log [format "%s: sigma %.4f over the target" $label $estimate]
+            continue
+        }
+        lappend screened [list [area $sized] $sized $estimate]
+    }
+    if {[llength $screened] == 0} {
+        error "furrow: no candidate passes the screening at $nominal\n[join $log \n]"
+    }
+
+    foreach entry [lsort -real -index 0 $screened] {
+        lassign $entry area design estimate
+        set report [dict create]
+        set met 1
+        foreach corner [dict get $spec corners] {
+            if {[catch {corner_rows [dict get $fits $corner] $design $spec} rows]} {
+                set met 0
+                lappend log "[dict get $design cell] of area $area: $rows"
+                break
+            }
+            if {$corner eq $nominal} {
+                dict set rows sigma $estimate
+            }
+            set margin [margins $rows $targets]
+            dict set report $corner [dict create rows [dict remove $rows points] margins $margin]
+            if {[worst $margin] < 0.0} {
+                set met 0
+            }
+        }
+        if {$met} {
+            return [dict create design $design area $area report $report screened [llength $screened] log $log]
+        }
+    }
+    error "furrow: no screened candidate meets every target at every corner\n[join $log \n]"
+}
+
+# OUTPUT
+proc furrow::size::write_design {result spec_path fits_dir path} {
+    set design [dict get $result design]
+    set lines {}
+    lappend lines "# Written by furrow size (lib/furrow/size.tcl) from $spec_path on $fits_dir."
+    lappend lines "set design [list [dict create cell [dict get $design cell] m [dict get $design m] m_prime [dict get $design m_prime]]]"
+    foreach key {nmos_unit pmos_unit resistor} {
+        lappend lines "dict set design $key [list [dict get $design $key]]"
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc furrow::size::format_report {result spec_path} {
+    set lines {}
+    set design [dict get $result design]
+    lappend lines "Written by furrow size (lib/furrow/size.tcl) from $spec_path."
+    lappend lines [format "Chosen: m %d, m' %d, nmos unit %s, pmos unit %s, resistor %s, area estimate %.0f um2, %d candidates screened." \
+        [dict get $design m] [dict get $design m_prime] [dict get $design nmos_unit] [dict get $design pmos_unit] \
+        [dict get $design resistor] [dict get $result area] [dict get $result screened]]
+    lappend lines ""
+    lappend lines [format "%-6s %-11s %-11s %-9s %-11s %-12s %-8s" corner "i_low nA" "i_high nA" s_max "headroom V" "supply uA" sigma]
+    dict for {corner entry} [dict get $result report] {
+        set rows [dict get $entry rows]
+        set margins [dict get $entry margins]
+        set sigma [expr {[dict exists $rows sigma] ? [format %.4f [dict get $rows sigma]] : "-"}]
+        lappend lines [format "%-6s %-11.2f %-11.2f %-9.4f %-11.3f %-12.4f %-8s" $corner \
+            [expr {[dict get $rows i_low] * 1e9}] [expr {[dict get $rows i_high] * 1e9}] [dict get $rows s_max] \
+            [dict get $rows headroom] [expr {[dict get $rows supply_current] * 1e6}] $sigma]
+        set text {}
+        dict for {key value} $margins {
+            lappend text [format "%s %+.1f%%" $key [expr {100.0 * $value}]]
+        }
+        lappend lines "       margins: [join $text {, }]"
+    }
+    return [join $lines \n]
+}

@@ -6,7 +6,7 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first two parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), and `furrow solve` solves the reference loop on them (see `doc/solver.rst`). The sizer, netlist writer and calibration are not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), and `furrow solve` solves the reference loop on them (see `doc/solver.rst`). `furrow size` and `furrow netlist` serve plain cores so far, and a plain core they sized tracks ngspice at every corner (see `doc/sizer.rst`). Sizing `wmf_ref` with the tool and the calibration are not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -17,6 +17,8 @@ The first two parts of the tool are built. `furrow fit` fits device parameters f
 | `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
 | `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
 | `make test-solver` | runs the solver's own tests |
+| `bin/furrow size SPEC --out DIR` | sizes a plain core from a spec file and writes `DIR/design.tcl` with a report of each row's margin |
+| `bin/furrow netlist DESIGN --out FILE` | writes a plain core's netlist with repeated unit instances |
 | `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
