@@ -78,8 +78,10 @@ First review
    * - DR9
      - The fault ``m_equals_m_prime`` plants nothing when its build re-sizes or does not rebuild.
      - minor
-     - Its build will run ``furrow netlist`` and ``make layout`` from the patched design file.
-     - Not built yet: ``furrow:fault:m_equals_m_prime`` in ``signoff/pending``.
+     - Its build runs ``furrow netlist`` and ``make layout`` from the patched design file, with no sizing
+       step.
+     - The fault ``m_equals_m_prime`` in ``signoff/wmf_ref.toml`` sets m to m' (both 1) in ``design.tcl``,
+       turns the other M2 slots into dummies, and must fail ``spec:i_out_low``.
 
 Second review
 -------------

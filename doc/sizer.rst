@@ -37,11 +37,16 @@ Tracking proof
 
 ``tests/cases/plain_spec.tcl`` was sized by ``bin/furrow size tests/cases/plain_spec.tcl --out tests/cases/plain_sized`` on 2026-12-25 in 51.2 s, screening 60 of 64 grid points. It chose m = 8, m' = 1, nfet_01v8_lvt units of W/L 2/4, pfet_01v8_lvt units of 1/8 and a res_xhigh_po of 0.69 by 227.9 um (719 kOhm at tt). ``tests/track.test`` sweeps that netlist in ngspice at all five corners from 1.85 down to 1.15 V in 5 mV steps, takes S by the same 5 mV central difference as the solver, and compares I_OUT and S at every 0.1 V from 1.2 to 1.8 V with the solver. The comparison fails past 10% either way. In the run of 2026-12-25 the worst I_OUT error was -0.25% (ss, 1.8 V) and the worst S error -3.3% (fs, 1.5 V).
 
+Benchmark
+---------
+
+``tclsh tools/size_benchmark.tcl`` times a whole sizing run of ``tests/cases/plain_spec.tcl`` and then ngspice DC sweeps of the chosen design, one launch per corner, one after the other. ngspice would need at least one sweep for each of the 64 candidates at the nominal corner and one for each corner of the chosen design. In the run of 2026-12-25 the sizing took 49.4 s, a sweep 3.02 s, so ngspice would need at least 208 s, 4.2 times as long. This is a benchmark, not a timed test.
+
+The fault ``m_equals_m_prime`` sets m to m' in ``cells/wmf_ref/design.tcl`` and rebuilds the netlist with ``furrow netlist`` (which hands ``wmf_ref`` to its generator) and the layout, with no sizing step. In a ``signoff run --only faults`` of 2026-12-25 its ``dc`` runs gave a lowest output of 0.016 to 0.36 nA, and the fault was caught.
+
 Not built yet
 -------------
 
 - Sizing of ``wmf_ref`` (cascodes, series pfet units, trim, bank, start-up) and ``make`` as the sizing job.
-- ``furrow netlist`` for ``wmf_ref`` and the layout drawn from the tool's design file.
-- The fault ``m_equals_m_prime``.
-- The benchmark of a sizing run against ngspice DC sweeps of the same predictions.
+- A netlist writer for full references inside the tool (``furrow netlist`` runs ``cells/wmf_ref/schematic.tcl`` for them), and the layout drawn from a design file that the tool wrote.
 - The same tracking comparison printed for ``wmf_ref``. The solver gives 100.61 nA at tt, 1.5 V and code 16 for the hand-sized design (``doc/solver.rst``).

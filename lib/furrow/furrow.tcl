@@ -54,7 +54,9 @@ commands:
       first. Writes OUT/design.tcl and OUT/size_report.txt.
   netlist DESIGN [--out cells/NAME/NAME.spice]
       Writes the netlist of a design file, with every multi-unit device as
-      repeated unit instances.
+      repeated unit instances. A full reference such as wmf_ref is written
+      by its cell's generator, cells/NAME/schematic.tcl, into the folder
+      --out (cells/ by default).
   help
       Prints this text.}
 }
@@ -254,7 +256,8 @@ proc furrow::command_netlist {arguments} {
     }
     set design [furrow::solve::load_design $path]
     set cell [dict get $design cell]
-    set options [options [lrange $arguments 1 end] [dict create out [file join $root cells $cell $cell.spice]]]
+    set default [expr {[dict exists $design arrays] ? [file join $root cells] : [file join $root cells $cell $cell.spice]}]
+    set options [options [lrange $arguments 1 end] [dict create out $default]]
     puts [furrow::netlist::write $design $path [dict get $options out]]
 }
 

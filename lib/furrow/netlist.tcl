@@ -53,9 +53,16 @@ proc furrow::netlist::plain_core {design source} {
     return "[join $lines \n]\n"
 }
 
+# A full reference (a design with arrays) is written by its cell's own
+# generator, cells/NAME/schematic.tcl, into the folder path.
 proc furrow::netlist::write {design source path} {
     if {[dict exists $design arrays]} {
-        error "furrow: [dict get $design cell] is a full reference; cells/wmf_ref/schematic.tcl writes its netlists"
+        set generator [file join $::furrow::root cells [dict get $design cell] schematic.tcl]
+        if {![file exists $generator]} {
+            error "furrow: [dict get $design cell] has arrays but no generator $generator"
+        }
+        exec [info nameofexecutable] $generator $source $path 2>@1
+        return $path
     }
     set text [plain_core $design $source]
     file mkdir [file dirname $path]
