@@ -4,9 +4,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all schematic rebuilt layout fits test test-solver clean
+.PHONY: all size schematic rebuilt layout fits test test-solver clean
 
-all: schematic layout
+all: size schematic layout
+
+# Sizes wmf_ref from its spec, writes cells/wmf_ref/design.tcl and prints the report
+size:
+	bin/furrow size cells/wmf_ref/spec.tcl
 
 schematic: $(SCHEMATICS)
 

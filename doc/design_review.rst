@@ -36,8 +36,8 @@ First review
        ``tests/fit.test`` holds the fitted V_GS shift from V_SB 0 to 0.1 V to a second ngspice run within
        10%. The solver evaluates M2 at V_SB = I_OUT R, and ``tests/solve.test`` checks that the bulk at vss
        gives at least 5% less current than the bulk at the source, and that the plain core of the
-       feasibility deck comes within 3% of ngspice (0.1% at tt and 1.5 V, ``doc/solver.rst``). The hand
-       sizing of ``wmf_ref`` was set by ngspice runs of the real netlist, with M2's bulk at vss.
+       feasibility deck comes within 3% of ngspice (0.1% at tt and 1.5 V, ``doc/solver.rst``). ``furrow size``
+       now sets the core and trim units of ``wmf_ref`` with M2's bulk at vss.
    * - DR3
      - A trim unit of 1.3% of R(16) misses the 0.80 range bound, and the 1/R law is off by 1.5% at the ends.
      - major

@@ -1,7 +1,7 @@
 Sizer, netlist writer and tracking proof
 ========================================
 
-``furrow size SPEC`` sizes a plain WMF core (Fig. 4 of "Low Current References with Supply Insensitive Biasing", no cascodes, M2's bulk at vss) from a spec file, and ``furrow netlist DESIGN`` writes its netlist. Both serve only plain cores so far. ``wmf_ref``, with its cascodes, trim, bank and start-up, is still sized in ``cells/wmf_ref/design.tcl`` by hand, and its netlists come from ``cells/wmf_ref/schematic.tcl``.
+``furrow size SPEC`` sizes a plain WMF core (Fig. 4 of "Low Current References with Supply Insensitive Biasing", no cascodes, M2's bulk at vss) from a spec file, and ``furrow netlist DESIGN`` writes its netlist. For ``wmf_ref`` the sizer picks the core unit and the trim unit over a small grid, and takes the cascodes, bias, bank, start-up and arrays from the spec's template. ``wmf_ref``'s netlists come from ``cells/wmf_ref/schematic.tcl``, which ``furrow netlist`` runs for it.
 
 Sizing
 ------
@@ -37,6 +37,13 @@ Tracking proof
 
 ``tests/cases/plain_spec.tcl`` was sized by ``bin/furrow size tests/cases/plain_spec.tcl --out tests/cases/plain_sized`` on 2026-12-25 in 51.2 s, screening 60 of 64 grid points. It chose m = 8, m' = 1, nfet_01v8_lvt units of W/L 2/4, pfet_01v8_lvt units of 1/8 and a res_xhigh_po of 0.69 by 227.9 um (719 kOhm at tt). ``tests/track.test`` sweeps that netlist in ngspice at all five corners from 1.85 down to 1.15 V in 5 mV steps, takes S by the same 5 mV central difference as the solver, and compares I_OUT and S at every 0.1 V from 1.2 to 1.8 V with the solver. The comparison fails past 10% either way. In the run of 2026-12-25 the worst I_OUT error was -0.25% (ss, 1.8 V) and the worst S error -3.3% (fs, 1.5 V).
 
+wmf_ref
+-------
+
+``make`` runs ``bin/furrow size cells/wmf_ref/spec.tcl``, which writes ``cells/wmf_ref/design.tcl`` and ``cells/wmf_ref/size_report.txt``, then the netlists and the layout. The grid holds core units of W = 4 and 6 um at L = 8 um, with m = 16, m' = 1 and the pfet unit (W/L 3/20, two in series) fixed, because the arrays of the template are drawn for them. The trim unit is set for 100 nA at tt, 1.5 V and code 16 on a 0.01 um grid, and is R(16)/60 by the template's 45 fixed units. The rows are the core current at code 16 over corners and supply (97 to 103 nA), S (0.03), M2's headroom at 1.2 V (0.05 V), the Pelgrom sigma of the core (0.03) and the supply current (0.7 uA, every pfet unit and the two bias branches).
+
+In the run of 2026-12-25 (6.7 s) the sizer chose core units of W/L 4/8, with a smaller area than 6/8, and a trim unit of 4.68 um. ``tests/size.test`` checks that the sizer writes the committed design file again. On that design ``signoff run signoff/wmf_ref.toml --only drc,lvs,pex,spec`` passed DRC, LVS and extraction of ``wmf_core`` (now 9467 um2) and gave outputs of 100.11 to 100.62 nA at code 16 on the schematic, S up to 0.0071, mismatch sigma/mean of 1.70 to 1.83% and supply current up to 0.564 uA. The sizer's own rows for the core were 99.98 to 100.25 nA and a sigma of 1.1%: its sigma covers the core only, not the bank copies.
+
 Benchmark
 ---------
 
@@ -47,6 +54,6 @@ The fault ``m_equals_m_prime`` sets m to m' in ``cells/wmf_ref/design.tcl`` and 
 Not built yet
 -------------
 
-- Sizing of ``wmf_ref`` (cascodes, series pfet units, trim, bank, start-up) and ``make`` as the sizing job.
+- Sizing of the cascodes, series pfet units, bank and start-up of ``wmf_ref``, and other m and m' (the arrays would have to follow).
 - A netlist writer for full references inside the tool (``furrow netlist`` runs ``cells/wmf_ref/schematic.tcl`` for them), and the layout drawn from a design file that the tool wrote.
-- The same tracking comparison printed for ``wmf_ref``. The solver gives 100.61 nA at tt, 1.5 V and code 16 for the hand-sized design (``doc/solver.rst``).
+- The same tracking comparison over supply and corners printed for ``wmf_ref``. The solver gives 100.17 nA at tt, 1.5 V and code 16 for the earlier hand-sized design (``doc/solver.rst``), against measured outputs of 99.85 to 100.11 nA.

@@ -8,7 +8,7 @@ Loop
 
 The loop follows Fig. 4 and eq. (10) of "Low Current References with Supply Insensitive Biasing", section 3, with every device evaluated by the fitted model of ``doc/fitter.rst`` at its own V_GS, V_DS and V_SB. For a trial I_OUT:
 
-- P1 (m' units) carries I_OUT, which sets V_pg. Without a pfet cascode P1 is a diode and P2 sees V_SD = V_DD - V_ng, so the mirror's lambda at the real V_SD enters I_REF. With the pfet cascode of ``cascode_p`` both halves see the same V_SD.
+- P1 (m' units, or the P1 count of ``pmos_groups``) carries I_OUT, which sets V_pg. Without a pfet cascode P1 is a diode and P2 sees V_SD = V_DD - V_ng, so the mirror's lambda at the real V_SD enters I_REF. With the pfet cascode of ``cascode_p`` both halves see the same V_SD.
 - P2 and M1 meet at V_ng, found by bisection.
 - M2 (m units) has its source at I_OUT R and its bulk at vss (``--bulk source`` ties it to the source, as eq. (13) assumes). Under the nfet cascode of ``cascode_n`` its drain sits at V_vc - V_GS of the cascode, with V_vc the sum of the two bias diodes' V_GS at the bias current.
 - The residual is ln(I_M2 / I_OUT).
@@ -47,7 +47,7 @@ Checks
    * - eq. (20) against eq. (18) applied to eq. (15)
      - within 2%, because eq. (20) is first order in lambda
 
-The ngspice figures come from the deck in ``tests/fixtures/wmf_core.sp`` with measurements at 1.5 V added, run at tt on 2026-12-25. On ``cells/wmf_ref/design.tcl`` at code 16 and 1.5 V the solver gives 100.61 nA at tt (100.52 to 100.71 nA over the five corners), while signoff's ``dc`` bench measured outputs of 99.85 to 100.11 nA at tt on the schematic in the clean-clone CI run of commit 59040fc.
+The ngspice figures come from the deck in ``tests/fixtures/wmf_core.sp`` with measurements at 1.5 V added, run at tt on 2026-12-25. On ``cells/wmf_ref/design.tcl`` at code 16 and 1.5 V the solver gives a core current of 100.17 nA at tt (100.07 to 100.27 nA over the five corners), while signoff's ``dc`` bench measured outputs of 99.85 to 100.11 nA at tt on the schematic in the clean-clone CI run of commit 59040fc. The design's pfet groups set the mirror's units: P1 and P2 are two units each.
 
 One supply point of the plain core takes 0.23 s and about 18,000 device evaluations on this machine, and a point with its S takes three of these.
 

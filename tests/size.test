@@ -88,6 +88,19 @@ test size-none-meets {a target that no candidate meets fails, naming the cause} 
     string match "*no screened candidate meets every target*" $message
 } -result 1
 
+# THE COMMITTED DESIGN
+test size-wmf-ref-committed {furrow size on cells/wmf_ref/spec.tcl writes the committed design file} -body {
+    set out [file join $scratch wmf_ref]
+    exec [info nameofexecutable] [file join $root bin furrow] size [file join cells wmf_ref spec.tcl] --out $out
+    set channel [open [file join $out design.tcl] r]
+    set fresh [read $channel]
+    close $channel
+    set channel [open [file join $root cells wmf_ref design.tcl] r]
+    set committed [read $channel]
+    close $channel
+    expr {$fresh eq $committed}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

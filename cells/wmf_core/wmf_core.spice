@@ -1,50 +1,50 @@
 * Written by cells/wmf_ref/schematic.tcl from cells/wmf_ref/design.tcl. Core, cascode bias and start-up.
 .subckt wmf_core vdd vss s nd vc isrc0 isrc1
-XM1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_0 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_1 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_2 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_3 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_4 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_5 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_6 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_7 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_8 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_9 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_10 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_11 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_12 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_13 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_14 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XM2_15 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_6 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_7 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_8 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_9 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_10 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_11 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_12 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_13 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_14 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_15 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_16 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_17 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_18 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_19 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_20 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_21 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_22 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_23 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_24 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_25 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_26 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
-XMD_27 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
+XM1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_0 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_1 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_2 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_3 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_4 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_5 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_6 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_7 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_8 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_9 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_10 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_11 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_12 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_13 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_14 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XM2_15 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_6 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_7 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_8 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_9 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_10 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_11 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_12 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_13 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_14 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_15 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_16 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_17 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_18 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_19 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_20 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_21 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_22 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_23 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_24 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_25 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_26 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+XMD_27 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
 XM2C pg vc x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
 XMCD_0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
 XMCD_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4

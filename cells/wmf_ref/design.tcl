@@ -1,23 +1,12 @@
-# Sizes come from calculation on the feasibility data and ngspice runs at tt, ss, ff, sf and fs.
-# furrow size takes this file over once the sizer exists.
-
-set design [dict create cell wmf_ref target 100e-9 m 16 m_prime 1]
-
-# CORE
-dict set design nmos_unit {type nfet_01v8_lvt w 6 l 8}
+# Written by furrow size (lib/furrow/size.tcl) from cells/wmf_ref/spec.tcl on fits/sky130.
+set design {cell wmf_ref target 100e-9 m 16 m_prime 1}
+dict set design nmos_unit {type nfet_01v8_lvt w 4 l 8}
+dict set design pmos_unit {type pfet_01v8_lvt series 2 current 50e-9 w 3 l 20}
 dict set design cascode_n {type nfet_01v8_lvt w 4 l 4}
 dict set design cascode_p {type pfet_01v8_lvt w 4 l 2}
-
-# PMOS MIRROR AND BANK COPIES
-# One unit is two devices in series and carries 50 nA.
-dict set design pmos_unit {type pfet_01v8_lvt w 3 l 20 series 2 current 50e-9}
 dict set design pmos_groups {P1 2 P2 2 PS0 2 PS1 2 PF 2}
-
-# SINK BANK
 dict set design sink_unit {type nfet_01v8_lvt w 4 l 20 series 2}
 dict set design sink_groups {ND 2 NS0 2 NS1 2}
-
-# CASCODE BIAS
 dict set design bias {
     pvc {type pfet_01v8_lvt w 1.5 l 20 series 2}
     nb2 {type nfet_01v8_lvt w 1 l 4}
@@ -25,8 +14,6 @@ dict set design bias {
     npc {type nfet_01v8_lvt w 16 l 4}
     pb  {type pfet_01v8_lvt w 0.42 l 20}
 }
-
-# START-UP
 dict set design startup {
     pj   {type pfet_01v8_lvt w 0.42 l 20 series 2}
     ns   {type nfet_01v8_lvt w 8 l 0.5}
@@ -35,18 +22,7 @@ dict set design startup {
     cjb  {type nfet_01v8_lvt w 5 l 5}
     nsu  {type nfet_01v8 w 1 l 0.5}
 }
-
-# TRIM
-# Code 16 leaves 15 trim units in, so R(16) = 60 units and one unit is R(16)/60.
-dict set design trim {
-    unit {type res_xhigh_po_0p69 l 4.54}
-    fixed 45
-    bits 5
-    switch {type nfet_01v8 w 8 l 0.15}
-}
-
-# ARRAYS
-# Slot names are groups, D is a dummy. A ring of dummies is added around each array.
+dict set design trim {unit {type res_xhigh_po_0p69 l 4.68} fixed 45 bits 5 switch {type nfet_01v8 w 8 l 0.15}}
 dict set design arrays {
     core_n {
         unit nmos_unit

@@ -33,11 +33,17 @@ proc furrow::size::candidates {spec} {
                 foreach ln [dict get $grid nmos l] {
                     foreach wp [dict get $grid pmos w] {
                         foreach lp [dict get $grid pmos l] {
-                            set design [dict create cell [dict get $spec cell] m $m m_prime $m_prime]
+                            set design [dict create cell [dict get $spec cell] target [dict get $spec target] \
+                                m $m m_prime $m_prime]
                             dict set design nmos_unit [dict create type [dict get $grid nmos type] w $wn l $ln]
-                            dict set design pmos_unit [dict create type [dict get $grid pmos type] w $wp l $lp]
-                            dict set design resistor [dict create type [dict get $grid resistor type] \
-                                w [dict get $grid resistor w] l 100.0]
+                            dict set design pmos_unit [dict merge [dict remove [dict get $grid pmos] w l] \
+                                [dict create w $wp l $lp]]
+                            if {[dict exists $spec template]} {
+                                set design [dict merge $design [dict get $spec template]]
+                            } else {
+                                dict set design resistor [dict create type [dict get $grid resistor type] \
+                                    w [dict get $grid resistor w] l 100.0]
+                            }
                             lappend result $design
                         }
                     }
@@ -55,6 +61,7 @@ proc furrow::size::fit_resistor {fit design spec} {
     set target [dict get $spec target]
     set vdd [dict get $spec nominal vdd]
     set guess ""
+    set tried [dict create]
     for {set step 0} {$step < $r_steps} {incr step} {
         set options [furrow::solve::options $fit $design]
         if {$guess eq ""} {
@@ -64,6 +71,20 @@ proc furrow::size::fit_resistor {fit design spec} {
         }
         set guess [dict get $op i_out]
         set ratio [expr {$guess / $target}]
+        if {[dict exists $design trim]} {
+            # The trim unit is drawn on a 0.01 um grid, so the search can swing
+            # between two lengths: it then keeps the nearer of them.
+            set current [format %.2f [dict get $design trim unit l]]
+            dict set tried $current [expr {abs($ratio - 1.0)}]
+            set length [format %.2f [expr {round($current * $ratio * 100.0) / 100.0}]]
+            if {[dict exists $tried $length]} {
+                set best [lindex [lsort -real -stride 2 -index 1 $tried] 0]
+                dict set design trim unit l $best
+                return $design
+            }
+            dict set design trim unit l $length
+            continue
+        }
         if {abs($ratio - 1.0) < 1e-4} {
             return $design
         }
@@ -109,14 +130,23 @@ proc furrow::size::sigma {fit design op} {
     return [expr {$loop / ([dict get $op i_out] * [furrow::solve::resistance $fit $design 16 1.5])}]
 }
 
-# Gate area of every device times two, and the resistor's length times 2 um
+# Gate area of the core and mirror units times two, and the resistor's
+# length times 2 um (all trim units, where the design has a trim)
 proc furrow::size::area {design} {
     set n_unit [dict get $design nmos_unit]
     set p_unit [dict get $design pmos_unit]
     set series [expr {[dict exists $p_unit series] ? [dict get $p_unit series] : 1}]
+    set p_count [expr {[dict exists $design pmos_groups] ? [tcl::mathop::+ {*}[dict values [dict get $design pmos_groups]]] \
+        : [dict get $design m_prime] + 1}]
     set gates [expr {([dict get $design m] + 1) * [dict get $n_unit w] * [dict get $n_unit l] \
-        + ([dict get $design m_prime] + 1) * $series * [dict get $p_unit w] * [dict get $p_unit l]}]
-    return [expr {2.0 * $gates + 2.0 * [dict get $design resistor l]}]
+        + $p_count * $series * [dict get $p_unit w] * [dict get $p_unit l]}]
+    if {[dict exists $design trim]} {
+        set trim [dict get $design trim]
+        set length [expr {([dict get $trim fixed] + (1 << [dict get $trim bits]) - 1) * [dict get $trim unit l]}]
+    } else {
+        set length [dict get $design resistor l]
+    }
+    return [expr {2.0 * $gates + 2.0 * $length}]
 }
 
 # Every row at one corner over the supply range
@@ -127,12 +157,22 @@ proc furrow::size::corner_rows {fit design spec} {
     set currents [lmap point $points {dict get $point i_out}]
     set sensitivities [lmap point $points {dict get $point s}]
     set first [lindex $points 0]
-    set supply [expr {max(0.0, [tcl::mathfunc::max {*}[lmap point $points {
-        expr {[dict get $point i_out] + [dict get $point i_ref]}
-    }]])}]
+    set supply [tcl::mathfunc::max {*}[lmap point $points {supply_current $design $point}]]
     return [dict create i_low [tcl::mathfunc::min {*}$currents] i_high [tcl::mathfunc::max {*}$currents] \
         s_max [tcl::mathfunc::max {*}$sensitivities] headroom [headroom $fit $design $first] \
         supply_current $supply points $points]
+}
+
+# The core's two branches, or, where the design has pfet groups, every pfet
+# unit at the P1 unit current and the two bias branches fed by the pvc copy
+proc furrow::size::supply_current {design point} {
+    if {![dict exists $design pmos_groups P1]} {
+        return [expr {[dict get $point i_out] + [dict get $point i_ref]}]
+    }
+    set unit [expr {[dict get $point i_out] / [dict get $design pmos_groups P1]}]
+    set units [tcl::mathop::+ {*}[dict values [dict get $design pmos_groups]]]
+    set bias [expr {$unit * [dict get $design bias pvc w] / [dict get $design pmos_unit w]}]
+    return [expr {$unit * $units + 2.0 * $bias}]
 }
 
 # Margin of a row: positive where the row is met, as a fraction of its limit
@@ -218,9 +258,15 @@ proc furrow::size::write_design {result spec_path fits_dir path} {
     set design [dict get $result design]
     set lines {}
     lappend lines "# Written by furrow size (lib/furrow/size.tcl) from $spec_path on $fits_dir."
-    lappend lines "set design [list [dict create cell [dict get $design cell] m [dict get $design m] m_prime [dict get $design m_prime]]]"
-    foreach key {nmos_unit pmos_unit resistor} {
-        lappend lines "dict set design $key [list [dict get $design $key]]"
+    set head [dict create cell [dict get $design cell]]
+    foreach key {target m m_prime} {
+        if {[dict exists $design $key]} {
+            dict set head $key [dict get $design $key]
+        }
+    }
+    lappend lines "set design [list $head]"
+    dict for {key value} [dict remove $design cell target m m_prime] {
+        lappend lines "dict set design $key [list $value]"
     }
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -232,9 +278,10 @@ proc furrow::size::format_report {result spec_path} {
     set lines {}
     set design [dict get $result design]
     lappend lines "Written by furrow size (lib/furrow/size.tcl) from $spec_path."
+    set resistor [expr {[dict exists $design trim] ? "trim unit [dict get $design trim unit]" : [dict get $design resistor]}]
     lappend lines [format "Chosen: m %d, m' %d, nmos unit %s, pmos unit %s, resistor %s, area estimate %.0f um2, %d candidates screened." \
         [dict get $design m] [dict get $design m_prime] [dict get $design nmos_unit] [dict get $design pmos_unit] \
-        [dict get $design resistor] [dict get $result area] [dict get $result screened]]
+        $resistor [dict get $result area] [dict get $result screened]]
     lappend lines ""
     lappend lines [format "%-6s %-11s %-11s %-9s %-11s %-12s %-8s" corner "i_low nA" "i_high nA" s_max "headroom V" "supply uA" sigma]
     dict for {corner entry} [dict get $result report] {

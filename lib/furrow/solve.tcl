@@ -187,10 +187,13 @@ proc furrow::solve::operating_point {fit design vdd i_out options} {
     set p_unit [dict get $design pmos_unit]
     set r [dict get $options resistance]
 
-    # P1 carries I_OUT in m' units. With a pfet cascode both mirror halves see
-    # the same V_SD, otherwise P1 is a diode and P2's V_SD is V_DD - V_ng.
+    # P1 carries I_OUT in m' units, P2 feeds M1 from one (or from the unit
+    # counts of pmos_groups, where the design has them). With a pfet cascode
+    # both mirror halves see the same V_SD, otherwise P1 is a diode and P2's
+    # V_SD is V_DD - V_ng.
+    lassign [mirror_units $design] p1_units p2_units
     set p_cascode [dict exists $design cascode_p]
-    set unit_current [expr {$i_out / $m_prime}]
+    set unit_current [expr {$i_out / $p1_units}]
     set v_sg [gate_for $fit $p_unit $unit_current furrow::solve::same 0.0]
     set v_pg [expr {$vdd - $v_sg}]
 
@@ -201,7 +204,7 @@ proc furrow::solve::operating_point {fit design vdd i_out options} {
     for {set step 0} {$step < $bisection_steps} {incr step} {
         set v_ng [expr {($low + $high) / 2.0}]
         set v_sd2 [expr {$p_cascode ? $v_sg : $vdd - $v_ng}]
-        set i_ref [device_current $fit $p_unit $v_sg $v_sd2 0.0]
+        set i_ref [expr {$p2_units * [device_current $fit $p_unit $v_sg $v_sd2 0.0]}]
         if {[device_current $fit $m1 $v_ng $v_ng 0.0] < $i_ref} {
             set low $v_ng
         } else {
@@ -228,13 +231,20 @@ proc furrow::solve::operating_point {fit design vdd i_out options} {
         residual [expr {log($i_m2 / $i_out)}]]
 }
 
+proc furrow::solve::mirror_units {design} {
+    if {[dict exists $design pmos_groups P1] && [dict exists $design pmos_groups P2]} {
+        return [list [dict get $design pmos_groups P1] [dict get $design pmos_groups P2]]
+    }
+    return [list [dict get $design m_prime] 1]
+}
+
 # M2's drain under the nfet cascode, whose gate sits at the bias diodes'
 # V_GS sum for the bias current (a copy of the pfet unit current)
 proc furrow::solve::cascode_drain {fit design vdd i_out v_pg options} {
     set bias [dict get $design bias]
     set cascode [dict get $design cascode_n]
     set p_unit [dict get $design pmos_unit]
-    set i_bias [expr {$i_out / [dict get $design m_prime] * [dict get $bias pvc w] / [dict get $p_unit w]}]
+    set i_bias [expr {$i_out / [lindex [mirror_units $design] 0] * [dict get $bias pvc w] / [dict get $p_unit w]}]
     set v_nb1 [gate_for $fit [dict get $bias nb1] $i_bias furrow::solve::same 0.0]
     set v_nb2 [gate_for $fit [dict get $bias nb2] $i_bias furrow::solve::same $v_nb1]
     set v_vc [expr {$v_nb1 + $v_nb2}]
@@ -376,11 +386,12 @@ proc furrow::solve::regions {fit design op} {
     set n_unit [dict get $design nmos_unit]
     set m1 [expr {[dict exists $design m1_unit] ? [dict get $design m1_unit] : $n_unit}]
     set p_unit [dict get $design pmos_unit]
+    lassign [mirror_units $design] p1_units p2_units
     set result [dict create \
         M1 [region [inversion $fit $m1 [dict get $op i_ref]]] \
         M2 [region [inversion $fit $n_unit [expr {$i_out / $m}]]] \
-        P1 [region [inversion $fit $p_unit [expr {$i_out / $m_prime}]]] \
-        P2 [region [inversion $fit $p_unit [dict get $op i_ref]]]]
+        P1 [region [inversion $fit $p_unit [expr {$i_out / $p1_units}]]] \
+        P2 [region [inversion $fit $p_unit [expr {[dict get $op i_ref] / $p2_units}]]]]
     if {[dict exists $design cascode_n]} {
         dict set result M2C [region [inversion $fit [dict get $design cascode_n] $i_out]]
     }

@@ -1,0 +1,81 @@
+# Default spec of wmf_ref for furrow size. The sizer picks the core units and
+# the trim unit; the template carries the rest of the design unchanged.
+
+set spec [dict create cell wmf_ref target 100e-9 corners {tt ss ff sf fs}]
+dict set spec nominal {corner tt vdd 1.5}
+dict set spec vdd {1.2 1.8 0.1}
+
+# DESIGN TARGETS
+# Untrimmed core current at code 16 over corners and supply, and the other
+# rows of the core as the solver sees them.
+dict set spec targets {i_low 97e-9 i_high 103e-9 s_max 0.03 headroom 0.05 sigma 0.03 supply_current 0.7e-6}
+
+# GRID
+dict set spec grid {
+    m {16}
+    m_prime {1}
+    nmos {type nfet_01v8_lvt w {4 6} l {8}}
+    pmos {type pfet_01v8_lvt w {3} l {20} series 2 current 50e-9}
+}
+
+# TEMPLATE
+dict set spec template cascode_n {type nfet_01v8_lvt w 4 l 4}
+dict set spec template cascode_p {type pfet_01v8_lvt w 4 l 2}
+dict set spec template pmos_groups {P1 2 P2 2 PS0 2 PS1 2 PF 2}
+dict set spec template sink_unit {type nfet_01v8_lvt w 4 l 20 series 2}
+dict set spec template sink_groups {ND 2 NS0 2 NS1 2}
+
+# CASCODE BIAS
+dict set spec template bias {
+    pvc {type pfet_01v8_lvt w 1.5 l 20 series 2}
+    nb2 {type nfet_01v8_lvt w 1 l 4}
+    nb1 {type nfet_01v8_lvt w 16 l 4}
+    npc {type nfet_01v8_lvt w 16 l 4}
+    pb  {type pfet_01v8_lvt w 0.42 l 20}
+}
+
+# START-UP
+dict set spec template startup {
+    pj   {type pfet_01v8_lvt w 0.42 l 20 series 2}
+    ns   {type nfet_01v8_lvt w 8 l 0.5}
+    pinv {type pfet_01v8_lvt w 0.42 l 8}
+    ninv {type nfet_01v8_lvt w 0.42 l 1}
+    cjb  {type nfet_01v8_lvt w 5 l 5}
+    nsu  {type nfet_01v8 w 1 l 0.5}
+}
+
+# TRIM
+# Code 16 leaves 15 trim units in, so R(16) = 60 units and one unit is R(16)/60.
+dict set spec template trim {
+    unit {type res_xhigh_po_0p69 l 4.54}
+    fixed 45
+    bits 5
+    switch {type nfet_01v8 w 8 l 0.15}
+}
+
+# ARRAYS
+# Slot names are groups, D is a dummy. A ring of dummies is added around each array.
+dict set spec template arrays {
+    core_n {
+        unit nmos_unit
+        rows {
+            {D  M2 M2 M2 M2 M2 D}
+            {M2 M2 M2 M1 M2 M2 M2}
+            {D  M2 M2 M2 M2 M2 D}
+        }
+    }
+    mirror_p {
+        unit pmos_unit
+        rows {
+            {P1 P2 PS0 PS1 PF}
+            {PF PS1 PS0 P2 P1}
+        }
+    }
+    sink_n {
+        unit sink_unit
+        rows {
+            {ND NS0 NS1}
+            {NS1 NS0 ND}
+        }
+    }
+}

@@ -6,13 +6,13 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), and `furrow solve` solves the reference loop on them (see `doc/solver.rst`). `furrow size` and `furrow netlist` serve plain cores so far, and a plain core they sized tracks ngspice at every corner (see `doc/sizer.rst`). Sizing `wmf_ref` with the tool and the calibration are not built yet. The sizes of `wmf_ref` were set by hand calculation and ngspice runs, and are kept in one design file, `cells/wmf_ref/design.tcl`, that the schematic generator and the layout script both read. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and the schematic generator and the layout script both read it. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only, and the calibration routine is not built yet. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | writes the netlists from `design.tcl` and draws the layout of `wmf_core` into `build/` |
+| `make` | sizes `wmf_ref` from `cells/wmf_ref/spec.tcl` (writing `design.tcl` and printing the report), writes the netlists and draws the layout of `wmf_core` into `build/` |
 | `make test` | runs the tests of benches, tools and fits, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
 | `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
 | `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
