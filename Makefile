@@ -14,12 +14,12 @@ size:
 
 schematic: $(SCHEMATICS)
 
-$(SCHEMATICS) &: cells/wmf_ref/design.tcl cells/wmf_ref/schematic.tcl
-	tclsh cells/wmf_ref/schematic.tcl
+$(SCHEMATICS) &: cells/wmf_ref/design.tcl lib/furrow/netlist.tcl
+	bin/furrow netlist cells/wmf_ref/design.tcl
 
 # Rebuilt copies that signoff holds the committed netlists to
 rebuilt:
-	tclsh cells/wmf_ref/schematic.tcl cells/wmf_ref/design.tcl build/schematic
+	bin/furrow netlist cells/wmf_ref/design.tcl --out build/schematic
 
 layout: build/wmf_core/wmf_core.gds
 

@@ -50,8 +50,9 @@ First review
      - ``m=`` on a kit device gives all units one mismatch draw, about twice the true sigma of a pair.
      - major
      - Every multi-unit device of the schematic is written as repeated unit instances, no ``m=``.
-     - The ``mc`` bench on the netlist as written. The netlist writer's own Monte Carlo test comes with
-       ``furrow:netlist_writer``.
+     - The ``mc`` bench on the netlist as written. ``tests/netlist.test`` runs 200 mismatch draws of a
+       4-unit diode written with ``m=`` and as four instances, and holds their sigma ratio near 2 (1.83 in
+       the run of 2026-12-25).
    * - DR5
      - A current-limited 60 nA kick gave t90 of 68 to 90 us at code 0 and 1.2 V.
      - blocker

@@ -1,7 +1,7 @@
 Sizer, netlist writer and tracking proof
 ========================================
 
-``furrow size SPEC`` sizes a plain WMF core (Fig. 4 of "Low Current References with Supply Insensitive Biasing", no cascodes, M2's bulk at vss) from a spec file, and ``furrow netlist DESIGN`` writes its netlist. For ``wmf_ref`` the sizer picks the core unit and the trim unit over a small grid, and takes the cascodes, bias, bank, start-up and arrays from the spec's template. ``wmf_ref``'s netlists come from ``cells/wmf_ref/schematic.tcl``, which ``furrow netlist`` runs for it.
+``furrow size SPEC`` sizes a plain WMF core (Fig. 4 of "Low Current References with Supply Insensitive Biasing", no cascodes, M2's bulk at vss) from a spec file, and ``furrow netlist DESIGN`` writes its netlist. For ``wmf_ref`` the sizer picks the core unit and the trim unit over a small grid, and takes the cascodes, bias, bank, start-up and arrays from the spec's template. ``furrow netlist`` writes the four cells of ``wmf_ref`` (``wmf_core``, ``wmf_trim``, ``wmf_sink`` and the top level) as well.
 
 Sizing
 ------
@@ -30,12 +30,14 @@ The survivors, smallest first, are solved at every corner over the supply range.
    * - sigma
      - offset of M1 against the M2 array and of the pfet mirror, turned into dI / I = dV / (I_OUT R), nominal corner only
 
-The netlist writer puts every multi-unit device down as repeated unit instances, never with ``m=``. ``tests/netlist.test`` runs 200 mismatch draws of a 4-unit diode in both forms. In the run of 2026-12-25 the ``m=`` form had a sigma of 2.35 mV and the four instances 1.29 mV, a ratio of 1.83, where 2 is expected.
+The netlist writer puts every multi-unit device down as repeated unit instances, never with ``m=``, for plain cores and for ``wmf_ref``. ``tests/netlist.test`` runs 200 mismatch draws of a 4-unit diode in both forms. In the run of 2026-12-25 the ``m=`` form had a sigma of 2.35 mV and the four instances 1.29 mV, a ratio of 1.83, where 2 is expected.
 
 Tracking proof
 --------------
 
 ``tests/cases/plain_spec.tcl`` was sized by ``bin/furrow size tests/cases/plain_spec.tcl --out tests/cases/plain_sized`` on 2026-12-25 in 51.2 s, screening 60 of 64 grid points. It chose m = 8, m' = 1, nfet_01v8_lvt units of W/L 2/4, pfet_01v8_lvt units of 1/8 and a res_xhigh_po of 0.69 by 227.9 um (719 kOhm at tt). ``tests/track.test`` sweeps that netlist in ngspice at all five corners from 1.85 down to 1.15 V in 5 mV steps, takes S by the same 5 mV central difference as the solver, and compares I_OUT and S at every 0.1 V from 1.2 to 1.8 V with the solver. The comparison fails past 10% either way. In the run of 2026-12-25 the worst I_OUT error was -0.25% (ss, 1.8 V) and the worst S error -3.3% (fs, 1.5 V).
+
+The same test prints the comparison for ``wmf_ref`` as a figure, not a gate: the solver's core current at code 16 against the ``isrc0`` copy of the schematic, swept the same way at every corner. The copy's S includes the bank mirror and its cascode, so only the current is compared. In the run of 2026-12-25 the worst error was -0.39% (ff, 1.8 V).
 
 wmf_ref
 -------
@@ -49,11 +51,10 @@ Benchmark
 
 ``tclsh tools/size_benchmark.tcl`` times a whole sizing run of ``tests/cases/plain_spec.tcl`` and then ngspice DC sweeps of the chosen design, one launch per corner, one after the other. ngspice would need at least one sweep for each of the 64 candidates at the nominal corner and one for each corner of the chosen design. In the run of 2026-12-25 the sizing took 49.4 s, a sweep 3.02 s, so ngspice would need at least 208 s, 4.2 times as long. This is a benchmark, not a timed test.
 
-The fault ``m_equals_m_prime`` sets m to m' in ``cells/wmf_ref/design.tcl`` and rebuilds the netlist with ``furrow netlist`` (which hands ``wmf_ref`` to its generator) and the layout, with no sizing step. In a ``signoff run --only faults`` of 2026-12-25 its ``dc`` runs gave a lowest output of 0.016 to 0.36 nA, and the fault was caught.
+The fault ``m_equals_m_prime`` sets m to m' in ``cells/wmf_ref/design.tcl`` and rebuilds the netlists with ``furrow netlist`` and the layout, with no sizing step. In a ``signoff run --only faults`` of 2026-12-25 its ``dc`` runs gave a lowest output of 0.016 to 0.36 nA, and the fault was caught.
 
 Not built yet
 -------------
 
 - Sizing of the cascodes, series pfet units, bank and start-up of ``wmf_ref``, and other m and m' (the arrays would have to follow).
-- A netlist writer for full references inside the tool (``furrow netlist`` runs ``cells/wmf_ref/schematic.tcl`` for them), and the layout drawn from a design file that the tool wrote.
-- The same tracking comparison over supply and corners printed for ``wmf_ref``. The solver gives 100.17 nA at tt, 1.5 V and code 16 for the earlier hand-sized design (``doc/solver.rst``), against measured outputs of 99.85 to 100.11 nA.
+

@@ -34,7 +34,7 @@ test netlist-series {a stack of two is two instances joined by an inner node} -b
     set design [dict create cell stack m 2 m_prime 1 nmos_unit {type nfet_01v8_lvt w 2 l 4} \
         pmos_unit {type pfet_01v8_lvt w 1 l 8 series 2} resistor {type res_xhigh_po w 0.69 l 100}]
     set text [furrow::netlist::plain_core $design test]
-    list [regexp {XP2_0 ng pg P2_n0 vdd } $text] [regexp {XP2_1 P2_n0 pg vdd vdd } $text]
+    list [regexp {XP2_0 P2_s0 pg vdd vdd } $text] [regexp {XP2_1 ng pg P2_s0 vdd } $text]
 } -result {1 1}
 
 test netlist-first-line {the netlist's first line names its generator and design} -body {
@@ -47,6 +47,21 @@ test netlist-cascode-refused {a design with cascodes is refused by the plain-cor
         pmos_unit {type pfet_01v8_lvt w 1 l 8} resistor {type res_xhigh_po w 0.69 l 100} cascode_n {}]
     catch {furrow::netlist::plain_core $design test} message
     string match "*cascodes*" $message
+} -result 1
+
+test netlist-wmf-ref {furrow netlist writes the committed netlists of wmf_ref} -body {
+    set out [file join $scratch wmf_ref]
+    exec [info nameofexecutable] [file join $root bin furrow] netlist [file join cells wmf_ref design.tcl] --out $out
+    lmap cell {wmf_core wmf_trim wmf_sink wmf_ref} {
+        expr {[read_text [file join $out $cell $cell.spice]] eq [read_text [file join $root cells $cell $cell.spice]]}
+    }
+} -result {1 1 1 1}
+
+test netlist-wmf-ref-slots {a core array that does not hold m M2 units is refused} -body {
+    set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
+    dict set design m 8
+    catch {furrow::netlist::reference $design test [file join $scratch bad]} message
+    string match "*core_n must hold one M1 and m = 8 M2 units*" $message
 } -result 1
 
 # THE WRITER'S RULE

@@ -141,6 +141,63 @@ test track-proof {the sized plain core's I_OUT and S track ngspice within 10% fr
     list $failures [expr {abs([dict get $worst i_out error]) < 0.10}]
 } -result {{} 1}
 
+# THE SAME COMPARISON ON WMF_REF
+# A figure, not a gate: the solver's core current against the isrc0 copy of
+# the schematic at code 16. The copy's S includes the bank mirror, so only the
+# current is comparable.
+set reference_design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
+set reference_predicted [dict create]
+set jobs {}
+set cells_text ""
+foreach cell {wmf_core wmf_trim wmf_sink wmf_ref} {
+    set channel [open [file join $root cells $cell $cell.spice] r]
+    append cells_text [read $channel]
+    close $channel
+}
+foreach corner $corners {
+    set fit [furrow::fit::load [file join $root fits sky130] $corner]
+    set options [furrow::solve::options $fit $reference_design]
+    set points [furrow::solve::sweep $fit $reference_design 1.2 1.8 0.1 $options near]
+    dict set reference_predicted $corner [lmap point $points {list [dict get $point vdd] [dict get $point i_out] [dict get $point s]}]
+    set dir [file join $scratch wmf_ref $corner]
+    file mkdir $dir
+    set channel [open [file join $dir corner.lib] w]
+    puts $channel ".lib \"$library\" $corner"
+    close $channel
+    set channel [open [file join $dir cells.sp] w]
+    puts $channel $cells_text
+    close $channel
+    file copy -force [file join $root tests cases track_wmf_ref.sp] $dir
+    lappend jobs [list $corner $dir {ngspice -b track_wmf_ref.sp -o ngspice.out}]
+}
+set reference_failures [furrow::run::batch $jobs [furrow::cpu_count]]
+
+test track-wmf-ref-figure {the solver's core current against wmf_ref's isrc0 at every corner, printed} -body {
+    set measured [dict create]
+    foreach corner $corners {
+        set rows [furrow::fit::read_table [file join $scratch wmf_ref $corner track.dat] {v-sweep iout} "wmf_ref tracking"]
+        set currents [dict create]
+        foreach row $rows {
+            dict set currents [format %.3f [lindex $row 0]] [lindex $row 1]
+        }
+        set points {}
+        foreach point [dict get $reference_predicted $corner] {
+            set vdd [lindex $point 0]
+            lappend points [list $vdd [dict get $currents [format %.3f $vdd]] [lindex $point 2]]
+        }
+        dict set measured $corner $points
+    }
+    # S is compared with itself here, so that only the current sets the worst error
+    set worst [furrow::track::compare $reference_predicted $measured 1.0]
+    set line [format "wmf_ref: worst core current error %+.2f%% at %s and %s V over 1.2 to 1.8 V and five corners" \
+        [expr {100.0 * [dict get $worst i_out error]}] [dict get $worst i_out corner] [dict get $worst i_out vdd]]
+    puts $line
+    set channel [open [file join $scratch wmf_ref.txt] w]
+    puts $channel $line
+    close $channel
+    list $reference_failures [dict size $measured]
+} -result {{} 5}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

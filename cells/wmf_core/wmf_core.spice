@@ -1,4 +1,4 @@
-* Written by cells/wmf_ref/schematic.tcl from cells/wmf_ref/design.tcl. Core, cascode bias and start-up.
+* Written by furrow netlist (lib/furrow/netlist.tcl) from cells/wmf_ref/design.tcl. Core, cascode bias and start-up.
 .subckt wmf_core vdd vss s nd vc isrc0 isrc1
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8
 XM2_0 x ng s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8

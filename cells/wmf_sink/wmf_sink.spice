@@ -1,4 +1,4 @@
-* Written by cells/wmf_ref/schematic.tcl from cells/wmf_ref/design.tcl. Sink bank.
+* Written by furrow netlist (lib/furrow/netlist.tcl) from cells/wmf_ref/design.tcl. Sink bank.
 .subckt wmf_sink vss nd vc isnk0 isnk1
 XND_0_0 ND_0_s0 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20
 XND_0_1 xd nd ND_0_s0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20

@@ -1,4 +1,4 @@
-* Written by cells/wmf_ref/schematic.tcl from cells/wmf_ref/design.tcl. Resistor and trim.
+* Written by furrow netlist (lib/furrow/netlist.tcl) from cells/wmf_ref/design.tcl. Resistor and trim.
 .subckt wmf_trim s vss trim4 trim3 trim2 trim1 trim0
 XRF_0 s r0 vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
 XRF_1 r0 r1 vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68

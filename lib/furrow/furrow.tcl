@@ -52,11 +52,11 @@ commands:
       core from a spec file: screening at the nominal corner and supply, then
       every corner over the supply range for the survivors, smallest area
       first. Writes OUT/design.tcl and OUT/size_report.txt.
-  netlist DESIGN [--out cells/NAME/NAME.spice]
-      Writes the netlist of a design file, with every multi-unit device as
-      repeated unit instances. A full reference such as wmf_ref is written
-      by its cell's generator, cells/NAME/schematic.tcl, into the folder
-      --out (cells/ by default).
+  netlist DESIGN [--out PATH]
+      Writes the netlists of a design file, with every multi-unit device as
+      repeated unit instances: the four cells of a full reference such as
+      wmf_ref under the folder PATH (cells/ by default), or a plain core to
+      the file PATH (cells/NAME/NAME.spice by default).
   help
       Prints this text.}
 }

@@ -2,21 +2,71 @@ namespace eval furrow::netlist {
     variable prefix sky130_fd_pr__
 }
 
-# One unit between drain and source: a single device, or a stack of equal
-# devices with inner nodes named after the unit
-proc furrow::netlist::unit {name drain gate source bulk entry} {
+proc furrow::netlist::need {dict args} {
+    if {![dict exists $dict {*}$args]} {
+        error "furrow: the design has no [join $args .]"
+    }
+    return [dict get $dict {*}$args]
+}
+
+# One device, or a series stack of equal devices from the source up
+proc furrow::netlist::device {name drain gate source bulk spec} {
     variable prefix
-    set series [expr {[dict exists $entry series] ? [dict get $entry series] : 1}]
-    set model "$prefix[dict get $entry type] w=[dict get $entry w] l=[dict get $entry l]"
+    set type [need $spec type]
+    set w [need $spec w]
+    set l [need $spec l]
+    set series [expr {[dict exists $spec series] ? [dict get $spec series] : 1}]
     set lines {}
-    set top $drain
-    for {set k 0} {$k < $series} {incr k} {
-        set bottom [expr {$k == $series - 1 ? $source : "${name}_n$k"}]
-        set suffix [expr {$series == 1 ? "" : "_$k"}]
-        lappend lines "X$name$suffix $top $gate $bottom $bulk $model"
-        set top $bottom
+    set node $source
+    for {set i 0} {$i < $series} {incr i} {
+        set top [expr {$i == $series - 1 ? $drain : "${name}_s$i"}]
+        set suffix [expr {$series > 1 ? "_$i" : ""}]
+        lappend lines "X$name$suffix $top $gate $node $bulk $prefix$type w=$w l=$l"
+        set node $top
     }
     return $lines
+}
+
+proc furrow::netlist::dummy {name rail spec} {
+    return [device $name $rail $rail $rail $rail $spec]
+}
+
+# Dummy slots of an array: the ring around it and the D slots inside
+proc furrow::netlist::dummy_count {array} {
+    set rows [need $array rows]
+    set count [expr {2 * ([llength $rows] + [llength [lindex $rows 0]]) + 4}]
+    foreach row $rows {
+        foreach slot $row {
+            if {$slot eq "D"} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+proc furrow::netlist::slot_count {array group} {
+    set count 0
+    foreach row [need $array rows] {
+        foreach slot $row {
+            if {$slot eq $group} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+proc furrow::netlist::write_cell {path source header ports lines} {
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts $out "* Written by furrow netlist (lib/furrow/netlist.tcl) from $source. $header"
+    puts $out ".subckt [file rootname [file tail $path]] $ports"
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".ends"
+    close $out
 }
 
 # PLAIN CORE
@@ -40,28 +90,155 @@ proc furrow::netlist::plain_core {design source} {
     set lines {}
     lappend lines "* Written by furrow netlist (lib/furrow/netlist.tcl) from $source"
     lappend lines ".subckt $name vdd vss pg pgd"
-    lappend lines {*}[unit M1 ng ng vss vss $m1]
+    lappend lines {*}[device M1 ng ng vss vss $m1]
     for {set i 0} {$i < [dict get $design m]} {incr i} {
-        lappend lines {*}[unit M2_$i pg ng s vss $n_unit]
+        lappend lines {*}[device M2_$i pg ng s vss $n_unit]
     }
     lappend lines "XR s vss vss $prefix[dict get $resistor type]_$suffix l=[dict get $resistor l]"
     for {set i 0} {$i < [dict get $design m_prime]} {incr i} {
-        lappend lines {*}[unit P1_$i pgd pg vdd vdd $p_unit]
+        lappend lines {*}[device P1_$i pgd pg vdd vdd $p_unit]
     }
-    lappend lines {*}[unit P2 ng pg vdd vdd $p_unit]
+    lappend lines {*}[device P2 ng pg vdd vdd $p_unit]
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
 
-# A full reference (a design with arrays) is written by its cell's own
-# generator, cells/NAME/schematic.tcl, into the folder path.
+# FULL REFERENCE
+# wmf_ref as four cells: wmf_core (core, cascodes, bias, start-up and the
+# pfet bank), wmf_sink, wmf_trim and the top level, each under outdir/CELL/.
+proc furrow::netlist::reference {design source outdir} {
+    set arrays [need $design arrays]
+    set nunit [need $design nmos_unit]
+    set punit [need $design pmos_unit]
+    set sunit [need $design sink_unit]
+    set cn [need $design cascode_n]
+    set cp [need $design cascode_p]
+    set bias [need $design bias]
+    set startup [need $design startup]
+    set core_array [need $arrays core_n]
+    set mirror_array [need $arrays mirror_p]
+    set sink_array [need $arrays sink_n]
+
+    if {[slot_count $core_array M1] != 1 || [slot_count $core_array M2] != [need $design m]} {
+        error "furrow: core_n must hold one M1 and m = [need $design m] M2 units"
+    }
+    foreach {group count} [need $design pmos_groups] {
+        if {[slot_count $mirror_array $group] != $count} {
+            error "furrow: mirror_p holds [slot_count $mirror_array $group] $group units, pmos_groups says $count"
+        }
+    }
+    foreach {group count} [need $design sink_groups] {
+        if {[slot_count $sink_array $group] != $count} {
+            error "furrow: sink_n holds [slot_count $sink_array $group] $group units, sink_groups says $count"
+        }
+    }
+
+    # WMF_CORE
+    set core {}
+    lappend core {*}[device M1 ng ng vss vss $nunit]
+    for {set i 0} {$i < [need $design m]} {incr i} {
+        lappend core {*}[device M2_$i x ng s vss $nunit]
+    }
+    for {set i 0} {$i < [dummy_count $core_array]} {incr i} {
+        lappend core {*}[dummy MD_$i vss $nunit]
+    }
+    lappend core {*}[device M2C pg vc x vss $cn]
+    lappend core {*}[dummy MCD_0 vss $cn] {*}[dummy MCD_1 vss $cn]
+
+    set drains {P1 y1 P2 y2 PS0 ys0 PS1 ys1 PF yf}
+    foreach {group count} [need $design pmos_groups] {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend core {*}[device ${group}_$i [dict get $drains $group] pg vdd vdd $punit]
+        }
+    }
+    for {set i 0} {$i < [dummy_count $mirror_array]} {incr i} {
+        lappend core {*}[dummy PD_$i vdd $punit]
+    }
+    lappend core {*}[device P1C pg pc y1 vdd $cp]
+    lappend core {*}[device P2C ng pc y2 vdd $cp]
+    lappend core {*}[device PS0C isrc0 pc ys0 vdd $cp]
+    lappend core {*}[device PS1C isrc1 pc ys1 vdd $cp]
+    lappend core {*}[device PFC nd pc yf vdd $cp]
+
+    lappend core {*}[device PVC vc pg vdd vdd [dict get $bias pvc]]
+    lappend core {*}[device NB2 vc vc nb1 vss [dict get $bias nb2]]
+    lappend core {*}[device NB1 nb1 nb1 vss vss [dict get $bias nb1]]
+    lappend core {*}[device NPC pc nb1 vss vss [dict get $bias npc]]
+    lappend core {*}[device PB pc pc vdd vdd [dict get $bias pb]]
+
+    lappend core {*}[device PJ j jb vdd vdd [dict get $startup pj]]
+    lappend core {*}[device NS j ng vss vss [dict get $startup ns]]
+    lappend core {*}[device PINV jb j vdd vdd [dict get $startup pinv]]
+    lappend core {*}[device NINV jb j vss vss [dict get $startup ninv]]
+    lappend core {*}[device CJB vss jb vss vss [dict get $startup cjb]]
+    lappend core {*}[device NSU pg j vss vss [dict get $startup nsu]]
+
+    write_cell [file join $outdir wmf_core wmf_core.spice] $source "Core, cascode bias and start-up." \
+        "vdd vss s nd vc isrc0 isrc1" $core
+
+    # WMF_SINK
+    set sink {}
+    set drains {ND xd NS0 x0 NS1 x1}
+    foreach {group count} [need $design sink_groups] {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend sink {*}[device ${group}_$i [dict get $drains $group] nd vss vss $sunit]
+        }
+    }
+    for {set i 0} {$i < [dummy_count $sink_array]} {incr i} {
+        lappend sink {*}[dummy SD_$i vss $sunit]
+    }
+    lappend sink {*}[device NDC nd vc xd vss $cn]
+    lappend sink {*}[device NS0C isnk0 vc x0 vss $cn]
+    lappend sink {*}[device NS1C isnk1 vc x1 vss $cn]
+    write_cell [file join $outdir wmf_sink wmf_sink.spice] $source "Sink bank." "vss nd vc isnk0 isnk1" $sink
+
+    # WMF_TRIM
+    # Fixed units from s down, then segments of 16, 8, 4, 2 and 1 units to vss.
+    variable prefix
+    set trim [need $design trim]
+    set unit [need $trim unit]
+    set runit "$prefix[need $unit type] l=[need $unit l]"
+    set bits [need $trim bits]
+    set lines {}
+    set node s
+    set index 0
+    for {set i 0} {$i < [need $trim fixed]} {incr i} {
+        lappend lines "XRF_$i $node r$index vss $runit"
+        set node r$index
+        incr index
+    }
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set top $node
+        set count [expr {1 << $bit}]
+        for {set i 0} {$i < $count} {incr i} {
+            set next [expr {$bit == 0 && $i == $count - 1 ? "vss" : "r$index"}]
+            lappend lines "XRT${bit}_$i $node $next vss $runit"
+            set node $next
+            incr index
+        }
+        lappend lines {*}[device NSW$bit $top trim$bit $node vss [need $trim switch]]
+    }
+    lappend lines "XRD_0 vss vss vss $runit" "XRD_1 vss vss vss $runit"
+    set trim_ports "s vss"
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend trim_ports trim$bit
+    }
+    write_cell [file join $outdir wmf_trim wmf_trim.spice] $source "Resistor and trim." $trim_ports $lines
+
+    # WMF_REF
+    set top [list \
+        "Xcore vdd vss s nd vc isrc0 isrc1 wmf_core" \
+        "Xtrim s vss [lrange $trim_ports 2 end] wmf_trim" \
+        "Xsink vss nd vc isnk0 isnk1 wmf_sink"]
+    write_cell [file join $outdir wmf_ref wmf_ref.spice] $source "Top level." \
+        "vdd vss [lrange $trim_ports 2 end] isrc0 isrc1 isnk0 isnk1" $top
+}
+
+# A design with arrays is a full reference, written as four cells under the
+# folder path; any other is a plain core, written to the file path.
 proc furrow::netlist::write {design source path} {
     if {[dict exists $design arrays]} {
-        set generator [file join $::furrow::root cells [dict get $design cell] schematic.tcl]
-        if {![file exists $generator]} {
-            error "furrow: [dict get $design cell] has arrays but no generator $generator"
-        }
-        exec [info nameofexecutable] $generator $source $path 2>@1
+        reference $design $source $path
         return $path
     }
     set text [plain_core $design $source]

@@ -6,7 +6,7 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and the schematic generator and the layout script both read it. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only, and the calibration routine is not built yet. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only, and the calibration routine is not built yet. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -18,7 +18,7 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
 | `make test-solver` | runs the solver's own tests |
 | `bin/furrow size SPEC --out DIR` | sizes a plain core from a spec file and writes `DIR/design.tcl` with a report of each row's margin |
-| `bin/furrow netlist DESIGN --out FILE` | writes a plain core's netlist with repeated unit instances |
+| `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
 | `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
@@ -38,7 +38,7 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | Magic 8.3 with the sky130A tech files | layout, DRC and extraction |
 | Netgen 1.5 | LVS, called by signoff |
 | KLayout 0.30 | the kit's DRC deck, called by signoff |
-| tclsh 8.6 | the tool `furrow`, the schematic generator and the tests |
+| tclsh 8.6 | the tool `furrow` and the tests |
 | sky130A under `$PDK_ROOT` | models, device generators and rules |
 | Python 3 with sympy | the independent evaluation of eq. (13) in the solver's tests |
 
@@ -49,7 +49,7 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | `bin/furrow`, `lib/furrow/` | the sizing tool and its Tcl package |
 | `fit/` | the ngspice deck that `furrow fit` runs at each corner |
 | `fits/sky130/` | fitted device parameters per corner, written by `furrow fit` |
-| `cells/NAME/` | design file, schematic generator, netlists and layout scripts |
+| `cells/NAME/` | spec, design file, sizing report, netlists and layout scripts |
 | `benches/wmf_ref/` | ngspice decks that signoff runs |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tests/` | tests of our own measurements, stand-in cells in `tests/cases/`, planted faults in `tests/faults/` |
