@@ -88,6 +88,22 @@ test size-none-meets {a target that no candidate meets fails, naming the cause} 
     string match "*no screened candidate meets every target*" $message
 } -result 1
 
+test size-trim-range-rule {a trim that leaves 65 units in at code 16 breaks the R(16)/64 rule and fails} -body {
+    set spec [furrow::size::load_spec [file join $root cells wmf_ref spec.tcl]]
+    dict set spec template trim fixed 50
+    set design [lindex [furrow::size::candidates $spec] 0]
+    catch {furrow::size::fit_resistor [furrow::fit::load [file join $root fits sky130] tt] $design $spec} message
+    string match "*leaves 65 trim units in at code 16*" $message
+} -result 1
+
+test size-trim-range-rule-met {64 units at code 16 meet the rule} -body {
+    set spec [furrow::size::load_spec [file join $root cells wmf_ref spec.tcl]]
+    dict set spec template trim fixed 49
+    set design [lindex [furrow::size::candidates $spec] 0]
+    set sized [furrow::size::fit_resistor [furrow::fit::load [file join $root fits sky130] tt] $design $spec]
+    expr {[dict get $sized trim unit l] > 0.0}
+} -result 1
+
 # THE COMMITTED DESIGN
 test size-wmf-ref-committed {furrow size on cells/wmf_ref/spec.tcl writes the committed design file} -body {
     set out [file join $scratch wmf_ref]

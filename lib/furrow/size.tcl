@@ -58,6 +58,14 @@ proc furrow::size::candidates {spec} {
 # In weak inversion I_OUT goes as 1/R, so each step scales L by I_OUT / target.
 proc furrow::size::fit_resistor {fit design spec} {
     variable r_steps
+    if {[dict exists $design trim]} {
+        # Range rule: a trim unit is at least R(16)/64, so code 16 leaves at most 64 units in
+        set trim [dict get $design trim]
+        set units [expr {[dict get $trim fixed] + (1 << [dict get $trim bits]) - 1 - 16}]
+        if {$units > 64} {
+            error "furrow: [dict get $design cell] leaves $units trim units in at code 16, so a unit is below R(16)/64"
+        }
+    }
     set target [dict get $spec target]
     set vdd [dict get $spec nominal vdd]
     set guess ""
