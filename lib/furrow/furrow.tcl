@@ -48,10 +48,11 @@ commands:
       supply, then the same as a Tcl dict. --bulk source ties M2's bulk to
       its source, as eq. (13) assumes.
   size SPEC [--fits fits/sky130] [--out cells/NAME]
-      Sizes m, m', the unit widths and lengths and the resistor of a plain
-      core from a spec file: screening at the nominal corner and supply, then
-      every corner over the supply range for the survivors, smallest area
-      first. Writes OUT/design.tcl and OUT/size_report.txt.
+      Sizes m, m', the unit widths and lengths and the resistor or trim unit
+      of a core from a spec file (a plain core, or wmf_ref with the rest of
+      its design from the spec's template): screening at the nominal corner
+      and supply, then every corner over the supply range for the survivors,
+      smallest area first. Writes OUT/design.tcl and OUT/size_report.txt.
   netlist DESIGN [--out PATH]
       Writes the netlists of a design file, with every multi-unit device as
       repeated unit instances: the four cells of a full reference such as

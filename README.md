@@ -13,11 +13,12 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | command | does |
 |---|---|
 | `make` | sizes `wmf_ref` from `cells/wmf_ref/spec.tcl` (writing `design.tcl` and printing the report), writes the netlists and draws the layout of `wmf_core` into `build/` |
-| `make test` | runs the tests of benches, tools and fits, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
+| `make test` | runs the tests of benches, tools and every part of `furrow`, the extracted-core runs, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
 | `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
 | `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
 | `make test-solver` | runs the solver's own tests |
-| `bin/furrow size SPEC --out DIR` | sizes a plain core from a spec file and writes `DIR/design.tcl` with a report of each row's margin |
+| `bin/furrow size SPEC` | sizes a core from a spec file and writes `cells/NAME/design.tcl` (or `--out DIR`) with a report of each row's margin at each corner |
+| `tclsh tools/size_benchmark.tcl` | times a sizing run against ngspice sweeps of the same predictions (a benchmark, not a test) |
 | `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
 | `bin/furrow help` | lists the tool's commands and options |
 
