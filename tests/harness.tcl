@@ -118,7 +118,8 @@ proc bench::run {deck case args} {
 # COMPARISONS
 # Each returns an empty list on a match and a one-line message otherwise, so that a test body can collect
 # every mismatch of a run.
-proc bench::near {figures name expected tolerance} {
+# A message where a figure is missing or not a number, else empty
+proc bench::unreadable {figures name} {
     if {![dict exists $figures $name]} {
         return [list "$name missing"]
     }
@@ -126,6 +127,15 @@ proc bench::near {figures name expected tolerance} {
     if {![is_number $value]} {
         return [list "$name = $value, not a number"]
     }
+    return {}
+}
+
+proc bench::near {figures name expected tolerance} {
+    set problem [unreadable $figures $name]
+    if {$problem ne ""} {
+        return $problem
+    }
+    set value [dict get $figures $name]
     if {abs($value - $expected) > abs($expected) * $tolerance} {
         return [list [format "%s = %s, expected %.6g within %.2g%%" $name $value $expected \
             [expr {$tolerance * 100}]]]
@@ -134,13 +144,11 @@ proc bench::near {figures name expected tolerance} {
 }
 
 proc bench::within {figures name low high} {
-    if {![dict exists $figures $name]} {
-        return [list "$name missing"]
+    set problem [unreadable $figures $name]
+    if {$problem ne ""} {
+        return $problem
     }
     set value [dict get $figures $name]
-    if {![is_number $value]} {
-        return [list "$name = $value, not a number"]
-    }
     if {$value < $low || $value > $high} {
         return [list "$name = $value, expected between $low and $high"]
     }

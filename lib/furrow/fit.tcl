@@ -50,6 +50,7 @@ proc furrow::fit::read_table {path columns what} {
         if {[catch {llength $line} count]} {
             error "furrow: $what: unreadable line $number of $path"
         }
+        # A nan or inf in the first field is a bad data line, not a header
         set first [lindex $line 0]
         if {![is_number $first] && ![string is double -strict $first]} {
             if {$count != [llength $columns] || [string tolower [lrange $line 1 end]] ne [string tolower [lrange $columns 1 end]]} {

@@ -62,6 +62,15 @@ commands:
       Prints this text.}
 }
 
+# The file that a command takes as its first argument
+proc furrow::file_argument {arguments command what} {
+    set path [lindex $arguments 0]
+    if {$path eq "" || [string match --* $path]} {
+        error "furrow: $command needs $what\n[usage]"
+    }
+    return $path
+}
+
 proc furrow::cpu_count {} {
     if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
@@ -180,10 +189,7 @@ proc furrow::command_fit_corner {arguments} {
 
 proc furrow::command_solve {arguments} {
     variable root
-    set path [lindex $arguments 0]
-    if {$path eq "" || [string match --* $path]} {
-        error "furrow: solve needs a design file\n[usage]"
-    }
+    set path [file_argument $arguments solve "a design file"]
     set options [options [lrange $arguments 1 end] [dict create corner "" vdd "" \
         fits [file join $root fits sky130] code 16 bulk vss]]
     foreach key {corner vdd} {
@@ -228,10 +234,7 @@ proc furrow::command_solve {arguments} {
 
 proc furrow::command_size {arguments} {
     variable root
-    set path [lindex $arguments 0]
-    if {$path eq "" || [string match --* $path]} {
-        error "furrow: size needs a spec file\n[usage]"
-    }
+    set path [file_argument $arguments size "a spec file"]
     set spec [furrow::size::load_spec $path]
     set options [options [lrange $arguments 1 end] [dict create fits [file join $root fits sky130] \
         out [file join $root cells [dict get $spec cell]]]]
@@ -251,10 +254,7 @@ proc furrow::command_size {arguments} {
 
 proc furrow::command_netlist {arguments} {
     variable root
-    set path [lindex $arguments 0]
-    if {$path eq "" || [string match --* $path]} {
-        error "furrow: netlist needs a design file\n[usage]"
-    }
+    set path [file_argument $arguments netlist "a design file"]
     set design [furrow::solve::load_design $path]
     set cell [dict get $design cell]
     set default [expr {[dict exists $design arrays] ? [file join $root cells] : [file join $root cells $cell $cell.spice]}]

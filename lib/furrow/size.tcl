@@ -131,11 +131,11 @@ proc furrow::size::sigma {fit design op} {
     set offset_n [expr {$a_n / sqrt(2.0) * sqrt(1.0 / $gate_n + 1.0 / ($m * $gate_n))}]
     set offset_p [expr {$a_p / sqrt(2.0) * sqrt(1.0 / $gate_p + 1.0 / ($m_prime * $gate_p))}]
     set ic_p [furrow::solve::inversion $fit $p_unit [dict get $op i_ref]]
-    set n_p [dict get [lindex [dict values [dict get $fit mos [dict get $p_unit type] lengths]] 0] n0]
-    set n_n [dict get [lindex [dict values [dict get $fit mos [dict get $n_unit type] lengths]] 0] n0]
+    set n_p [dict get [furrow::solve::nearest_fit $fit $p_unit] n0]
+    set n_n [dict get [furrow::solve::nearest_fit $fit $n_unit] n0]
     set gm_p [expr {1.0 / ($n_p * $u_t * (0.5 + sqrt(0.25 + $ic_p)))}]
     set loop [expr {sqrt($offset_n ** 2 + ($n_n * $u_t * $gm_p * $offset_p) ** 2)}]
-    return [expr {$loop / ([dict get $op i_out] * [furrow::solve::resistance $fit $design 16 1.5])}]
+    return [expr {$loop / [dict get $op v_s]}]
 }
 
 # Gate area of the core and mirror units times two, and the resistor's

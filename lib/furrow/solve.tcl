@@ -77,18 +77,18 @@ proc furrow::solve::model {fit type l} {
     return $models($key)
 }
 
-proc furrow::solve::clear {} {
-    variable models
-    array unset models
-}
-
-# Inversion coefficient of a device at its operating point
-proc furrow::solve::inversion {fit entry current} {
+# Fitted parameters of the fitted length nearest to a device's length
+proc furrow::solve::nearest_fit {fit entry} {
     set type [dict get $entry type]
     set lengths [lsort -real [dict keys [dict get $fit mos $type lengths]]]
     lassign [furrow::ekv::bracket $lengths [dict get $entry l]] j fraction
     set near [lindex $lengths [expr {$fraction < 0.5 ? $j : $j + 1}]]
-    set is_square [dict get $fit mos $type lengths $near is_square]
+    return [dict get $fit mos $type lengths $near]
+}
+
+# Inversion coefficient of a device at its operating point
+proc furrow::solve::inversion {fit entry current} {
+    set is_square [dict get [nearest_fit $fit $entry] is_square]
     set series [expr {[dict exists $entry series] ? [dict get $entry series] : 1}]
     return [expr {$current / ($is_square * [dict get $entry w] / ([dict get $entry l] * $series))}]
 }
@@ -125,10 +125,6 @@ proc furrow::solve::gate_for {fit entry current drain vsb} {
 }
 
 proc furrow::solve::same {value} {
-    return $value
-}
-
-proc furrow::solve::fixed {value ignored} {
     return $value
 }
 
@@ -181,7 +177,6 @@ proc furrow::solve::resistor_value {fit width l} {
 # is zero.
 proc furrow::solve::operating_point {fit design vdd i_out options} {
     set m [dict get $design m]
-    set m_prime [dict get $design m_prime]
     set n_unit [dict get $design nmos_unit]
     set m1 [expr {[dict exists $design m1_unit] ? [dict get $design m1_unit] : $n_unit}]
     set p_unit [dict get $design pmos_unit]
@@ -216,7 +211,6 @@ proc furrow::solve::operating_point {fit design vdd i_out options} {
     # M2 and its cascode
     set v_s [expr {$i_out * $r}]
     set vsb2 [expr {[dict get $options bulk] eq "source" ? 0.0 : $v_s}]
-    set m2_current [expr {$i_out / $m}]
     if {[dict exists $design cascode_n]} {
         set v_x [cascode_drain $fit $design $vdd $i_out $v_pg $options]
     } else {
@@ -382,7 +376,6 @@ proc furrow::solve::point_near {fit design vdd options guess} {
 proc furrow::solve::regions {fit design op} {
     set i_out [dict get $op i_out]
     set m [dict get $design m]
-    set m_prime [dict get $design m_prime]
     set n_unit [dict get $design nmos_unit]
     set m1 [expr {[dict exists $design m1_unit] ? [dict get $design m1_unit] : $n_unit}]
     set p_unit [dict get $design pmos_unit]
