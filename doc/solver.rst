@@ -49,7 +49,7 @@ Checks
 
 The ngspice figures come from the deck in ``tests/fixtures/wmf_core.sp`` with measurements at 1.5 V added, run at tt on 2026-12-25. On ``cells/wmf_ref/design.tcl`` at code 16 and 1.5 V the solver gives a core current of 100.17 nA at tt (100.07 to 100.27 nA over the five corners), while signoff's ``dc`` bench measured outputs of 99.85 to 100.11 nA at tt on the schematic in the clean-clone CI run of commit 59040fc. The design's pfet groups set the mirror's units: P1 and P2 are two units each.
 
-One supply point of the plain core takes 0.23 s and about 18,000 device evaluations on this machine, and a point with its S takes three of these.
+One supply point of the plain core took 0.23 s and about 18,000 device evaluations on this machine (timed on 2026-12-25 with the committed tt fits), and a point with its S takes three of these.
 
 Limits of the solver
 --------------------
