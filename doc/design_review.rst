@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-We keep here our own record of the findings of the design review of the plan, DR1 to DR9, and of the cases
-from the second review. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
+We keep here our own record of the findings of the design review of the plan, DR1 to DR9, of the cases
+from the second review, and of the review of the built block, DR10 to DR14. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
 run that covers it. Where that part is not built yet, the entry names the part that will cover it, and the item
-stands in ``signoff/pending``. Figures of ``wmf_ref`` here come from ``signoff run signoff/wmf_ref.toml`` inside
-the clean-clone CI run of commit 59040fc on 2026-12-25, on the schematic.
+stands in ``signoff/pending``. Figures of ``wmf_ref`` in the first two tables come from ``signoff run
+signoff/wmf_ref.toml`` inside the clean-clone CI run of commit 59040fc on 2026-12-25, on the schematic.
 
 First review
 ------------
@@ -128,3 +128,50 @@ Second review
        dummy ring. ``mirror_p`` is drawn in ``wmf_core``. ``sink_n`` belongs to ``wmf_sink``, whose layout
        is not built yet, and neither is the layout check that reads these groups. Both are listed in
        ``signoff/pending``.
+
+Review of the built block
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - DR10
+     - The start-up latch was armed only while CJB held ``jb`` low, so a 3 ms or 10 ms supply ramp left the
+       core parked at tt, ss and sf.
+     - blocker
+     - The latch is armed by PU, a static pull-up of 5 to 52 nA on ``j`` (32 pfet_01v8_lvt 0.42/20 in
+       series, gate at vss) that NS, now three times M1, overpowers once the core runs. CJB grew to 20/5 so
+       that the latch still wins on the 10 us ramp at 125 C. ``doc/startup.rst`` gives the sizing.
+     - Row ``zero_state``: the ``startup`` bench takes the lowest ratio of ramps of 10 us, 1 ms and 10 ms, a
+       ``uic`` run with the latch released and a brown-out to 0.2 V, at 1.2 and 1.8 V on every corner. The
+       bench tests run stand-ins that park only on the slow ramps and only after the brown-out.
+   * - DR11
+     - The ``uic`` run started with ``jb`` at 0, that is with the latch armed, and without vdd in its
+       initial conditions, so the run began with a supply step that kicked every node coupled to vdd.
+     - major
+     - The ``uic`` run starts with ``j`` at 0, ``jb`` at vdd and vdd itself at its value. The former
+       ``startup_released`` bench and its known miss are folded into the ``startup`` bench.
+     - Row ``zero_state``. The own row ``startup_release`` holds ``held_ratio``, an operating point started
+       with the latch set, to 0.99 to 1.01, so that a second stable state fails. The bench test
+       ``startup-uic-supply-up`` fails on a bench without vdd in the initial conditions.
+   * - DR12
+     - The top level can break the loop voltage through the ground return.
+     - major
+     - Not built yet (top layout).
+     - ``furrow:cell:wmf_ref`` in ``signoff/pending``.
+   * - DR13
+     - Trim unit lengths must be drawn exactly, since the model has no head resistance.
+     - major
+     - Not built yet (trim layout).
+     - ``furrow:cell:wmf_trim`` in ``signoff/pending``.
+   * - DR14
+     - An open guard ring passes DRC, LVS and extraction.
+     - major
+     - Not built yet (layout check).
+     - ``furrow:layout_check`` in ``signoff/pending``.

@@ -3,14 +3,44 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # STARTUP HAND CALCULATIONS
-# A first-order lag of time constant tau behind a target that ramps to its final value in ramp seconds and
-# then holds. After the ramp the shortfall, as a fraction of the final value, is
-# (tau / ramp) (exp(ramp / tau) - 1) exp(-t / tau).
-proc ramp_shortfall {tau ramp t} {
-    expr {$tau / $ramp * (exp($ramp / $tau) - 1) * exp(-$t / $tau)}
+# Supply of each start-up run, as time and fraction of vdd pairs held after the last pair, and the time at
+# which the run ends. The uic run has the supply up from the start.
+set startup_runs [dict create \
+    uic_ratio {200e-6 {0 1}} \
+    ramp_10u_ratio {210e-6 {0 0 10e-6 1}} \
+    ramp_1m_ratio {1.2e-3 {0 0 1e-3 1}} \
+    ramp_10m_ratio {10.2e-3 {0 0 10e-3 1}} \
+    brownout_ratio [list 521e-6 [list 0 0 10e-6 1 210e-6 1 211e-6 [expr {0.2 / 1.8}] 311e-6 [expr {0.2 / 1.8}] \
+        321e-6 1]]]
+
+# A first-order lag of time constant tau, starting at 0, behind a piecewise linear target. On a segment from
+# a with slope m the lag is a + m t - m tau + (y0 - a + m tau) exp(-t / tau).
+proc lag {tau points t_end} {
+    lappend points $t_end [lindex $points end]
+    set output 0.0
+    foreach {t0 a} [lrange $points 0 end-2] {t1 b} [lrange $points 2 end] {
+        if {$t0 >= $t_end} {
+            break
+        }
+        if {$t1 <= $t0} {
+            continue
+        }
+        set slope [expr {($b - $a) / ($t1 - $t0)}]
+        set span [expr {min($t1, $t_end) - $t0}]
+        set output [expr {$a + $slope * ($span - $tau) + ($output - $a + $slope * $tau) * exp(-$span / $tau)}]
+    }
+    return $output
 }
 
-# Time at which the shortfall reaches 10%, valid when that is after the ramp.
+# Ratios of a core whose isnk0 lags the supply by one RC
+proc rc_ratios {tau} {
+    global startup_runs
+    dict map {name run} $startup_runs {
+        lag $tau [lindex $run 1] [lindex $run 0]
+    }
+}
+
+# Time at which the lag behind a 0 to 1 ramp reaches 0.9, valid when that is after the ramp.
 proc ramp_t90 {tau ramp} {
     expr {$tau * log(10 * $tau / $ramp * (exp($ramp / $tau) - 1))}
 }
@@ -27,6 +57,19 @@ proc tau_for_t90 {target ramp} {
         }
     }
     return $middle
+}
+
+# Ratios expected at 0 are compared within 1e-3 of the operating current, all others within 0.5%.
+proc startup_near {figures expected} {
+    set problems {}
+    dict for {name value} $expected {
+        if {$value == 0} {
+            lappend problems {*}[bench::within $figures $name -1e-3 1e-3]
+        } else {
+            lappend problems {*}[bench::near $figures $name $value 0.005]
+        }
+    }
+    return $problems
 }
 
 # TRIM HAND CALCULATION
@@ -52,7 +95,9 @@ proc trim_figures {offset weights} {
 }
 
 set dc_figures {i_out_min_na i_out_max_na s_max i_vdd_ua}
-set startup_figures {i_op_na zero_ratio_min}
+set startup_figures {
+    i_op_na held_ratio held_j_v uic_ratio ramp_10u_ratio ramp_1m_ratio ramp_10m_ratio brownout_ratio zero_ratio_min
+}
 
 # HARNESS
 test harness-ngspice-missing {a simulator missing from PATH fails the run} -setup {
@@ -211,49 +256,54 @@ test trim-bits-exchanged-hand {hand figures agree with the exchanged weights} -b
 } -result {0.6098 2.5000 -33.3333 38.4615}
 
 # STARTUP
-set ramp 10e-6
-set run_end 200e-6
-
-test startup-rc-fast {RC core, 90% at 20 us} -body {
-    set tau [tau_for_t90 20e-6 $ramp]
+test startup-rc-fast {RC core, 90% at 20 us, every run at its operating current} -body {
+    set tau [tau_for_t90 20e-6 10e-6]
     set figures [bench::run startup startup_rc -expect [linsert $startup_figures end t90_us] \
         -param [list tau $tau]]
-    set uic_end [expr {1 - exp(-$run_end / $tau)}]
-    set ramp_end [expr {1 - [ramp_shortfall $tau $ramp $run_end]}]
+    set expected [rc_ratios $tau]
     concat [bench::near $figures i_op_na 100 0.005] \
         [bench::near $figures t90_us 20 0.005] \
-        [bench::near $figures zero_ratio_min [expr {min($uic_end, $ramp_end)}] 0.005]
+        [startup_near $figures $expected] \
+        [bench::near $figures zero_ratio_min [tcl::mathfunc::min {*}[dict values $expected]] 0.005]
 } -result {}
 
 test startup-rc-limit {RC core, 90% just past the 50 us limit} -body {
-    set tau [tau_for_t90 50.5e-6 $ramp]
+    set tau [tau_for_t90 50.5e-6 10e-6]
     set figures [bench::run startup startup_rc -expect [linsert $startup_figures end t90_us] \
         -param [list tau $tau]]
     concat [bench::near $figures t90_us 50.5 0.001] \
         [bench::within $figures t90_us 50.0 51.0]
 } -result {}
 
+test startup-rc-slow {RC core of 200 us, lowest on the uic run, no t90_us} -body {
+    set figures [bench::run startup startup_rc -expect $startup_figures -param {tau 200u}]
+    # uic run 1 - exp(-1) = 0.6321. The 10 us ramp run ends 10 us later at 0.6412, below 90%. The 1 ms and
+    # 10 ms ramps end at 0.9269 and 0.9926. The brown-out leaves 0.7934.
+    set expected [rc_ratios 200e-6]
+    concat [startup_near $figures $expected] \
+        [bench::near $figures zero_ratio_min [expr {1 - exp(-1)}] 0.005] \
+        [bench::absent $figures t90_us]
+} -result {}
+
 test startup-parked {a core that stays at zero prints no t90_us} -body {
     set figures [bench::run startup startup_parked -expect $startup_figures]
+    # The nodesets put x at 0.3 V, so both operating points run at the full current.
     concat [bench::near $figures i_op_na 100 0.005] \
-        [bench::within $figures zero_ratio_min -1e-3 1e-3] \
+        [bench::near $figures held_ratio 1 0.005] \
+        [startup_near $figures {
+            uic_ratio 0 ramp_10u_ratio 0 ramp_1m_ratio 0 ramp_10m_ratio 0 brownout_ratio 0 zero_ratio_min 0
+        }] \
         [bench::absent $figures t90_us]
 } -result {}
 
-test startup-ramp-lower {ramp run ends lower than the uic run} -body {
-    set figures [bench::run startup startup_rc -expect $startup_figures -param {tau 200u}]
-    # uic run 1 - exp(-1) = 0.6321, ramp run 0.6228, and the ramp run never reaches 90%.
-    set ramp_end [expr {1 - [ramp_shortfall 200e-6 $ramp $run_end]}]
-    concat [bench::near $figures zero_ratio_min $ramp_end 0.002] \
-        [bench::absent $figures t90_us]
-} -result {}
-
-test startup-uic-lower {uic run ends lower than the ramp run} -body {
+test startup-uic-lower {a core held off by pg ends lowest on the uic run} -body {
     set figures [bench::run startup startup_gate -expect [linsert $startup_figures end t90_us] \
         -param {tau_gate 100u}]
-    # The uic run starts with pg at vdd and ends at 1 - exp(-2) of the operating current. The ramp run
-    # follows the supply to the full current and crosses 90% at 0.9 of the 10 us ramp.
+    # The uic run starts with pg at vdd and ends at 1 - exp(-2) of the operating current. Every other run
+    # starts with pg at 0 and follows the supply, which crosses 90% at 0.9 of the 10 us ramp.
     concat [bench::near $figures i_op_na 100 0.005] \
+        [startup_near $figures [dict create uic_ratio [expr {1 - exp(-2)}] \
+            ramp_10u_ratio 1 ramp_1m_ratio 1 ramp_10m_ratio 1 brownout_ratio 1]] \
         [bench::near $figures zero_ratio_min [expr {1 - exp(-2)}] 0.005] \
         [bench::near $figures t90_us 9 0.005]
 } -result {}
@@ -261,8 +311,9 @@ test startup-uic-lower {uic run ends lower than the ramp run} -body {
 test startup-dip-last-crossing {t90_us is the last of three crossings} -body {
     set figures [bench::run startup startup_dip -expect [linsert $startup_figures end t90_us]]
     # Up through 90% at 9 us on the ramp, down at 15.33 us, up again on the 1 us recovery edge where
-    # 1 - 0.3 (26 - t) = 0.9, at 25.67 us.
+    # 1 - 0.3 (26 - t) = 0.9, at 25.67 us. Every run ends after the dip with the supply up.
     concat [bench::near $figures t90_us [expr {26 - 1.0 / 3}] 0.005] \
+        [bench::near $figures ramp_10u_ratio 1 0.005] \
         [bench::near $figures zero_ratio_min 1 0.005]
 } -result {}
 
@@ -272,24 +323,159 @@ test startup-supply-param {an appended vdd reaches the deck} -body {
     # Operating current 100 * 1.2 / 1.8 nA. The uic run starts with pg at 1.2 V, so it ends at
     # 1 - (1.2 / 1.8) exp(-2) of that.
     concat [bench::near $figures i_op_na [expr {100 * 1.2 / 1.8}] 0.005] \
+        [bench::near $figures uic_ratio [expr {1 - 1.2 / 1.8 * exp(-2)}] 0.005] \
         [bench::near $figures zero_ratio_min [expr {1 - 1.2 / 1.8 * exp(-2)}] 0.005] \
         [bench::near $figures t90_us 9 0.005]
 } -result {}
 
+# Each run of the window stand-in ends at 1 less its own depth, given in the order of the runs.
+proc window_run {depths} {
+    global startup_figures
+    set params {}
+    foreach name {d_uic d_ramp_10u d_ramp_1m d_ramp_10m d_brownout} depth $depths {
+        lappend params $name $depth
+    }
+    bench::run startup startup_window -expect $startup_figures -param $params
+}
+
+test startup-lowest-uic {uic run lowest, depths falling in run order} -body {
+    set figures [window_run {0.75 0.6 0.45 0.3 0.15}]
+    concat [startup_near $figures {
+            uic_ratio 0.25 ramp_10u_ratio 0.4 ramp_1m_ratio 0.55 ramp_10m_ratio 0.7 brownout_ratio 0.85
+        }] \
+        [bench::near $figures zero_ratio_min 0.25 0.005]
+} -result {}
+
+test startup-lowest-ramp-10u {10 us ramp run lowest, uic run highest} -body {
+    set figures [window_run {0.15 0.75 0.6 0.45 0.3}]
+    concat [startup_near $figures {
+            uic_ratio 0.85 ramp_10u_ratio 0.25 ramp_1m_ratio 0.4 ramp_10m_ratio 0.55 brownout_ratio 0.7
+        }] \
+        [bench::near $figures zero_ratio_min 0.25 0.005]
+} -result {}
+
+test startup-lowest-ramp-1m {1 ms ramp run lowest, 10 us ramp run highest} -body {
+    set figures [window_run {0.3 0.15 0.75 0.6 0.45}]
+    concat [startup_near $figures {
+            uic_ratio 0.7 ramp_10u_ratio 0.85 ramp_1m_ratio 0.25 ramp_10m_ratio 0.4 brownout_ratio 0.55
+        }] \
+        [bench::near $figures zero_ratio_min 0.25 0.005]
+} -result {}
+
+test startup-lowest-ramp-10m {10 ms ramp run lowest, 1 ms ramp run highest} -body {
+    set figures [window_run {0.45 0.3 0.15 0.75 0.6}]
+    concat [startup_near $figures {
+            uic_ratio 0.55 ramp_10u_ratio 0.7 ramp_1m_ratio 0.85 ramp_10m_ratio 0.25 brownout_ratio 0.4
+        }] \
+        [bench::near $figures zero_ratio_min 0.25 0.005]
+} -result {}
+
+test startup-lowest-brownout {brown-out run lowest, depths rising in run order} -body {
+    set figures [window_run {0.15 0.3 0.45 0.6 0.75}]
+    concat [startup_near $figures {
+            uic_ratio 0.85 ramp_10u_ratio 0.7 ramp_1m_ratio 0.55 ramp_10m_ratio 0.4 brownout_ratio 0.25
+        }] \
+        [bench::near $figures zero_ratio_min 0.25 0.005]
+} -result {}
+
+test startup-t90-gate-above {a 10 us ramp run ending at 0.91 prints t90_us} -body {
+    set figures [window_run {0 0.09 0 0 0}]
+    # isnk0 follows the supply through 90% at 9 us, and the window at the end only takes it down to 0.91.
+    concat [bench::near $figures ramp_10u_ratio 0.91 0.005] \
+        [bench::near $figures t90_us 9 0.005]
+} -result {}
+
+test startup-t90-gate-below {a 10 us ramp run ending at 0.89 prints no t90_us} -body {
+    set figures [window_run {0 0.11 0 0 0}]
+    concat [bench::near $figures ramp_10u_ratio 0.89 0.005] \
+        [bench::near $figures zero_ratio_min 0.89 0.005] \
+        [bench::absent $figures t90_us]
+} -result {}
+
+test startup-edge-slow-ramps {a core kicked only by a supply edge parks on the slow ramps} -body {
+    set figures [bench::run startup startup_edge -expect $startup_figures]
+    # A running x sits at 0.3 V, a ratio of 1, and a parked one at 0. The 1 us high-pass j settles at 1 us
+    # times the supply slope, which is 0.18 V on the 10 us ramp and 0.16 V on the recovery from the brown-out,
+    # but only 1.8 mV and 0.18 mV on the 1 ms and 10 ms ramps, against a kick threshold of 50 mV. jb starts
+    # the uic run.
+    set threshold 0.05
+    set expected [dict create uic_ratio 1]
+    foreach {name rise ramp} {ramp_10u_ratio 1.8 10e-6 ramp_1m_ratio 1.8 1e-3 ramp_10m_ratio 1.8 10e-3
+        brownout_ratio 1.6 10e-6} {
+        dict set expected $name [expr {1e-6 * $rise / $ramp > $threshold ? 1 : 0}]
+    }
+    dict set expected zero_ratio_min [tcl::mathfunc::min {*}[dict values $expected]]
+    startup_near $figures $expected
+} -result {}
+
+test startup-once-brownout {a kick that works only once leaves the core off after a brown-out} -body {
+    set figures [bench::run startup startup_once -expect $startup_figures]
+    # Every run starts x, which settles at 0.3 V, a ratio of 1. The brown-out collapses x, and done, charged by
+    # the first start, holds the kick off on the recovery.
+    concat [startup_near $figures {
+            uic_ratio 1 ramp_10u_ratio 1 ramp_1m_ratio 1 ramp_10m_ratio 1 brownout_ratio 0 zero_ratio_min 0
+        }] \
+        [bench::near $figures held_ratio 1 0.005]
+} -result {}
+
+test startup-static {a static kick starts the core on every run} -body {
+    set figures [bench::run startup startup_static -expect [linsert $startup_figures end t90_us]]
+    # x settles at 0.3 V, a ratio of 1, wherever the supply is up at the end. On the 10 us ramp the kick
+    # begins as the supply passes 0.5 V, 2.8 us in, and carries x past 90% before the ramp ends.
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [startup_near $figures {
+            uic_ratio 1 ramp_10u_ratio 1 ramp_1m_ratio 1 ramp_10m_ratio 1 brownout_ratio 1 zero_ratio_min 1
+        }] \
+        [bench::within $figures t90_us 0 10]
+} -result {}
+
+test startup-held-on {a start-up that stays set on raises the held operating point} -body {
+    set figures [bench::run startup startup_held -expect $startup_figures]
+    # The nodeset puts j at vdd, where it holds, and isnk0 = i_run (1 + 1.8 / 1.8). From the zero state j stays
+    # at 0 and every run ends at the operating current.
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [bench::near $figures held_ratio [expr {1 + 1.8 / 1.8}] 0.005] \
+        [bench::near $figures held_j_v 1.8 0.005] \
+        [bench::near $figures zero_ratio_min 1 0.005]
+} -result {}
+
+test startup-held-released {j tied to vss through a resistor leaves the held operating point alone} -body {
+    set figures [bench::run startup startup_rc -expect $startup_figures]
+    concat [bench::near $figures held_ratio 1 0.005] \
+        [bench::within $figures held_j_v -1e-3 1e-3]
+} -result {}
+
+# This case fails while the bench gives vdd no initial condition for the uic run. ngspice then takes vdd as 0
+# when it charges the capacitors, so every capacitor to vdd sees the supply step up at the first time point.
+test startup-uic-supply-up {a gate capacitor to vdd starts the uic run at vdd, not twice vdd} -body {
+    set figures [bench::run startup startup_coupled -expect $startup_figures -param {tau_gate 100u}]
+    # With the supply up, pg starts at vdd and decays in tau_gate, so the uic run ends at 1 - exp(-2). On the
+    # other runs pg is vdd less its RC lag, and each ratio is the lag of the supply.
+    set expected [dict replace [rc_ratios 100e-6] uic_ratio [expr {1 - exp(-2)}]]
+    concat [startup_near $figures $expected] \
+        [bench::near $figures zero_ratio_min [expr {1 - exp(-2)}] 0.005]
+} -result {}
+
+# ngspice warns of the missing node and then stops on a syntax error in the .ic and .nodeset lines that name it.
+test startup-stand-in-without-j {a stand-in without the net j fails the run} -body {
+    bench::run startup startup_no_j -expect $startup_figures
+} -returnCodes error -match glob -result {*exited with status 1*}
+
 # STARTUP WITH THE LATCH RELEASED
 test released-parked {a parked core stays at zero} -body {
-    set figures [bench::run startup_released startup_parked -expect zero_ratio]
-    bench::within $figures zero_ratio -1e-3 1e-3
+    set figures [bench::run startup startup_parked -expect uic_ratio]
+    bench::within $figures uic_ratio -1e-3 1e-3
 } -result {}
 
 test released-starting {an RC core reaches its operating current} -body {
-    set figures [bench::run startup_released startup_rc -expect zero_ratio -param {tau 6.5u}]
-    bench::near $figures zero_ratio [expr {1 - exp(-$run_end / 6.5e-6)}] 0.005
+    set figures [bench::run startup startup_rc -expect uic_ratio -param {tau 6.5u}]
+    bench::near $figures uic_ratio [expr {1 - exp(-200e-6 / 6.5e-6)}] 0.005
 } -result {}
 
 test released-gate {a core held by pg recovers as pg discharges} -body {
-    set figures [bench::run startup_released startup_gate -expect zero_ratio -param {tau_gate 100u}]
-    bench::near $figures zero_ratio [expr {1 - exp(-2)}] 0.005
+    set figures [bench::run startup startup_gate -expect uic_ratio -param {tau_gate 100u}]
+    # pg starts at vdd and decays for 200 us, two time constants.
+    bench::near $figures uic_ratio [expr {1 - exp(-2)}] 0.005
 } -result {}
 
 # DIODE LOADS

@@ -400,7 +400,8 @@ proc pin {name layer x y {index ""}} {
 }
 
 # SERIES STACKS
-# Turned devices side by side, rail strips on one side and inner nodes joined on the other
+# Turned devices side by side, the first one's rail strip on the rail side and inner nodes joined on
+# alternate sides
 
 proc rail_key {rail} {
     return [expr {$rail eq "top" ? "S" : "D"}]
@@ -408,24 +409,52 @@ proc rail_key {rail} {
 
 proc stack {name spec x y rail {inner_gap 0.3}} {
     set series [expr {[dict exists $spec series] ? [dict get $spec series] : 1}]
-    if {$series > 2} {error "$name: stacks of more than two devices are not drawn"}
     set insts {}
-    set orient 270
     for {set i 0} {$i < $series} {incr i} {
+        set orient [expr {$i % 2 ? 90 : 270}]
         lassign [outline_of $spec $orient] ox1 - ox2 -
         set inst [expr {$series > 1 ? "${name}_$i" : $name}]
         place $inst $spec $orient [expr {$x - $ox1}] $y
         set x [expr {$x - $ox1 + $ox2 + $inner_gap}]
         lappend insts $inst
-        set orient 90
     }
-    if {$series == 2} {
-        set inner [expr {$rail eq "top" ? "D" : "S"}]
-        lassign [terminal [lindex $insts 0] $inner] x1 y1
-        lassign [terminal [lindex $insts 1] $inner] - - x2 y2
-        rect metal1 $x1 $y1 $x2 $y2
+
+    # Inner nodes joined on the far side first, then on the rail side, in turn. Devices joined on the
+    # rail side face each other with their gate strips, whose ends reach the strips' height, so that
+    # join runs on a bar beyond the outlines. Such a stack needs rail_clearance to its rail taps.
+    set far [expr {$rail eq "top" ? "D" : "S"}]
+    set near [expr {$rail eq "top" ? "S" : "D"}]
+    for {set i 0} {$i < $series - 1} {incr i} {
+        set first [lindex $insts $i]
+        set second [lindex $insts $i+1]
+        if {$i % 2 == 0} {
+            lassign [terminal $first $far] x1 y1
+            lassign [terminal $second $far] - - x2 y2
+            rect metal1 $x1 $y1 $x2 $y2
+            continue
+        }
+        lassign [terminal $first outline] - low - high
+        if {$rail eq "top"} {
+            set bar [list [expr {$high + 0.16}] [expr {$high + 0.3}]]
+        } else {
+            set bar [list [expr {$low - 0.3}] [expr {$low - 0.16}]]
+        }
+        lassign $bar bar_low bar_high
+        foreach inst [list $first $second] {
+            lassign [terminal $inst $near] sx1 sy1 sx2 sy2
+            rect metal1 $sx1 [expr {min($sy1, $bar_low)}] $sx2 [expr {max($sy2, $bar_high)}]
+        }
+        lassign [terminal $first $near] x1
+        lassign [terminal $second $near] - - x2
+        rect metal1 $x1 $bar_low $x2 $bar_high
     }
     return $insts
+}
+
+# Room between a stack and its rail taps, for the bars of joins on the rail side
+proc rail_clearance {spec} {
+    set series [expr {[dict exists $spec series] ? [dict get $spec series] : 1}]
+    return [expr {$series > 2 ? 0.5 : 0.3}]
 }
 
 proc stack_width {spec gap} {
@@ -548,7 +577,8 @@ set cascode_n [dict get $design cascode_n]
 set needed [expr {max($long_width, [row_width 0.5 {*}[lrepeat 5 $cascode_p]]) + 1.25}]
 set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 $cascode_n $cascode_n $cascode_n [dict get $bias nb2]])}]
 set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 [dict get $startup nsu] [dict get $bias nb1] \
-    [dict get $bias npc] [dict get $startup ns] [dict get $startup cjb] [dict get $startup ninv]])}]
+    [dict get $bias npc] [dict get $startup ninv]])}]
+set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 [dict get $startup ns] [dict get $startup cjb]])}]
 
 # CORE ARRAY
 # P-taps also run between the ring rows and the inner rows: no n-diffusion
@@ -676,9 +706,12 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
 
 set bias_right [expr {$core_right - 0.18}]
 set tap_top [expr {$mirror_top - 0.235}]
-set long_top [expr {$mirror_y(0) + $slot_top}]
 set long_specs [list PVC [dict get $bias pvc] PJ [dict get $startup pj] \
     PB [dict get $bias pb] PINV [dict get $startup pinv]]
+set long_top [expr {$mirror_y(0) + $slot_top}]
+foreach {name spec} $long_specs {
+    set long_top [expr {min($long_top, $mirror_y(0) + $slot_top + 0.3 - [rail_clearance $spec])}]
+}
 set tap_middle [rail_tap 1 top]
 foreach {name spec} $long_specs {
     lassign [outline_of $spec 270] - y1 - y2
@@ -710,6 +743,20 @@ tap n [expr {$mirror_right - 0.47}] [expr {$tap_low - 0.235}] $bias_right [expr 
 tap n [expr {$bias_right - 0.47}] [expr {$tap_low - 0.235}] $bias_right $mirror_top
 rect nwell $mirror_right [expr {$tap_low - 0.415}] $core_right [expr {$mirror_top + 0.18}]
 
+# PULL-UP BAND
+# The arming stack PU is far longer than the other long devices, so it gets a band of its own above the
+# mirror, in a ring of n-taps that shares the mirror's top taps.
+set pull_up [dict get $startup pu]
+lassign [outline_of $pull_up 270] - pull_up_y1 - pull_up_y2
+set pull_up_y [expr {$mirror_top + 0.3 - $pull_up_y1}]
+set band_top [expr {$pull_up_y + $pull_up_y2 + [rail_clearance $pull_up] + 0.47}]
+set x [expr {$mirror_left + 0.77}]
+if {$x + [stack_width $pull_up 0.3] > $bias_right - 0.77 + 1e-6} {error "PU overruns the cell"}
+set long(PU) [stack PU $pull_up $x $pull_up_y top]
+ring n $mirror_left [expr {$mirror_top - 0.47}] $bias_right $band_top
+jog [lindex $long(PU) 0] S [expr {$band_top - 0.235}]
+rect nwell 0 $mirror_top $core_right [expr {$band_top + 0.18}]
+
 # BIAS AND START-UP, N SIDE
 # Ring of p-taps 1 um clear of the n-wells, sharing the core's top taps
 
@@ -726,17 +773,26 @@ set n_side_tap [expr {[row_top MCD_0 - M2C - MCD_1 - NB2 -] + 0.535}]
 # Upper row
 tap p $n_side_left [expr {$n_side_tap - 0.235}] $core_right [expr {$n_side_tap + 0.235}]
 set x [upright_row [expr {$n_side_left + 0.77}] [expr {$n_side_tap + 0.535}] 0.5 \
-    NSU [dict get $startup nsu] NB1 [dict get $bias nb1] NPC [dict get $bias npc] \
-    NS [dict get $startup ns] CJB [dict get $startup cjb] NINV [dict get $startup ninv]]
+    NSU [dict get $startup nsu] NB1 [dict get $bias nb1] NPC [dict get $bias npc] NINV [dict get $startup ninv]]
 if {$x > $core_right - 0.27 + 1e-6} {error "upper row overruns the cell"}
-if {[row_top NSU - NB1 - NPC - NS - CJB - NINV -] > $n_side_top - 0.77 + 1e-6} {error "upper row reaches the taps"}
+set n_side_tap_high [expr {[row_top NSU - NB1 - NPC - NINV -] + 0.535}]
+
+# Third row
+tap p $n_side_left [expr {$n_side_tap_high - 0.235}] $core_right [expr {$n_side_tap_high + 0.235}]
+set x [upright_row [expr {$n_side_left + 0.77}] [expr {$n_side_tap_high + 0.535}] 0.5 \
+    NS [dict get $startup ns] CJB [dict get $startup cjb]]
+if {$x > $core_right - 0.27 + 1e-6} {error "third row overruns the cell"}
+if {[row_top NS - CJB -] > $n_side_top - 0.77 + 1e-6} {error "third row reaches the taps"}
 
 # Dummies, sources and diodes
 foreach inst {MCD_0 MCD_1} {
     cover $inst [expr {$core_top - 0.235}]
 }
-foreach {inst key} {NSU S NB1 S NPC S NS S CJB S CJB D NINV S} {
+foreach {inst key} {NSU S NB1 S NPC S NINV S} {
     jog $inst $key $n_side_tap
+}
+foreach {inst key} {NS S CJB S CJB D} {
+    jog $inst $key $n_side_tap_high
 }
 diode NB1
 diode NB2
@@ -809,6 +865,15 @@ foreach inst $long(PJ) {
     wire jb $inst G
 }
 wire j [lindex $long(PJ) end] [output_key $long(PJ) top]
+
+# Pull-up gates on one vss lane, and that lane's trunk tied down to NS's source
+lassign [terminal [lindex $long(PU) 0] G] - gate_low - gate_high
+foreach inst $long(PU) {
+    wire vss $inst G [mid $gate_low $gate_high]
+}
+lassign [terminal [lindex $long(PU) end] [output_key $long(PU) top]] - strip_low - strip_high
+wire j [lindex $long(PU) end] [output_key $long(PU) top] [mid $strip_low $strip_high]
+wire vss NS S
 wire pc PB G
 wire j PINV G
 wire jb PINV D
@@ -832,7 +897,7 @@ foreach {inst net} {P1C y1 P2C y2 PS0C ys0 PS1C ys1 PFC yf} {
 }
 dict set preferred pg [lindex [via_places P1C D] 0]
 dict set preferred ng [lindex [via_places P2C D] 0]
-place_trunks {pg ng y1 y2 ys0 ys1 yf pc vc j jb nb1 x s} $preferred \
+place_trunks {pg ng y1 y2 ys0 ys1 yf pc vc j jb nb1 x s vss} $preferred \
     [expr {$mirror_right + 0.4}] [expr {$core_right - 0.4}]
 foreach wire $wires {
     lane {*}$wire

@@ -115,11 +115,43 @@ XNB2 vc vc nb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XNB1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
 XNPC pc nb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
 XPB pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_0 PU_s0 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_1 PU_s1 vss PU_s0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_2 PU_s2 vss PU_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_3 PU_s3 vss PU_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_4 PU_s4 vss PU_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_5 PU_s5 vss PU_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_6 PU_s6 vss PU_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_7 PU_s7 vss PU_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_8 PU_s8 vss PU_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_9 PU_s9 vss PU_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_10 PU_s10 vss PU_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_11 PU_s11 vss PU_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_12 PU_s12 vss PU_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_13 PU_s13 vss PU_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_14 PU_s14 vss PU_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_15 PU_s15 vss PU_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_16 PU_s16 vss PU_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_17 PU_s17 vss PU_s16 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_18 PU_s18 vss PU_s17 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_19 PU_s19 vss PU_s18 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_20 PU_s20 vss PU_s19 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_21 PU_s21 vss PU_s20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_22 PU_s22 vss PU_s21 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_23 PU_s23 vss PU_s22 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_24 PU_s24 vss PU_s23 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_25 PU_s25 vss PU_s24 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_26 PU_s26 vss PU_s25 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_27 PU_s27 vss PU_s26 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_28 PU_s28 vss PU_s27 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_29 PU_s29 vss PU_s28 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_30 PU_s30 vss PU_s29 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPU_31 j vss PU_s30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XPJ_0 PJ_s0 jb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XPJ_1 j jb PJ_s0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XNS j ng vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
+XNS j ng vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8
 XPINV jb j vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
 XNINV jb j vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-XCJB vss jb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5
+XCJB vss jb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=5
 XNSU pg j vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 .ends

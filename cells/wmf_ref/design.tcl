@@ -15,11 +15,12 @@ dict set design bias {
     pb  {type pfet_01v8_lvt w 0.42 l 20}
 }
 dict set design startup {
+    pu   {type pfet_01v8_lvt w 0.42 l 20 series 32}
     pj   {type pfet_01v8_lvt w 0.42 l 20 series 2}
-    ns   {type nfet_01v8_lvt w 8 l 0.5}
+    ns   {type nfet_01v8_lvt w 12 l 8}
     pinv {type pfet_01v8_lvt w 0.42 l 8}
     ninv {type nfet_01v8_lvt w 0.42 l 1}
-    cjb  {type nfet_01v8_lvt w 5 l 5}
+    cjb  {type nfet_01v8_lvt w 20 l 5}
     nsu  {type nfet_01v8 w 1 l 0.5}
 }
 dict set design trim {unit {type res_xhigh_po_0p69 l 4.68} fixed 45 bits 5 switch {type nfet_01v8 w 8 l 0.15}}

@@ -35,12 +35,14 @@ dict set spec template bias {
 }
 
 # START-UP
+# PU is the static arming of the latch, a few nA that NS, three times M1, overpowers once the core runs.
 dict set spec template startup {
+    pu   {type pfet_01v8_lvt w 0.42 l 20 series 32}
     pj   {type pfet_01v8_lvt w 0.42 l 20 series 2}
-    ns   {type nfet_01v8_lvt w 8 l 0.5}
+    ns   {type nfet_01v8_lvt w 12 l 8}
     pinv {type pfet_01v8_lvt w 0.42 l 8}
     ninv {type nfet_01v8_lvt w 0.42 l 1}
-    cjb  {type nfet_01v8_lvt w 5 l 5}
+    cjb  {type nfet_01v8_lvt w 20 l 5}
     nsu  {type nfet_01v8 w 1 l 0.5}
 }
 

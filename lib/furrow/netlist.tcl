@@ -166,6 +166,7 @@ proc furrow::netlist::reference {design source outdir} {
     lappend core {*}[device NPC pc nb1 vss vss [dict get $bias npc]]
     lappend core {*}[device PB pc pc vdd vdd [dict get $bias pb]]
 
+    lappend core {*}[device PU j vss vdd vdd [need $startup pu]]
     lappend core {*}[device PJ j jb vdd vdd [dict get $startup pj]]
     lappend core {*}[device NS j ng vss vss [dict get $startup ns]]
     lappend core {*}[device PINV jb j vdd vdd [dict get $startup pinv]]
