@@ -100,8 +100,11 @@ launch per corner and supply:
 Each ratio is isnk0 at the end of its run over the operating current. The row ``zero_state`` holds
 ``zero_ratio_min``, and the own row ``startup_release`` holds ``held_ratio`` to 0.99 to 1.01, so that a second
 stable state with the start-up on fails sign-off. The largest time steps (0.2 us, 1 us on the 1 ms ramp and
-2 us on the 10 ms ramp) keep one launch near 40 s. A step of 1 us in the brown-out run once let a sweep of tt
-at 1.8 V jump to a false state with ``ng`` at 2.9 V and read 0.006, so the steps were not made coarser.
+2 us on the 10 ms ramp) and a voltage tolerance of 100 uV keep one launch near 40 s on the schematic. A step
+of 1 us in the brown-out run once let the run at tt and 1.8 V jump to a false state with ``ng`` at 2.9 V and
+read 0.006, so the steps were not made coarser. With the default tolerance of 1 uV the slow ramps of the
+extracted core crawl in steps of tens of ns near 0 V, and one launch at fs and 1.2 V had not ended after 12
+minutes.
 
 Runs
 ----
@@ -125,16 +128,16 @@ ngbehavior=hsa`` in ``.spiceinit`` as signoff runs ngspice. Every transient rati
      - 8.15
    * - ff, 27 C
      - 10.15
-     - 7.40
+     - 7.42
    * - sf, 27 C
      - 11.33
-     - 8.09
+     - 8.10
    * - fs, 27 C
      - 10.62
      - 7.72
    * - ss, -40 C
      - 12.22
-     - 8.35
+     - 8.34
    * - ff, 125 C
      - 9.67
      - 7.21
@@ -143,9 +146,9 @@ ngbehavior=hsa`` in ``.spiceinit`` as signoff runs ngspice. Every transient rati
      - 8.32
    * - sf, 125 C
      - 10.63
-     - 7.82
+     - 7.81
    * - fs, -40 C
-     - 11.05
+     - 11.06
      - 7.84
    * - fs, 125 C
      - 10.23

@@ -339,6 +339,7 @@ set channel [open [file join $point_dir corner.lib] w]
 puts $channel ".lib \"[furrow::kit::library [furrow::kit::get sky130]]\" tt"
 close $channel
 file copy -force [file join $root tests cases fit_point.sp] $point_dir
+furrow::run::one_thread $point_dir
 set here [pwd]
 cd $point_dir
 set point_status [catch {exec ngspice -b fit_point.sp -o ngspice.out} point_message]

@@ -64,8 +64,11 @@ proc bench::run {deck case args} {
         [dict get $options -kit]]
     close $channel
 
-    # One thread: the two cores are shared with layout and simulation jobs.
-    set ::env(OMP_NUM_THREADS) 1
+    # One thread: the two cores are shared with layout and simulation jobs. ngspice reads its thread count
+    # from .spiceinit.
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
     set status 0
     set here [pwd]
     cd $folder

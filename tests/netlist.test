@@ -73,6 +73,7 @@ set channel [open [file join $mc_dir corner.lib] w]
 puts $channel ".lib \"[furrow::kit::library [furrow::kit::get sky130]]\" tt_mm"
 close $channel
 file copy -force [file join $root tests cases unit_mc.sp] $mc_dir
+furrow::run::one_thread $mc_dir
 set here [pwd]
 cd $mc_dir
 set mc_status [catch {exec ngspice -b unit_mc.sp -o ngspice.out} mc_message]

@@ -213,6 +213,7 @@ set deck [string map [list @LIB@ $library @CORNER@ tt \
 set channel [open [file join $deck_dir deck.sp] w]
 puts $channel $deck
 close $channel
+furrow::run::one_thread $deck_dir
 set here [pwd]
 cd $deck_dir
 set ngspice_status [catch {exec ngspice -b deck.sp 2>@1} ngspice_output]

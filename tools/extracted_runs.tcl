@@ -7,6 +7,8 @@
 # figure makes the script exit non-zero.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require furrow
 
 if {[llength $argv] < 3} {
     puts stderr "usage: tclsh tools/extracted_runs.tcl EXTRACTED_NETLIST OUT_DIR BENCH:VDD ..."
@@ -59,9 +61,8 @@ proc read_file {path} {
 }
 
 # RUNS
-file mkdir $out_dir
-set failures 0
-set table {}
+# Two runs at a time, each in its own folder with one thread, since CI has two cores.
+set jobs {}
 foreach run $runs {
     lassign [split $run :] bench vdd
     set deck [file join $root benches wmf_ref $bench.sp]
@@ -72,7 +73,7 @@ foreach run $runs {
     set body [join [lrange [split [read_file $deck] \n] 1 end] \n]
 
     foreach corner $corners {
-        set folder [file join $out_dir ${bench}_${corner}_$vdd]
+        set folder [file normalize [file join $out_dir ${bench}_${corner}_$vdd]]
         file delete -force $folder
         file mkdir $folder
         set text "wmf_ref $bench on the extracted wmf_core at $corner, $vdd V\n"
@@ -85,27 +86,42 @@ foreach run $runs {
         set channel [open [file join $folder run.sp] w]
         puts $channel $text
         close $channel
-
-        set status [catch {exec ngspice -b [file join $folder run.sp] > [file join $folder run.log] 2>@1} message]
-        set log [read_file [file join $folder run.log]]
-        set figures {}
-        foreach line [split $log \n] {
-            if {[regexp {^([a-z_0-9]+)\s+=\s+([-+0-9.eE]+)\s*$} $line -> name value]} {
-                dict set figures $name $value
-            }
-        }
-        set errors [regexp -line {^.*[Ee]rror.*$} $log error_line]
-        if {$status || $errors || [dict size $figures] == 0} {
-            set reason [expr {$errors ? $error_line : ($status ? $message : "no figures")}]
-            puts "$bench $corner $vdd V: FAILED ($reason)"
-            incr failures
-            continue
-        }
-        set text "$bench $corner $vdd V:"
-        dict for {name value} $figures {append text " $name=[format %.5g $value]"}
-        puts $text
-        lappend table $text
+        lappend jobs [list "$bench $corner $vdd V" $folder {ngspice -b run.sp -o run.log}]
     }
+}
+set failed [furrow::run::batch $jobs 2]
+
+set failures 0
+set table {}
+foreach job $jobs {
+    lassign $job name folder
+    set log ""
+    if {[file readable [file join $folder run.log]]} {
+        set log [read_file [file join $folder run.log]]
+    }
+    set figures {}
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z_0-9]+)\s+=\s+([-+0-9.eE]+)\s*$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    set errors [regexp -line {^.*[Ee]rror.*$} $log error_line]
+    if {[dict exists $failed $name] || $errors || [dict size $figures] == 0} {
+        if {$errors} {
+            set reason $error_line
+        } elseif {[dict exists $failed $name]} {
+            set reason [dict get $failed $name]
+        } else {
+            set reason "no figures"
+        }
+        puts "$name: FAILED ($reason)"
+        incr failures
+        continue
+    }
+    set text "$name:"
+    dict for {figure value} $figures {append text " $figure=[format %.5g $value]"}
+    puts $text
+    lappend table $text
 }
 
 set channel [open [file join $out_dir summary.txt] w]

@@ -43,7 +43,7 @@ foreach corner $corners {
     file copy -force [file join $root tests cases track_bench.sp] $dir
     set here [pwd]
     cd $dir
-    set ::env(OMP_NUM_THREADS) 1
+    furrow::run::one_thread $dir
     exec ngspice -b track_bench.sp -o ngspice.out
     cd $here
 }

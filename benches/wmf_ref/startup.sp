@@ -38,7 +38,10 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 .nodeset v(xdut.xcore.x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
 .nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.jb)={guess*(1-held)*vdd}
 
-.option method=gear
+* Voltage tolerance of 100 uV. With the default 1 uV the extracted core's nodes near 0 V hold the slow ramps
+* to steps of tens of ns, and one launch took over 12 minutes (36 s with 100 uV). The ratios and t90 moved by
+* less than 0.01% and 0.01 us.
+.option method=gear vntol=1e-4
 
 .control
 * OPERATING CURRENT

@@ -4,6 +4,14 @@ namespace eval furrow::run {
     variable output
 }
 
+# ngspice takes its thread count from num_threads in a .spiceinit, not from
+# OMP_NUM_THREADS, and two threads only slow a run down on a shared machine.
+proc furrow::run::one_thread {dir} {
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
 # Runs jobs {name dir argv} with at most limit at once, each in its own
 # folder with one thread. Returns {name message} for every job that failed.
 proc furrow::run::batch {jobs limit} {
@@ -28,6 +36,7 @@ proc furrow::run::batch {jobs limit} {
 proc furrow::run::start {name dir argv} {
     variable running
     variable failures
+    one_thread $dir
     set here [pwd]
     cd $dir
     set failed [catch {open |[list {*}$argv 2>@1] r} channel]
