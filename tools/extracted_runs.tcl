@@ -89,6 +89,9 @@ foreach run $runs {
         lappend jobs [list "$bench $corner $vdd V" $folder {ngspice -b run.sp -o run.log}]
     }
 }
+# signoff runs ngspice in its HSPICE compatibility mode, and so do these runs. In the default mode the slow
+# ramps of the startup bench on the extracted core took over ten minutes at fs.
+lappend furrow::run::spiceinit "set ngbehavior=hsa"
 set failed [furrow::run::batch $jobs 2]
 
 set failures 0

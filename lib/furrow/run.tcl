@@ -2,13 +2,16 @@ namespace eval furrow::run {
     variable running 0
     variable failures {}
     variable output
+    variable spiceinit {"set num_threads=1"}
 }
 
 # ngspice takes its thread count from num_threads in a .spiceinit, not from
 # OMP_NUM_THREADS, and two threads only slow a run down on a shared machine.
+# Callers may add lines to spiceinit first.
 proc furrow::run::one_thread {dir} {
+    variable spiceinit
     set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set num_threads=1"
+    puts $channel [join $spiceinit \n]
     close $channel
 }
 
