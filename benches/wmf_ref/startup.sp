@@ -33,8 +33,10 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 * RUNNING STATE
 * Plain Newton from these guesses lands on the running point, where gmin stepping overflows in the resistor
 * model. ngspice also starts a uic run from the nodesets, so the transients run with guess=0. With held=1
-* the start-up is set on (j at vdd, jb at 0), and the operating point must still release it.
-.nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
+* the start-up is set on (j at vdd, jb at 0, pg pulled to 0 by the injector), and the operating point must
+* still release it. With pg left at its running guess there, Newton overflowed in the resistor model at sf
+* and 1.2 V.
+.nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)*(1-held)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
 .nodeset v(xdut.xcore.x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
 .nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.jb)={guess*(1-held)*vdd}
 
