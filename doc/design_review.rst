@@ -42,10 +42,14 @@ First review
      - A trim unit of 1.3% of R(16) misses the 0.80 range bound, and the 1/R law is off by 1.5% at the ends.
      - major
      - Trim unit R(16)/60 (60 units at code 16, 45 fixed), five segments at the vss end with nfet_01v8
-       switches. The calibration law with the exponent g is not built yet.
+       switches. ``furrow calibrate`` picks the code by I(c) = I(16) (R(16) / R(c))^g with g from the
+       solver (1.088 at the design point, ``doc/calibration.rst``).
      - Own rows ``trim_range_low`` (at most 0.80), ``trim_range_high`` (at least 1.20) and
-       ``trim_step_min`` from the ``trim`` bench, all 32 codes at every corner. The calibration and the
-       res high and low runs are ``furrow:calibration`` in ``signoff/pending``.
+       ``trim_step_min`` from the ``trim`` bench, all 32 codes at every corner, the resistor corners
+       included. The ``dc``, ``tempco``, ``dc_diode`` and ``mc`` benches run the calibration first, and the
+       own row ``trim_in_range`` holds the code it needs within 0 to 31. ``tests/calibrate.test`` holds the
+       law's current at the picked code to a second simulation within 1% at tt and at tt with high
+       resistors.
    * - DR4
      - ``m=`` on a kit device gives all units one mismatch draw, about twice the true sigma of a pair.
      - major
@@ -104,11 +108,11 @@ Second review
        at res high and res low on every binding corner. Listed in ``signoff/pending``.
    * - 2
      - No bench looks at codes other than 16 and 0, so a swapped pair of segments passes sign-off.
-     - fixed, in part
+     - fixed
      - The ``trim`` bench runs all 32 codes at every corner, with the own rows ``trim_range_low``,
        ``trim_range_high`` and ``trim_step_min``. The fault ``trim_segments_swapped`` exchanges the 4-unit
-       and 8-unit switches and must fail ``spec:trim_step_min``. Calibration at res high and res low comes
-       with the calibration routine and is listed in ``signoff/pending``.
+       and 8-unit switches and must fail ``spec:trim_step_min``. Six resistor corners (tt high and low, ss
+       low, ff high, sf high, fs low) hold every row, and the calibration picks codes 24 and 5 there.
    * - 3
      - A pfet diode load leaves the sink outputs less headroom than the 0.5 V of the benches.
      - already handled

@@ -31,28 +31,6 @@ if {[auto_execok ngspice] eq ""} {
     exit 1
 }
 
-# MODELS
-# The kit's combined model set, which is also the one that signoff simulates with.
-proc models {corner} {
-    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set lines {}
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
-    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
-    foreach file [list \
-            continuous/parameters_fet_$corner.spice continuous/parameters_res_nom.spice \
-            continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$corner.spice corners/$corner/specialized_cells.spice \
-            rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice] {
-        set path [file join $combined $file]
-        if {![file readable $path]} {
-            error "model file missing: $path"
-        }
-        lappend lines ".include $path"
-    }
-    return [join $lines \n]
-}
-
 proc read_file {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -77,7 +55,7 @@ foreach run $runs {
         file delete -force $folder
         file mkdir $folder
         set text "wmf_ref $bench on the extracted wmf_core at $corner, $vdd V\n"
-        append text [models $corner] \n
+        append text [furrow::kit::header [furrow::kit::get sky130] $corner nom]
         append text ".include [file normalize $extracted]\n"
         foreach cell {wmf_trim wmf_sink wmf_ref} {
             append text ".include [file join $root cells $cell $cell.spice]\n"

@@ -1,4 +1,4 @@
-wmf_ref dc_diode: output currents into diode loads over 1.2 to 1.8 V at code 16
+wmf_ref dc_diode: output currents into diode loads over 1.2 to 1.8 V at code 16, or at the code that furrow calibrate picks
 
 .param vdd=1.8
 
@@ -19,8 +19,14 @@ XNL1 isrc1 isrc1 lsrc1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 Vsrc0 lsrc0 0 0
 Vsrc1 lsrc1 0 0
 
-* CODE 16
-Xdut vdd vss vdd vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
+* TRIM
+* Code 16 on pins that follow vdd. furrow calibrate sets the code through the gains.
+Etrim4 trim4 0 vdd 0 1
+Etrim3 trim3 0 vdd 0 0
+Etrim2 trim2 0 vdd 0 0
+Etrim1 trim1 0 vdd 0 0
+Etrim0 trim0 0 vdd 0 0
+Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 * RUNNING STATE
 * Guesses at 1.2 V, the first point of the sweep.

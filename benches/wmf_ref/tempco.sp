@@ -1,4 +1,4 @@
-wmf_ref tempco: isnk0 from -40 to 125 C at 1.5 V and code 16
+wmf_ref tempco: isnk0 from -40 to 125 C at 1.5 V, at code 16 or the code that furrow calibrate picks
 
 .param vdd=1.8
 
@@ -11,8 +11,14 @@ Esnk snkref 0 vdd 0 1
 Vsnk0 snkref isnk0 0.5
 Vsnk1 snkref isnk1 0.5
 
-* CODE 16
-Xdut vdd vss vdd vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
+* TRIM
+* Code 16 on pins that follow vdd. furrow calibrate sets the code through the gains.
+Etrim4 trim4 0 vdd 0 1
+Etrim3 trim3 0 vdd 0 0
+Etrim2 trim2 0 vdd 0 0
+Etrim1 trim1 0 vdd 0 0
+Etrim0 trim0 0 vdd 0 0
+Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 * RUNNING STATE
 * Guesses at 1.5 V. A dc temp sweep restarts every point from zeros, where gmin stepping fails in the

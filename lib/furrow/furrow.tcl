@@ -4,7 +4,7 @@ namespace eval furrow {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {ekv lm kit fit run solve netlist size track} {
+foreach part {ekv lm kit fit run solve netlist size track calibrate} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -58,6 +58,21 @@ commands:
       repeated unit instances: the four cells of a full reference such as
       wmf_ref under the folder PATH (cells/ by default), or a plain core to
       the file PATH (cells/NAME/NAME.spice by default).
+  calibrate DESIGN [--netlist FILE] [--corner C ...] [--target 100e-9] [--bench FILE]
+                   [--fits fits/sky130] [--run build/calibrate] [--jobs N]
+      Simulates the reference at code 16 and 1.5 V at every corner (one ngspice
+      launch each, in parallel), picks the code that the trim law
+      I(c) = I(16) (R(16) / R(c))^g puts nearest the target, simulates that
+      code and its neighbours, and prints I(16), the code, the predicted and
+      simulated current and the largest error of the law. A corner is tt, ss,
+      ff, sf or fs, or one of them with _res_high or _res_low. The netlist is
+      the design's four cells unless --netlist names one file.
+  calibrate DESIGN --signoff BENCH [--mismatch off]
+      The same routine as a signoff command bench at one corner: the netlist,
+      models and run folder come from SIGNOFF_NETLIST, SIGNOFF_HEADER and
+      SIGNOFF_DIR, and the bench's own control lines run at the picked code
+      in the same ngspice launch. With --mismatch off the code is picked with
+      the kit's mismatch switched off.
   help
       Prints this text.}
 }
@@ -262,6 +277,109 @@ proc furrow::command_netlist {arguments} {
     puts [furrow::netlist::write $design $path [dict get $options out]]
 }
 
+# Corner names of calibrate: a process, or a process at a resistor corner
+proc furrow::parse_corner {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)(?:_res_(high|low))?$} $name -> process res]} {
+        error "furrow: unknown corner $name (tt, ss, ff, sf or fs, with _res_high or _res_low or without)"
+    }
+    return [list $process [expr {$res eq "" ? "nom" : $res}]]
+}
+
+proc furrow::command_calibrate {arguments} {
+    variable root
+    set path [file_argument $arguments calibrate "a design file"]
+    set rest [lrange $arguments 1 end]
+
+    # --corner may repeat
+    set corners {}
+    while {[set at [lsearch -exact $rest --corner]] >= 0} {
+        set value [lindex $rest $at+1]
+        if {$value eq "" || [string match --* $value]} {
+            error "furrow: option --corner needs a value"
+        }
+        lappend corners {*}[split $value ,]
+        set rest [lreplace $rest $at $at+1]
+    }
+    set options [options $rest [dict create netlist "" target 100e-9 bench [file join $root benches wmf_ref dc.sp] \
+        fits [file join $root fits sky130] run [file join $root build calibrate] jobs [cpu_count] \
+        signoff "" mismatch on]]
+    if {![string is double -strict [dict get $options target]] || [dict get $options target] <= 0} {
+        error "furrow: --target must be a positive current"
+    }
+    if {[dict get $options mismatch] ni {on off}} {
+        error "furrow: --mismatch is on or off"
+    }
+    set design [furrow::solve::load_design $path]
+    if {![dict exists $design trim]} {
+        error "furrow: $path has no trim to calibrate"
+    }
+    set kit [furrow::kit::get sky130]
+    set g [furrow::calibrate::exponent [furrow::fit::load [dict get $options fits] tt] $design]
+
+    if {[dict get $options signoff] ne ""} {
+        if {[llength $corners] > 0} {
+            error "furrow: --signoff takes its corner from SIGNOFF_PROCESS, not --corner"
+        }
+        furrow::calibrate::signoff_run $design $g $options
+        return
+    }
+
+    if {[llength $corners] == 0} {
+        set corners [dict get $kit corners]
+    }
+    if {[dict get $options netlist] ne ""} {
+        set netlists [list [dict get $options netlist]]
+    } else {
+        set netlists [lmap cell {wmf_core wmf_trim wmf_sink wmf_ref} {file join $root cells $cell $cell.spice}]
+    }
+    set jobs {}
+    foreach corner $corners {
+        lassign [parse_corner $corner] process res
+        set fit [furrow::fit::load [dict get $options fits] $process]
+        set ratios [furrow::calibrate::ratios $fit $design $furrow::calibrate::calibration_vdd]
+        set control [furrow::calibrate::control $ratios $g [dict get $options target] \
+            $furrow::calibrate::calibration_vdd]
+        set deck [furrow::calibrate::deck "furrow calibrate at $corner" [furrow::kit::header $kit $process $res] \
+            $netlists [dict get $options bench] $control 0]
+        set dir [file normalize [file join [dict get $options run] $corner]]
+        file delete -force $dir
+        file mkdir $dir
+        set channel [open [file join $dir deck.sp] w]
+        puts -nonewline $channel $deck
+        close $channel
+        lappend jobs [list $corner $dir {ngspice -b deck.sp -o ngspice.out}]
+    }
+    set failed [furrow::run::batch $jobs [dict get $options jobs]]
+
+    set rows {}
+    set problems {}
+    foreach job $jobs {
+        lassign $job corner dir
+        set log ""
+        if {[file readable [file join $dir ngspice.out]]} {
+            set channel [open [file join $dir ngspice.out] r]
+            set log [read $channel]
+            close $channel
+        }
+        if {[catch {furrow::calibrate::check [furrow::calibrate::figures $log] $log $corner} figures]} {
+            if {[dict exists $failed $corner] && [furrow::calibrate::failure $log] eq ""} {
+                set figures "furrow: calibration at $corner failed: ngspice: [dict get $failed $corner]"
+            }
+            lappend problems $figures
+            continue
+        }
+        lappend rows [format "%-13s %10.3f %5d %13.3f %13.3f %10.3f" $corner [dict get $figures i_16_na] \
+            [expr {int(round([dict get $figures trim_code]))}] [dict get $figures predicted_na] \
+            [dict get $figures simulated_na] [dict get $figures law_error_pct]]
+    }
+    puts [format "%-13s %10s %5s %13s %13s %10s" corner "I(16) nA" code "predicted nA" "simulated nA" "law err %"]
+    puts [join $rows \n]
+    puts [format "g = %.4f from the solver at tt, 1.5 V, codes 15 to 17; target %.4g A" $g [dict get $options target]]
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
+    }
+}
+
 proc furrow::main {arguments} {
     set command [lindex $arguments 0]
     switch -- $command {
@@ -279,6 +397,9 @@ proc furrow::main {arguments} {
         }
         netlist {
             command_netlist [lrange $arguments 1 end]
+        }
+        calibrate {
+            command_calibrate [lrange $arguments 1 end]
         }
         help - "" - --help - -h {
             puts [usage]

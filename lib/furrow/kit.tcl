@@ -76,6 +76,34 @@ proc furrow::kit::library {kit} {
     return $path
 }
 
+# MODEL HEADER
+# The kit's combined models for one process and resistor corner, included file by file as signoff's runs
+# do, so that a run at res high or low needs no .lib section of its own. Capacitors follow the resistors.
+proc furrow::kit::header {kit process res} {
+    check_corner $kit $process
+    if {$res ni {nom high low}} {
+        error "furrow: resistor corner $res is not nom, high or low"
+    }
+    set combined [file dirname [library $kit]]
+    set rescap [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_$res"}]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
+    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
+    foreach file [list \
+            continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+            continuous/parameters_cap_$res.spice continuous/models_global.spice continuous/models_fet.spice \
+            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
+        set path [file join $combined $file]
+        if {![file readable $path]} {
+            error "furrow: model file $path is missing"
+        }
+        lappend lines ".include $path"
+    }
+    return "[join $lines \n]\n"
+}
+
 proc furrow::kit::check_corner {kit corner} {
     if {$corner ni [dict get $kit corners]} {
         error "furrow: unknown corner $corner (known: [join [dict get $kit corners] {, }])"

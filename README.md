@@ -6,7 +6,7 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `wmf_core` (core, cascode bias and start-up) is laid out. The trim, the sink bank and the top level are schematics only, and the calibration routine is not built yet. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`) is laid out. The trim, the sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -20,13 +20,14 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `bin/furrow size SPEC` | sizes a core from a spec file and writes `cells/NAME/design.tcl` (or `--out DIR`) with a report of each row's margin at each corner |
 | `tclsh tools/size_benchmark.tcl` | times a sizing run against ngspice sweeps of the same predictions (a benchmark, not a test) |
 | `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
+| `bin/furrow calibrate DESIGN [--corner C ...]` | simulates the reference at code 16 and 1.5 V at each corner (also `tt_res_high` and the like), picks the trim code by the trim law and prints it with the predicted and simulated current |
 | `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
 ## Sign-off
 
-`signoff` is the project's sign-off command, installed on the machine. `signoff run signoff/wmf_ref.toml` judges DRC, LVS and extraction of the laid-out cells and every row of the specification over corners and mismatch, and plants the faults of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so the block is not signed off yet.
+`signoff` is the project's sign-off command, installed on the machine. `signoff run signoff/wmf_ref.toml` judges DRC, LVS and extraction of the laid-out cells and every row of the specification over corners and mismatch, and plants the faults of `tests/faults/`. Besides the five binding corners it runs six resistor corners (resistors and capacitors high or low), where the trim has the most to do. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so the block is not signed off yet.
 
 The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml` are copies of the specification's and are never edited here.
 
