@@ -185,6 +185,31 @@ test calibrate-signoff-environment {the signoff form without its environment fai
     list $status [string match "*needs SIGNOFF_* in the environment*" $output]
 } -result {1 1}
 
+test calibrate-signoff-broken-design {as a bench, a design with no operating point falls back to g = 1 and measures} -body {
+    # m set to m' leaves the loop with the zero root only, as the fault m_equals_m_prime does.
+    set channel [open $design_path r]
+    set text [string map {"m 16 m_prime 1" "m 1 m_prime 1"} [read $channel]]
+    close $channel
+    set broken [file join $scratch broken_design.tcl]
+    set channel [open $broken w]
+    puts -nonewline $channel $text
+    close $channel
+    set dir [file join $scratch signoff_broken]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts -nonewline $channel [furrow::kit::header [furrow::kit::get sky130] tt nom]
+    close $channel
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $stand_in SIGNOFF_DIR $dir \
+        SIGNOFF_PROCESS tt SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt]
+    lassign [furrow_command calibrate $broken --signoff $bench] status output
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_CORNER} {
+        unset ::env($name)
+    }
+    list $status [string match "*g = 1, since the solver finds no operating point*" $output] \
+        [regexp -line {^law_g = 1(\.0+)?(e\+0+)?$} $output] [regexp -line {^i_out_min_na = } $output]
+} -result {0 1 1 1}
+
 test calibrate-wrong-ratio-count {a trim law with other than 32 ratios fails} -body {
     furrow::calibrate::control [lrange [law_ratios 45] 0 30] 1.0 100e-9 1.5
 } -returnCodes error -match glob -result {*needs 32 ratios, not 31*}

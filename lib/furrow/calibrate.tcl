@@ -136,12 +136,12 @@ proc furrow::calibrate::control {ratios g target restore_vdd {mismatch_off 0} {o
     lappend lines "let code = \$best"
     lappend lines {*}[code_lines code]
     lappend lines "alter Vdd dc = $restore_vdd"
-    lappend lines "let trim_needed = \$needed" "let trim_code = \$best" \
+    lappend lines "let law_g = $g" "let trim_needed = \$needed" "let trim_code = \$best" \
         "let i_16_na = \$i_16 * 1e9" \
         "let predicted_na = \$predicted_at * 1e9" \
         "let simulated_na = \$simulated * 1e9" \
         "let law_error_pct = \$law_error * 100" \
-        "print trim_code trim_needed i_16_na predicted_na simulated_na law_error_pct"
+        "print trim_code trim_needed law_g i_16_na predicted_na simulated_na law_error_pct"
     return "[join $lines \n]\n"
 }
 

@@ -314,15 +314,22 @@ proc furrow::command_calibrate {arguments} {
         error "furrow: $path has no trim to calibrate"
     }
     set kit [furrow::kit::get sky130]
-    set g [furrow::calibrate::exponent [furrow::fit::load [dict get $options fits] tt] $design]
+    set tt_fit [furrow::fit::load [dict get $options fits] tt]
 
+    # A bench measures the part whatever the solver makes of its design. Where the solver finds no
+    # operating point (a broken design), g falls back to 1, the weak-inversion value, and the run says so.
     if {[dict get $options signoff] ne ""} {
         if {[llength $corners] > 0} {
             error "furrow: --signoff takes its corner from SIGNOFF_PROCESS, not --corner"
         }
+        if {[catch {furrow::calibrate::exponent $tt_fit $design} g]} {
+            puts "furrow calibrate: g = 1, since the solver finds no operating point of $path: $g"
+            set g 1.0
+        }
         furrow::calibrate::signoff_run $design $g $options
         return
     }
+    set g [furrow::calibrate::exponent $tt_fit $design]
 
     if {[llength $corners] == 0} {
         set corners [dict get $kit corners]
