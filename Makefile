@@ -21,11 +21,16 @@ $(SCHEMATICS) &: cells/wmf_ref/design.tcl lib/furrow/netlist.tcl
 rebuilt:
 	bin/furrow netlist cells/wmf_ref/design.tcl --out build/schematic
 
-layout: build/wmf_core/wmf_core.gds
+layout: build/wmf_core/wmf_core.gds build/wmf_trim/wmf_trim.gds
 
-build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/wmf_ref/design.tcl
+build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/lib/layout.tcl cells/wmf_ref/design.tcl
 	mkdir -p build/wmf_core
 	$(MAGIC) cells/wmf_core/layout.tcl > build/wmf_core/magic.log 2>&1 || { tail -20 build/wmf_core/magic.log; exit 1; }
+	test -s $@
+
+build/wmf_trim/wmf_trim.gds: cells/wmf_trim/layout.tcl cells/lib/layout.tcl cells/wmf_ref/design.tcl
+	mkdir -p build/wmf_trim
+	$(MAGIC) cells/wmf_trim/layout.tcl > build/wmf_trim/magic.log 2>&1 || { tail -20 build/wmf_trim/magic.log; exit 1; }
 	test -s $@
 
 # Device fits from the kit, one ngspice run per corner

@@ -172,8 +172,15 @@ Review of the built block
    * - DR13
      - Trim unit lengths must be drawn exactly, since the model has no head resistance.
      - major
-     - Not built yet (trim layout).
-     - ``furrow:cell:wmf_trim`` in ``signoff/pending``.
+     - ``cells/wmf_trim/layout.tcl`` draws every unit with the kit's generator at the design length
+       (4.68 um). signoff's LVS holds sizes to 1% after it merges series resistors, so a unit drawn 0.5%
+       long, which moves R(16) by about 0.5%, would pass it. ``tools/trim_lengths.tcl`` reads the extracted
+       ``wmf_trim`` in the ``extracted`` stage of ``make test`` and fails unless every one of the 84 units
+       of ``trim_r`` is there at the design length within 1 nm.
+     - ``tools/trim_lengths.tcl`` with its cases in ``tests/tools.test`` (a unit 1.1 nm long or short, a
+       missing unit, a unit of another width, a garbled length). The fault ``trim_segment_shorted`` (met1
+       across the 16-unit segment) fails signoff's LVS of ``wmf_trim``, which sees the merged chain
+       change.
    * - DR14
      - An open guard ring passes DRC, LVS and extraction.
      - major

@@ -210,6 +210,33 @@ test calibrate-signoff-broken-design {as a bench, a design with no operating poi
         [regexp -line {^law_g = 1(\.0+)?(e\+0+)?$} $output] [regexp -line {^i_out_min_na = } $output]
 } -result {0 1 1 1}
 
+# FLAT EXTRACTION
+# signoff's extracted block is one flat subcircuit with x1/n named x1_n, so the bench's inner probes follow.
+proc netlist_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test calibrate-flat-probes {a netlist of one subcircuit gets the inner probes renamed} -body {
+    set flat [netlist_file flat.spice ".subckt wmf_ref vdd vss\nR1 xcore_pg vss 1k\n.ends"]
+    set deck [furrow::calibrate::deck "flat" "" [list $flat] $bench "" 0]
+    list [string match {*v(xdut.xcore_pg)=*} $deck] [string match {*v(xdut.xcore.pg)*} $deck] \
+        [string match {*v(xdut.s)=*} $deck]
+} -result {1 0 1}
+
+test calibrate-hierarchical-probes {a netlist of several subcircuits keeps the inner probes} -body {
+    set cells [netlist_file cells.spice ".subckt wmf_core vdd vss\n.ends\n.subckt wmf_ref vdd vss\nXcore vdd vss wmf_core\n.ends"]
+    set deck [furrow::calibrate::deck "cells" "" [list $cells] $bench "" 0]
+    list [string match {*v(xdut.xcore.pg)=*} $deck] [string match {*xcore_pg*} $deck]
+} -result {1 0}
+
+test calibrate-flat-probes-depth {every level of a path below xdut is joined, other names are kept} -body {
+    furrow::calibrate::flat_probes "v(xdut.xa.xb.n) v(xdut.n) v(out.xa.n) xdut2.xa.n"
+} -result {v(xdut.xa_xb_n) v(xdut.n) v(out.xa.n) xdut2.xa.n}
+
 test calibrate-wrong-ratio-count {a trim law with other than 32 ratios fails} -body {
     furrow::calibrate::control [lrange [law_ratios 45] 0 30] 1.0 100e-9 1.5
 } -returnCodes error -match glob -result {*needs 32 ratios, not 31*}

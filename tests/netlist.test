@@ -64,6 +64,39 @@ test netlist-wmf-ref-slots {a core array that does not hold m M2 units is refuse
     string match "*core_n must hold one M1 and m = 8 M2 units*" $message
 } -result 1
 
+test netlist-trim-slots {a trim array with one fixed unit too few is refused} -body {
+    set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
+    set rows [dict get $design arrays trim_r rows]
+    lset rows 0 1 D
+    dict set design arrays trim_r rows $rows
+    catch {furrow::netlist::reference $design test [file join $scratch bad]} message
+    string match "*trim_r holds 44 fixed units, trim says 45*" $message
+} -result 1
+
+test netlist-trim-segment-slots {a trim array with a unit moved from one segment to another is refused} -body {
+    set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
+    set rows [dict get $design arrays trim_r rows]
+    lset rows 3 8 T2
+    dict set design arrays trim_r rows $rows
+    catch {furrow::netlist::reference $design test [file join $scratch bad]} message
+    string match "*trim_r holds 5 T2 units, the segment has 4*" $message
+} -result 1
+
+test netlist-trim-dummies {the trim netlist has one dummy unit for each D slot of trim_r} -body {
+    set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
+    set slots 0
+    foreach row [dict get $design arrays trim_r rows] {
+        incr slots [llength [lsearch -all -exact $row D]]
+    }
+    set text [read_text [file join $root cells wmf_trim wmf_trim.spice]]
+    list $slots [llength [regexp -all -inline -line {^XRD_\d+ vss vss vss } $text]]
+} -result {8 8}
+
+test netlist-dummy-ring {an array without ring 0 counts a ring of dummies around it, one with ring 0 does not} -body {
+    list [furrow::netlist::dummy_count {rows {{D F D} {D F D}}}] \
+        [furrow::netlist::dummy_count {ring 0 rows {{D F D} {D F D}}}]
+} -result {18 4}
+
 # THE WRITER'S RULE
 # m=4 on a kit device draws one offset for all four units; four instances
 # draw four, so their mean offset has half the sigma.

@@ -1,26 +1,55 @@
 #!/usr/bin/env tclsh
-# Runs benches on wmf_ref with the extracted wmf_core in place of its schematic, at every corner.
-# usage: tclsh tools/extracted_runs.tcl EXTRACTED_NETLIST OUT_DIR BENCH:VDD ...
+# Runs benches on wmf_ref with the extracted wmf_core, and the extracted wmf_trim if given, in place of
+# their schematics, at every corner.
+# usage: tclsh tools/extracted_runs.tcl [--trim EXTRACTED_TRIM] EXTRACTED_CORE OUT_DIR BENCH:VDD ...
 #
 # signoff judges wmf_ref on its schematic until the top layout exists, so this is the run that shows the
-# laid-out core inside the block. It reports figures and judges none of them. A run that fails or prints no
+# laid-out cells inside the block. It reports figures and judges none of them. A run that fails or prints no
 # figure makes the script exit non-zero.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require furrow
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set usage "usage: tclsh tools/extracted_runs.tcl \[--trim EXTRACTED_TRIM\] EXTRACTED_CORE OUT_DIR BENCH:VDD ..."
+set trim ""
+if {[lindex $argv 0] eq "--trim"} {
+    if {[llength $argv] < 2} {
+        puts stderr $usage
+        exit 2
+    }
+    set trim [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh tools/extracted_runs.tcl EXTRACTED_NETLIST OUT_DIR BENCH:VDD ..."
+    puts stderr $usage
     exit 2
 }
 lassign $argv extracted out_dir
 set runs [lrange $argv 2 end]
 set corners {tt ss ff sf fs}
 
-if {![file readable $extracted]} {
-    puts stderr "extracted_runs: cannot read $extracted"
-    exit 1
+# Each netlist must hold the cell that it replaces
+set replaced [dict create wmf_core $extracted]
+if {$trim ne ""} {
+    dict set replaced wmf_trim $trim
+}
+dict for {cell path} $replaced {
+    if {![file readable $path]} {
+        puts stderr "extracted_runs: cannot read $path"
+        exit 1
+    }
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" [read_file $path]]} {
+        puts stderr "extracted_runs: $path holds no .subckt $cell"
+        exit 1
+    }
 }
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "extracted_runs: PDK_ROOT is not set"
@@ -29,13 +58,6 @@ if {![info exists env(PDK_ROOT)]} {
 if {[auto_execok ngspice] eq ""} {
     puts stderr "extracted_runs: ngspice not found"
     exit 1
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # RUNS
@@ -54,11 +76,14 @@ foreach run $runs {
         set folder [file normalize [file join $out_dir ${bench}_${corner}_$vdd]]
         file delete -force $folder
         file mkdir $folder
-        set text "wmf_ref $bench on the extracted wmf_core at $corner, $vdd V\n"
+        set text "wmf_ref $bench on the extracted [join [dict keys $replaced] " and "] at $corner, $vdd V\n"
         append text [furrow::kit::header [furrow::kit::get sky130] $corner nom]
-        append text ".include [file normalize $extracted]\n"
-        foreach cell {wmf_trim wmf_sink wmf_ref} {
-            append text ".include [file join $root cells $cell $cell.spice]\n"
+        foreach cell {wmf_core wmf_trim wmf_sink wmf_ref} {
+            if {[dict exists $replaced $cell]} {
+                append text ".include [file normalize [dict get $replaced $cell]]\n"
+            } else {
+                append text ".include [file join $root cells $cell $cell.spice]\n"
+            }
         }
         append text $body \n ".param vdd=$vdd\n"
         set channel [open [file join $folder run.sp] w]

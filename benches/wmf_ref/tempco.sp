@@ -21,11 +21,17 @@ Etrim0 trim0 0 vdd 0 0
 Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 * RUNNING STATE
-* Guesses at 1.5 V. A dc temp sweep restarts every point from zeros, where gmin stepping fails in the
-* resistor model, so each temperature gets an operating point of its own from these guesses.
-.nodeset v(xdut.xcore.pg)=0.9 v(xdut.xcore.pc)=0.81 v(xdut.xcore.ng)=0.39 v(xdut.xcore.x)=0.3
-.nodeset v(xdut.s)=0.084 v(xdut.vc)=0.75 v(xdut.nd)=0.45 v(xdut.xcore.nb1)=0.29
-.nodeset v(xdut.xcore.j)=0.002 v(xdut.xcore.jb)=1.5
+* Guesses at 1.5 V, the operating point at sf and 27 C. A dc temp sweep restarts every point from zeros, where
+* gmin stepping fails in the resistor model, so each temperature gets an operating point of its own from these
+* guesses.
+.nodeset v(xdut.xcore.pg)=0.74 v(xdut.xcore.pc)=0.66 v(xdut.xcore.ng)=0.40 v(xdut.xcore.x)=0.28
+.nodeset v(xdut.s)=0.089 v(xdut.vc)=0.70 v(xdut.nd)=0.44 v(xdut.xcore.nb1)=0.26
+.nodeset v(xdut.xcore.j)=0.0014 v(xdut.xcore.jb)=1.5
+
+* TOLERANCES
+* As in the dc bench. With the defaults, the first operating point at sf and 1.5 V, where furrow calibrate
+* measures I(16), failed Newton from these guesses and overflowed in the resistor model under gmin stepping.
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200
 
 .control
 alter Vdd dc = 1.5

@@ -47,4 +47,14 @@ dict set design arrays {
             {NS1 NS0 ND}
         }
     }
+    trim_r {
+        unit trim
+        ring 0
+        rows {
+            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
+            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
+            {D F  F  F  F  F  F  F  T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 D}
+            {D T0 T1 T1 T2 T2 T2 T2 T3 T3 T3 T3 T3 T3 T3 T3 T4 T4 T4 T4 D}
+        }
+    }
 }

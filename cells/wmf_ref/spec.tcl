@@ -56,7 +56,10 @@ dict set spec template trim {
 }
 
 # ARRAYS
-# Slot names are groups, D is a dummy. A ring of dummies is added around each array.
+# Slot names are groups, D is a dummy. A ring of dummies is added around each array
+# that does not say ring 0. The units of trim_r form one chain from s down to vss,
+# along the top row from the left, back along the next row, and so on. F is a fixed
+# unit and TB a unit of the segment of bit B.
 dict set spec template arrays {
     core_n {
         unit nmos_unit
@@ -78,6 +81,16 @@ dict set spec template arrays {
         rows {
             {ND NS0 NS1}
             {NS1 NS0 ND}
+        }
+    }
+    trim_r {
+        unit trim
+        ring 0
+        rows {
+            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
+            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
+            {D F  F  F  F  F  F  F  T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 D}
+            {D T0 T1 T1 T2 T2 T2 T2 T3 T3 T3 T3 T3 T3 T3 T3 T4 T4 T4 T4 D}
         }
     }
 }

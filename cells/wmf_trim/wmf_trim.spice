@@ -83,4 +83,10 @@ XRT0_0 r74 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
 XNSW0 r74 trim0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XRD_0 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
 XRD_1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
+XRD_2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
+XRD_3 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
+XRD_4 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
+XRD_5 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
+XRD_6 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
+XRD_7 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.68
 .ends

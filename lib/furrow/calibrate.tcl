@@ -180,17 +180,37 @@ proc furrow::calibrate::split_bench {path} {
     return [list [join $circuit \n] [join [lrange $lines $start+1 $end-1] \n]]
 }
 
+# Inner nets of a flat extracted block, where signoff names x1/n as x1_n: xdut.xcore.pg becomes xdut.xcore_pg
+proc furrow::calibrate::flat_probes {text} {
+    set result ""
+    while {[regexp -indices {\m(xdut)\.([A-Za-z0-9_]+(?:\.[A-Za-z0-9_]+)+)} $text -> - path]} {
+        lassign $path from to
+        append result [string range $text 0 $from-1] [string map {. _} [string range $text $from $to]]
+        set text [string range $text $to+1 end]
+    }
+    return $result$text
+}
+
 # Deck text: models, netlists, the bench's circuit, the calibration and, with run_bench, the bench's own
-# control lines after it
+# control lines after it. Netlists that define a single subcircuit are a flat extraction, and the bench's
+# inner probes are renamed to match.
 proc furrow::calibrate::deck {title header netlists bench control run_bench} {
     lassign [split_bench $bench] circuit bench_control
     set text "$title\n"
     append text $header
+    set subcircuits 0
     foreach netlist $netlists {
         if {![file readable $netlist]} {
             error "furrow: netlist $netlist is missing"
         }
+        set channel [open $netlist r]
+        incr subcircuits [regexp -all -line -nocase {^\s*\.subckt\s} [read $channel]]
+        close $channel
         append text ".include [file normalize $netlist]\n"
+    }
+    if {$subcircuits == 1} {
+        set circuit [flat_probes $circuit]
+        set bench_control [flat_probes $bench_control]
     }
     append text $circuit \n
     append text ".control\n" $control

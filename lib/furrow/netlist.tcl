@@ -31,10 +31,13 @@ proc furrow::netlist::dummy {name rail spec} {
     return [device $name $rail $rail $rail $rail $spec]
 }
 
-# Dummy slots of an array: the ring around it and the D slots inside
+# Dummy slots of an array: the ring around it, unless it has ring 0, and the D slots inside
 proc furrow::netlist::dummy_count {array} {
     set rows [need $array rows]
-    set count [expr {2 * ([llength $rows] + [llength [lindex $rows 0]]) + 4}]
+    set count 0
+    if {![dict exists $array ring] || [dict get $array ring]} {
+        set count [expr {2 * ([llength $rows] + [llength [lindex $rows 0]]) + 4}]
+    }
     foreach row $rows {
         foreach slot $row {
             if {$slot eq "D"} {
@@ -200,6 +203,15 @@ proc furrow::netlist::reference {design source outdir} {
     set unit [need $trim unit]
     set runit "$prefix[need $unit type] l=[need $unit l]"
     set bits [need $trim bits]
+    set trim_array [need $arrays trim_r]
+    if {[slot_count $trim_array F] != [need $trim fixed]} {
+        error "furrow: trim_r holds [slot_count $trim_array F] fixed units, trim says [need $trim fixed]"
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {[slot_count $trim_array T$bit] != 1 << $bit} {
+            error "furrow: trim_r holds [slot_count $trim_array T$bit] T$bit units, the segment has [expr {1 << $bit}]"
+        }
+    }
     set lines {}
     set node s
     set index 0
@@ -219,7 +231,9 @@ proc furrow::netlist::reference {design source outdir} {
         }
         lappend lines {*}[device NSW$bit $top trim$bit $node vss [need $trim switch]]
     }
-    lappend lines "XRD_0 vss vss vss $runit" "XRD_1 vss vss vss $runit"
+    for {set i 0} {$i < [dummy_count $trim_array]} {incr i} {
+        lappend lines "XRD_$i vss vss vss $runit"
+    }
     set trim_ports "s vss"
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend trim_ports trim$bit
