@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all size schematic rebuilt layout fits test test-solver clean
+.PHONY: all size schematic rebuilt layout lef fits test test-solver clean
 
 all: size schematic layout
 
@@ -21,7 +21,7 @@ $(SCHEMATICS) &: cells/wmf_ref/design.tcl lib/furrow/netlist.tcl
 rebuilt:
 	bin/furrow netlist cells/wmf_ref/design.tcl --out build/schematic
 
-layout: build/wmf_core/wmf_core.gds build/wmf_trim/wmf_trim.gds
+layout: build/wmf_ref/wmf_ref.gds
 
 build/wmf_core/wmf_core.gds: cells/wmf_core/layout.tcl cells/lib/layout.tcl cells/wmf_ref/design.tcl
 	mkdir -p build/wmf_core
@@ -32,6 +32,24 @@ build/wmf_trim/wmf_trim.gds: cells/wmf_trim/layout.tcl cells/lib/layout.tcl cell
 	mkdir -p build/wmf_trim
 	$(MAGIC) cells/wmf_trim/layout.tcl > build/wmf_trim/magic.log 2>&1 || { tail -20 build/wmf_trim/magic.log; exit 1; }
 	test -s $@
+
+build/wmf_sink/wmf_sink.gds: cells/wmf_sink/layout.tcl cells/lib/layout.tcl cells/wmf_ref/design.tcl
+	mkdir -p build/wmf_sink
+	$(MAGIC) cells/wmf_sink/layout.tcl > build/wmf_sink/magic.log 2>&1 || { tail -20 build/wmf_sink/magic.log; exit 1; }
+	test -s $@
+
+CELL_GDS = build/wmf_core/wmf_core.gds build/wmf_trim/wmf_trim.gds build/wmf_sink/wmf_sink.gds
+
+build/wmf_ref/wmf_ref.gds: $(CELL_GDS) cells/wmf_ref/layout.tcl cells/lib/layout.tcl cells/wmf_ref/design.tcl
+	mkdir -p build/wmf_ref
+	$(MAGIC) cells/wmf_ref/layout.tcl > build/wmf_ref/magic.log 2>&1 || { tail -20 build/wmf_ref/magic.log; exit 1; }
+	test -s $@
+	test -s build/wmf_ref/wmf_ref.lef
+
+# The committed LEF, renewed from the one that the top layout writes
+lef: build/wmf_ref/wmf_ref.gds
+	mkdir -p lef
+	cp build/wmf_ref/wmf_ref.lef lef/wmf_ref.lef
 
 # Device fits from the kit, one ngspice run per corner
 fits:

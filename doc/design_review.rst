@@ -128,10 +128,11 @@ Second review
      - The feed copy of P1 and the sink mirror are in no matched array.
      - already handled
      - ``design.tcl`` puts the feed copy PF in the ``mirror_p`` common-centroid array with P1, P2, PS0 and
-       PS1, and the sink diode ND with NS0 and NS1 in the common-centroid ``sink_n`` array, each with a
-       dummy ring. ``mirror_p`` is drawn in ``wmf_core``. ``sink_n`` belongs to ``wmf_sink``, whose layout
-       is not built yet, and neither is the layout check that reads these groups. Both are listed in
-       ``signoff/pending``.
+       PS1, and the sink diode ND with NS0 and NS1 in the common-centroid ``sink_n`` array. ``mirror_p`` is
+       drawn in ``wmf_core`` inside a ring of dummies. ``sink_n`` is drawn in ``wmf_sink`` with a dummy at
+       each end of both rows (``D ND NS0 NS1 D`` over ``D NS1 NS0 ND D``) in place of a full ring of long
+       dummies, to keep the block small. The layout check that reads these groups is not built yet and is
+       listed in ``signoff/pending``.
 
 Review of the built block
 -------------------------
@@ -167,15 +168,20 @@ Review of the built block
    * - DR12
      - The top level can break the loop voltage through the ground return.
      - major
-     - Not built yet (top layout).
-     - ``furrow:cell:wmf_ref`` in ``signoff/pending``.
+     - ``cells/wmf_ref/layout.tcl`` makes ``vss`` a star at M1's source: the trim's ring is strapped on
+       metal1 to the via where M1's source lane meets the core's ring, the sink's ring reaches that point on
+       its own metal2 strap, and the block's ``vss`` pin sits there. The trim's return carries only the
+       trim's own current, so no other current flows between M1's source and the bottom of the trim.
+     - Every row is run on the extracted ``wmf_ref``. The extraction is capacitance only for the top level
+       (``parasitics = "c"``), so it does not see a wire's resistance in the return; the star is held by
+       the layout script, not by a check.
    * - DR13
      - Trim unit lengths must be drawn exactly, since the model has no head resistance.
      - major
      - ``cells/wmf_trim/layout.tcl`` draws every unit with the kit's generator at the design length
        (4.68 um). signoff's LVS holds sizes to 1% after it merges series resistors, so a unit drawn 0.5%
        long, which moves R(16) by about 0.5%, would pass it. ``tools/trim_lengths.tcl`` reads the extracted
-       ``wmf_trim`` in the ``extracted`` stage of ``make test`` and fails unless every one of the 84 units
+       ``wmf_trim`` in the ``trim_lengths`` stage of ``make test`` and fails unless every one of the 84 units
        of ``trim_r`` is there at the design length within 1 nm.
      - ``tools/trim_lengths.tcl`` with its cases in ``tests/tools.test`` (a unit 1.1 nm long or short, a
        missing unit, a unit of another width, a garbled length). The fault ``trim_segment_shorted`` (met1

@@ -5,9 +5,8 @@ Every cell of ``wmf_ref`` is drawn by a Magic Tcl script in its folder, ``cells/
 sources ``cells/wmf_ref/design.tcl`` and the layout library ``cells/lib/layout.tcl``. The library holds what
 any cell needs: device cells from the kit's Magic generators, placement and turning, terminals, vias,
 metal2 lanes and metal3 trunks, taps and closed rings, pins and labels. ``cells/lib/README.md`` lists its
-procedures. A cell's script holds only its own placement. ``make layout`` draws ``wmf_core`` and
-``wmf_trim`` into ``build/``; the sink bank and the top level are not drawn yet (``furrow:cell:wmf_sink``
-and ``furrow:cell:wmf_ref`` in ``signoff/pending``).
+procedures. A cell's script holds only its own placement. ``make layout`` draws ``wmf_core``,
+``wmf_trim`` and ``wmf_sink`` and then the top level ``wmf_ref``, which places the three, into ``build/``.
 
 wmf_core
 --------
@@ -47,7 +46,7 @@ Checks on the trim layout
 
 signoff's LVS merges series resistors and holds sizes to 1%, so it would pass a unit drawn 0.5% long,
 which moves R(16) by about 0.5%. ``tools/trim_lengths.tcl`` reads the extracted ``wmf_trim`` in the
-``extracted`` stage of ``make test`` and fails unless all 84 units of ``trim_r`` are there, each at the
+``trim_lengths`` stage of ``make test`` and fails unless all 84 units of ``trim_r`` are there, each at the
 design length within 1 nm. Its cases are in ``tests/tools.test``.
 
 The fault ``trim_segment_shorted`` draws metal1 from the top tap of the 16-unit segment to its bottom tap,
@@ -60,7 +59,8 @@ Extracted trim in the block
 
 The ``trim`` bench (all 32 codes at 1.8 V) at tt, once with every cell a schematic and once with the
 extracted ``wmf_core`` and ``wmf_trim`` in place of theirs, both by ``tools/extracted_runs.tcl`` on the
-layouts of this change:
+layouts of the trim's first commit (b28e3fc; the tool has since been removed, as signoff now runs every
+bench on the extracted block):
 
 .. list-table::
    :header-rows: 1
@@ -84,5 +84,107 @@ layouts of this change:
 The extracted wires move no figure by more than 0.2% of itself. The node ``s`` carries 0.85 fF in the
 extracted ``wmf_trim`` (three capacitors to the units next to the ``s`` contact and to ``vss``), against
 46.7 fF on ``s`` in the extracted ``wmf_core``, where it sits on M2's source; the trim adds about 2% to the
-load that slows the start-up. The ``extracted`` stage of ``make test`` runs the same bench at every corner
-with both cells extracted, beside ``dc`` and ``startup``, and prints the figures without judging them.
+load that slows the start-up. signoff's ``trim`` bench now runs on the extracted ``wmf_ref`` at every corner.
+
+wmf_sink
+--------
+
+The sink bank: the diode ND, its copies NS0 and NS1 and their cascodes NDC, NS0C and NS1C. Each slot of
+ND, NS0 and NS1 is one ``sink_unit`` (nfet_01v8_lvt, W 4, L 20, two in series), and the cascodes are
+``cascode_n`` (W 4, L 4) with their gates on ``vc``.
+
+- One array, ``sink_n`` in the design file, with ``ring 0``: two rows of five slots, ``D ND NS0 NS1 D``
+  over ``D NS1 NS0 ND D``. Each group's two slots are centred on the array's centre, and the script fails
+  otherwise. The four dummy slots are the stacks ``SD_0`` to ``SD_3`` of the netlist.
+- The side-by-side stacks of the core's mirror would make a row of five slots 50 um wide, so a slot here
+  is one column: both devices turned, one above the other, 0.4 um apart. The upper strip of the lower
+  device joins the lower strip of the upper one, and the two gate strips are joined along the column.
+  Slots sit 0.4 um apart across.
+- The lower row stands on the ring and the upper row on a tap row between the rows. Each slot's lowest
+  strip reaches its tap on metal1. No n-diffusion is more than 13 um from the side taps, so the rows need
+  no other taps to meet LU.2.
+- Each dummy has its lowest strip on its tap and its highest strip on its gates, all on ``vss``. Its inner
+  node stays a net of its own, as in the schematic.
+- The whole cell sits in one closed p+ tap ring. The three cascodes stand upright in a row above the
+  array, between a tap row and the ring's top side.
+- Gates, the stacks' top nodes ``xd``, ``x0`` and ``x1``, and the cascode strips run on metal2 lanes to
+  metal3 trunks, placed on the cascode strips where they can be.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - ``vss``
+     - metal1
+     - bottom side of the ring
+   * - ``nd``
+     - metal3
+     - middle of its trunk
+   * - ``vc``
+     - metal3
+     - middle of its trunk, drawn 1.2 um long
+   * - ``isnk0``
+     - metal3
+     - middle of its trunk, drawn 1.2 um long
+   * - ``isnk1``
+     - metal3
+     - middle of its trunk, drawn 1.2 um long
+
+The level above reaches the metal3 ports with via3 from metal4. The cell draws no metal4 or above.
+``xd``, ``x0`` and ``x1`` are labelled on their trunks as probes.
+
+The cell is 26.24 by 91.66 um (2405 um2), read from the GDS drawn by ``make layout``. A run of
+``signoff run signoff/wmf_ref.toml --only drc,lvs,pex`` on the layouts of this change passed DRC, LVS
+(device sizes included) and extraction for ``wmf_core``, ``wmf_trim`` and ``wmf_sink``, and printed
+``wmf_sink.area_um2=2405.2``.
+
+wmf_ref
+-------
+
+The top cell places the three cells as their own scripts drew them and wires them on metal4, which no cell
+uses. It reads each cell's pins and trunks from the cell's ``.mag``, so a redrawn cell moves its wires
+with it.
+
+- ``wmf_core`` stands at the left. ``wmf_trim`` sits at its lower right, with its switch ring facing the
+  point where M1's source meets the core's ring, and ``wmf_sink`` sits above the trim. The cells keep
+  1.5 um apart, so that their rings stay separate.
+- The ``vss`` return is a star at M1's source. The core's ``vss`` pin marks the via where M1's source lane
+  meets the core's ring. A metal1 strap joins the trim's ring to that point, and the sink's ring reaches it
+  on its own metal2 strap through the gap between the core and the trim. The trim's return then carries
+  the trim's own current alone, and neither the core's nor the sink's current flows between M1's source
+  and the bottom of the trim (DR12 in ``doc/design_review.rst``).
+- ``s`` runs from the trim's top contact up to metal4 and over to the core's ``s`` trunk. ``nd`` runs
+  straight on metal4 from the core's cascode drain to the sink's ``nd`` trunk. The sink's ``vc`` pad sits at
+  its top, above the core's ``vc`` trunk, so ``vc`` runs over the core at the pad's height and down onto the
+  top of the trunk.
+- The inner nets that the benches set or probe (``pg``, ``ng``, ``pc``, ``x``, ``j``, ``jb`` and ``nb1``
+  of the core) are labelled in the top cell. The extracted netlist names them ``xcore_pg`` and so on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - ``vdd``
+     - metal1
+     - the core's ring at the left edge
+   * - ``vss``
+     - metal1
+     - the star point at M1's source
+   * - ``trim4`` to ``trim0``
+     - metal4
+     - runs from the switch gates to the bottom edge
+   * - ``isrc0``, ``isrc1``
+     - metal4
+     - 1 um pads over the core's output cascodes
+   * - ``isnk0``, ``isnk1``
+     - metal4
+     - 1 um pads over the sink's output trunks
+
+The outputs stay on pads over their cells, because the ``vc`` run passes above the core's outputs. A level
+above reaches them from metal4 or metal5. The top script also writes the LEF (``lef write -hide``: the pins
+and one obstruction over the rest), which ``make lef`` copies to the committed ``lef/wmf_ref.lef`` and
+signoff holds to the one just built.

@@ -92,6 +92,17 @@ test netlist-trim-dummies {the trim netlist has one dummy unit for each D slot o
     list $slots [llength [regexp -all -inline -line {^XRD_\d+ vss vss vss } $text]]
 } -result {8 8}
 
+test netlist-sink-dummies {the sink netlist has one dummy stack for each D slot of sink_n, which has no ring} -body {
+    set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
+    set array [dict get $design arrays sink_n]
+    set slots 0
+    foreach row [dict get $array rows] {
+        incr slots [llength [lsearch -all -exact $row D]]
+    }
+    set text [read_text [file join $root cells wmf_sink wmf_sink.spice]]
+    list [dict get $array ring] $slots [llength [regexp -all -inline -line {^XSD_\d+_0 \S+ vss vss vss } $text]]
+} -result {0 4 4}
+
 test netlist-dummy-ring {an array without ring 0 counts a ring of dummies around it, one with ring 0 does not} -body {
     list [furrow::netlist::dummy_count {rows {{D F D} {D F D}}}] \
         [furrow::netlist::dummy_count {ring 0 rows {{D F D} {D F D}}}]

@@ -31,16 +31,11 @@ else
     failed=$(( failed + 1 ))
 fi
 
-# EXTRACTED CELLS
-# signoff judges wmf_ref on its schematic until the top layout exists. These runs put the extracted
-# wmf_core and wmf_trim inside it and report the figures, so that a cell that breaks after extraction is
-# seen. trim_lengths fails unless every unit of the extracted trim is at the design length, which LVS holds
-# only to 1% of the merged length.
-if stage extracted bash -c 'signoff extract signoff/wmf_ref.toml wmf_core > build/test/extract.out 2>&1 &&
-        signoff extract signoff/wmf_ref.toml wmf_trim >> build/test/extract.out 2>&1 &&
-        tclsh tools/trim_lengths.tcl build/extracted/wmf_trim.spice cells/wmf_ref/design.tcl &&
-        tclsh tools/extracted_runs.tcl --trim build/extracted/wmf_trim.spice build/extracted/wmf_core.spice \
-            build/extracted_runs dc:1.8 startup:1.2 startup:1.8 trim:1.8'; then
+# TRIM UNIT LENGTHS
+# signoff's LVS holds resistor sizes to 1% after merging the series units, while one unit is 1.55% of R(16).
+# trim_lengths fails unless every unit of the extracted trim is at the design length.
+if stage trim_lengths bash -c 'signoff extract signoff/wmf_ref.toml wmf_trim > build/test/extract.out 2>&1 &&
+        tclsh tools/trim_lengths.tcl build/extracted/wmf_trim.spice cells/wmf_ref/design.tcl'; then
     passed=$(( passed + 1 ))
 else
     failed=$(( failed + 1 ))

@@ -37,7 +37,10 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * TOLERANCES
 * S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05. The tighter
 * tolerance needs more Newton steps at some points of the sweep, hence itl2.
-.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200
+* gmin is a tenth of the default: on the extracted block at sf, Newton failed at one step of the sweep with a
+* singular matrix in the resistor model, and gmin stepping settled on a false point with s at -0.8 V and 3.3 uA
+* out. The output rows fail on such a point.
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200 gmin=1e-13
 
 .control
 dc Vdd 1.2 1.8 0.01

@@ -2,13 +2,14 @@
 # Each cell script calls begin_cell first, from the project's root, and finish_cell last.
 
 proc begin_cell {name} {
-    global top_cell cells devices metal2 trunks wires
+    global top_cell cells devices metal2 trunks wires placed
     set top_cell $name
     set cells {}
     set devices {}
     set metal2 {}
     set trunks {}
     set wires {}
+    set placed {}
 
     file mkdir build/$name
     cd build/$name
@@ -580,4 +581,135 @@ proc row_width {gap args} {
         set width [expr {$width + [width_of $spec] + $gap}]
     }
     return $width
+}
+
+# SERIES COLUMNS
+# Turned devices one above another, each one's upper strip joined to the next one's lower strip and
+# the gate strips joined into one. The lowest strip is the rail side, the highest the output.
+
+proc column_stack {name spec x y {gap 0.4}} {
+    set series [expr {[dict exists $spec series] ? [dict get $spec series] : 1}]
+    lassign [outline_of $spec 270] ox1 oy1 ox2 oy2
+    set insts {}
+    for {set i 0} {$i < $series} {incr i} {
+        set inst [expr {$series > 1 ? "${name}_$i" : $name}]
+        place $inst $spec 270 [expr {$x - $ox1}] [expr {$y - $oy1}]
+        set y [expr {$y + $oy2 - $oy1 + $gap}]
+        lappend insts $inst
+    }
+    for {set i 0} {$i < $series - 1} {incr i} {
+        set lower [lindex $insts $i]
+        set upper [lindex $insts $i+1]
+        lassign [terminal $lower S] x1 y1
+        lassign [terminal $upper D] - - x2 y2
+        rect metal1 $x1 $y1 $x2 $y2
+        lassign [terminal $lower G] x1 y1
+        lassign [terminal $upper G] - - x2 y2
+        rect metal1 $x1 $y1 $x2 $y2
+    }
+    return $insts
+}
+
+proc column_height {spec gap} {
+    set series [expr {[dict exists $spec series] ? [dict get $spec series] : 1}]
+    lassign [outline_of $spec 270] - y1 - y2
+    return [expr {$series * ($y2 - $y1) + ($series - 1) * $gap}]
+}
+
+# Dummy column: its lowest strip down to a rail at y, both end strips on to the joined gates. The
+# inner joins stay apart, as the schematic's dummies have their inner nodes of their own.
+proc cover_column {insts y} {
+    set first [lindex $insts 0]
+    set last [lindex $insts end]
+    lassign [terminal $first G] gx1 gy1 gx2
+    lassign [terminal $first D] dx1 dy1 dx2
+    rect metal1 [expr {min($gx1, $dx1)}] [expr {min($y, $dy1)}] [expr {max($gx2, $dx2)}] [expr {$gy1 + 0.2}]
+    lassign [terminal $last G] gx1 - gx2 gy2
+    lassign [terminal $last S] sx1 - sx2 sy2
+    rect metal1 [expr {min($gx1, $sx1)}] [expr {$gy2 - 0.2}] [expr {max($gx2, $sx2)}] $sy2
+}
+
+# Trunk drawn to at least length about its middle, for a via3 from the level above
+proc trunk_pad {net length} {
+    lassign [trunk_middle $net] x y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - $length / 2.0}] [expr {$x + 0.2}] [expr {$y + $length / 2.0}]
+    return [list $x $y]
+}
+
+# CELLS IN A TOP LEVEL
+# A top cell places the cells that their own scripts drew, from build/CELL/, and reaches their pins
+# and trunks through the paint and labels of their .mag files.
+
+# Places a cell with its lower left at x y and returns its box in um
+proc place_cell {inst cell x y} {
+    global placed
+    box values 0 0 0 0
+    getcell $cell 0 child 0 0 parent 0 0
+    lassign [box values] x1 y1 - -
+    delete
+    set dx [expr {$x - $x1 / 200.0}]
+    set dy [expr {$y - $y1 / 200.0}]
+    box values 0 0 0 0
+    getcell $cell 0 child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]
+    identify $inst
+    set bbox [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    dict set placed $inst [list $cell $dx $dy]
+    return $bbox
+}
+
+# Paint and labels of a placed cell's own layout, read from its .mag, in the top cell's um
+proc cell_shapes {inst} {
+    global placed
+    lassign [dict get $placed $inst] cell dx dy
+    set rects {}
+    set labels {}
+    set layer ""
+    set channel [open ../$cell/$cell.mag]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $layer [expr {$x1 / 200.0 + $dx}] [expr {$y1 / 200.0 + $dy}] \
+                [expr {$x2 / 200.0 + $dx}] [expr {$y2 / 200.0 + $dy}]]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
+            dict set labels $name [list $layer [expr {($x1 + $x2) / 400.0 + $dx}] [expr {($y1 + $y2) / 400.0 + $dy}]]
+        }
+    }
+    close $channel
+    return [list $rects $labels]
+}
+
+proc cell_pins {inst} {
+    return [lindex [cell_shapes $inst] 1]
+}
+
+proc pin_at {pins name} {
+    if {![dict exists $pins $name]} {error "no pin $name"}
+    return [dict get $pins $name]
+}
+
+# Whether a placed cell has paint of a layer at a point, and the height range of that rect
+proc paint_span {inst layer x y} {
+    foreach rect [lindex [cell_shapes $inst] 0] {
+        lassign $rect on x1 y1 x2 y2
+        if {$on in [dict get {metal1 {metal1 viali via1} metal3 {metal3 via2 via3}} $layer] && $x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+            return [list $y1 $y2]
+        }
+    }
+    error "$inst has no $layer at $x $y"
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Vias from metal1 up to metal4, the metal3 pad long enough for its minimum area
+proc stack_up {x y} {
+    via1 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+    via3 $x $y
 }

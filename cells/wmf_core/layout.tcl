@@ -354,7 +354,10 @@ dict set preferred ng [lindex [via_places P2C D] 0]
 place_trunks {pg ng y1 y2 ys0 ys1 yf pc vc j jb nb1 x s vss} $preferred \
     [expr {$mirror_right + 0.4}] [expr {$core_right - 0.4}]
 foreach wire $wires {
-    lane {*}$wire
+    set y [lane {*}$wire]
+    if {[lrange $wire 0 1] eq {vss M1_0}} {
+        set m1_return $y
+    }
 }
 draw_trunks
 
@@ -367,7 +370,8 @@ foreach {inst net} {PS0C isrc0 PS1C isrc1 PFC nd} {
     set port_at($net) [list [mid $x1 $x2] [mid $y1 $y2]]
 }
 set port_at(vdd) [list [expr {$mirror_left + 0.235}] $mirror_y(1)]
-set port_at(vss) [list $core_ring_left $core_y(2)]
+# vss beside the via where M1's source meets the ring, the star point that the top level joins the trim to
+set port_at(vss) [list $core_ring_right [expr {$m1_return - 0.4}]]
 set port_at(s) [trunk_middle s]
 set port_at(vc) [trunk_middle vc]
 # Ports in schematic order

@@ -42,9 +42,10 @@ dict set design arrays {
     }
     sink_n {
         unit sink_unit
+        ring 0
         rows {
-            {ND NS0 NS1}
-            {NS1 NS0 ND}
+            {D ND  NS0 NS1 D}
+            {D NS1 NS0 ND  D}
         }
     }
     trim_r {

@@ -78,9 +78,10 @@ dict set spec template arrays {
     }
     sink_n {
         unit sink_unit
+        ring 0
         rows {
-            {ND NS0 NS1}
-            {NS1 NS0 ND}
+            {D ND  NS0 NS1 D}
+            {D NS1 NS0 ND  D}
         }
     }
     trim_r {

@@ -1,0 +1,146 @@
+source cells/wmf_ref/design.tcl
+source cells/lib/layout.tcl
+
+begin_cell wmf_sink
+
+set unit [dict get $design sink_unit]
+set cascode [dict get $design cascode_n]
+set grid [dict get $design arrays sink_n rows]
+set rows [llength $grid]
+set cols [llength [lindex $grid 0]]
+
+# SLOTS
+# A dummy at each end of every row, and each group centred on the array's centre.
+
+set places {}
+for {set r 0} {$r < $rows} {incr r} {
+    set row [lindex $grid $r]
+    if {[llength $row] != $cols} {error "sink_n: row $r has [llength $row] slots, not $cols"}
+    if {[lindex $row 0] ne "D" || [lindex $row end] ne "D"} {error "sink_n: row $r lacks a dummy at an end"}
+    if {"D" in [lrange $row 1 end-1]} {error "sink_n: row $r has a dummy between units"}
+    for {set c 1} {$c < $cols - 1} {incr c} {
+        dict lappend places [lindex $row $c] [list $r $c]
+    }
+}
+foreach {group count} [dict get $design sink_groups] {
+    if {![dict exists $places $group] || [llength [dict get $places $group]] != $count} {
+        error "sink_n: $group does not hold $count slots"
+    }
+    set sum_r 0
+    set sum_c 0
+    foreach place [dict get $places $group] {
+        lassign $place r c
+        incr sum_r $r
+        incr sum_c $c
+    }
+    if {2 * $sum_r != $count * ($rows - 1) || 2 * $sum_c != $count * ($cols - 1)} {
+        error "sink_n: $group is not centred on the array"
+    }
+}
+
+# ARRAY
+# Each slot is one column of turned devices, rail strip at the bottom. The lower row sits on the
+# ring, the upper row on a tap row between the rows. Across the array no n-diffusion is 15 um from
+# the side taps (LU.2), so the rows need no more taps.
+
+set column_gap 0.4
+lassign [outline_of $unit 270] unit_left - unit_right -
+set slot_width [expr {$unit_right - $unit_left}]
+set slot_pitch [expr {$slot_width + 0.4}]
+set slot_height [column_height $unit $column_gap]
+set array_x0 0.77
+set cell_right [expr {$array_x0 + $cols * $slot_pitch - 0.4 + 0.77}]
+if {($cell_right - 0.94) / 2.0 >= 15} {error "sink_n: the middle slots lie 15 um or more from the side taps (LU.2)"}
+set row_y([expr {$rows - 1}]) 0.77
+for {set r [expr {$rows - 2}]} {$r >= 0} {incr r -1} {
+    set row_y($r) [expr {$row_y([expr {$r + 1}]) + $slot_height + 1.07}]
+}
+for {set r 0} {$r < $rows} {incr r} {
+    set rail_y($r) [expr {$row_y($r) - 0.535}]
+}
+set array_top [expr {$row_y(0) + $slot_height}]
+
+# Cascodes upright in a row above the array, between its top taps and the ring's top side
+set cascode_tap [expr {$array_top + 0.535}]
+set cascode_y [expr {$array_top + 1.07}]
+set x [upright_row $array_x0 $cascode_y 0.5 NDC $cascode NS0C $cascode NS1C $cascode]
+if {$x - 0.5 > $cell_right - 0.77 + 1e-6} {error "cascodes overrun the cell"}
+set cell_top [expr {[row_top NDC - NS0C - NS1C -] + 0.77}]
+
+# Ring and taps
+ring p 0 0 $cell_right $cell_top
+for {set r 0} {$r < $rows - 1} {incr r} {
+    tap p 0 [expr {$rail_y($r) - 0.235}] $cell_right [expr {$rail_y($r) + 0.235}]
+}
+tap p 0 [expr {$cascode_tap - 0.235}] $cell_right [expr {$cascode_tap + 0.235}]
+
+# Slots, rails and dummies
+set slots {}
+set counts {}
+set dummy 0
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
+        set group [lindex $grid $r $c]
+        set x [expr {$array_x0 + $c * $slot_pitch}]
+        if {$group eq "D"} {
+            set insts [column_stack SD_$dummy $unit $x $row_y($r) $column_gap]
+            incr dummy
+            cover_column $insts $rail_y($r)
+            continue
+        }
+        set index [expr {[dict exists $counts $group] ? [dict get $counts $group] : 0}]
+        dict incr counts $group
+        set insts [column_stack ${group}_$index $unit $x $row_y($r) $column_gap]
+        jog [lindex $insts 0] D $rail_y($r)
+        lappend slots [list $insts $group $r]
+    }
+}
+
+# ROUTING
+# Slot gates and NDC's drain on nd, slot outputs to the cascode sources, all on metal2 lanes to metal3 trunks
+
+foreach inst {NDC NS0C NS1C} {
+    wire vc $inst G
+}
+set outputs {ND xd NS0 x0 NS1 x1}
+foreach slot $slots {
+    lassign $slot insts group r
+    lassign [terminal [lindex $insts end] S] - y1 - y2
+    wire [dict get $outputs $group] [lindex $insts end] S [expr {[mid $y1 $y2] - 1.0 - 0.6 * [lsearch {ND NS0 NS1} $group]}]
+    foreach inst $insts {
+        lassign [terminal $inst G] - y1 - y2
+        wire nd $inst G [mid $y1 $y2]
+    }
+}
+foreach {inst net} {NDC xd NS0C x0 NS1C x1} {
+    wire $net $inst S
+}
+wire nd NDC D
+wire isnk0 NS0C D
+wire isnk1 NS1C D
+
+set preferred {}
+foreach {inst key net} {NDC S xd NS0C S x0 NS1C S x1 NDC D nd NS0C D isnk0 NS1C D isnk1} {
+    dict set preferred $net [lindex [via_places $inst $key] 0]
+}
+place_trunks {xd x0 x1 nd isnk0 isnk1 vc} $preferred [expr {$array_x0 + 0.2}] [expr {$cell_right - 0.97}]
+foreach wire $wires {
+    lane {*}$wire
+}
+draw_trunks
+
+# PORTS
+# Schematic order. The level above lands on the metal3 trunks from metal4, so the short trunks of vc,
+# isnk0 and isnk1 are drawn 1.2 um long.
+
+pin vss metal1 [mid 0 $cell_right] 0.235 1
+set index 2
+foreach net {nd vc isnk0 isnk1} {
+    pin $net metal3 {*}[trunk_pad $net 1.2] $index
+    incr index
+}
+foreach net {xd x0 x1} {
+    pin $net metal3 {*}[trunk_middle $net]
+}
+
+finish_cell

@@ -6,14 +6,15 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`) and `wmf_trim` (the trim resistor and its switches) are laid out on a shared layout library (see `doc/layout.rst`). The sink bank and the top level are schematics only. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_ref` is laid out whole on a shared layout library (see `doc/layout.rst`): the top level places `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`), `wmf_trim` (the trim resistor and its switches) and `wmf_sink` (the sink bank), and signoff runs every bench on the extracted block. Magic writes its LEF, committed as `lef/wmf_ref.lef`. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | sizes `wmf_ref` from `cells/wmf_ref/spec.tcl` (writing `design.tcl` and printing the report), writes the netlists and draws the layouts of `wmf_core` and `wmf_trim` into `build/` |
-| `make test` | runs the tests of benches, tools and every part of `furrow`, the runs on the extracted `wmf_core` and `wmf_trim` with the check of the trim's unit lengths, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
+| `make` | sizes `wmf_ref` from `cells/wmf_ref/spec.tcl` (writing `design.tcl` and printing the report), writes the netlists and draws the layouts of the three cells and the top level into `build/` |
+| `make lef` | copies the LEF that the top layout wrote to `lef/wmf_ref.lef`, after a change to the layout |
+| `make test` | runs the tests of benches, tools and every part of `furrow`, the check of the trim's unit lengths on its extraction, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
 | `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
 | `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
 | `make test-solver` | runs the solver's own tests |
@@ -53,6 +54,7 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | `fits/sky130/` | fitted device parameters per corner, written by `furrow fit` |
 | `cells/NAME/` | spec, design file, sizing report, netlists and layout scripts |
 | `cells/lib/` | the layout library that every cell's layout script sources |
+| `lef/` | the LEF of `wmf_ref`, written by Magic from the top layout |
 | `benches/wmf_ref/` | ngspice decks that signoff runs |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tests/` | tests of our own measurements, stand-in cells in `tests/cases/`, planted faults in `tests/faults/` |

@@ -40,11 +40,22 @@ Coordinates are in um and are snapped to the 5 nm grid. Every device is drawn by
 | `stack_right insts` | right edge of a stack |
 | `cover_stack insts rail y` | metal1 over a dummy stack, reaching its rail |
 | `with_ring rows` | slot rows with a ring of D slots around them |
+| `column_stack name spec x y ?gap?` | series stack of turned devices one above another, inner nodes and gates joined |
+| `column_height spec gap` | height of such a column |
+| `cover_column insts y` | metal1 from a dummy column's end strips to its gates and down to a rail at y |
+| `trunk_pad net length` | a trunk drawn to at least length about its middle, for a via3 from above |
 | `top_of spec` | top of an upright device, gate via pad included |
 | `bottom_of spec` | bottom of an upright device |
 | `width_of spec` | width of an upright device |
 | `upright_row x y gap inst spec ...` | upright devices side by side with their bottoms at y |
 | `row_top inst spec ...` | top of a placed row, gate via pads included |
 | `row_width gap spec ...` | width of an upright row |
+| `place_cell inst cell x y` | places a cell drawn in `build/CELL/` with its lower left at x y, names the instance, and returns its box |
+| `cell_shapes inst` | the paint and labels of a placed cell's own layout, read from its `.mag`, in the top cell's um |
+| `cell_pins inst` | the labels of a placed cell, as name to layer, x and y |
+| `pin_at pins name` | one pin of such a list, or an error |
+| `paint_span inst layer x y` | the height range of a placed cell's metal1 or metal3 at a point (contacts included), or an error |
+| `via3 x y` | via3 with metal3 and metal4 pads |
+| `stack_up x y` | vias from metal1 up to metal4, with a metal3 pad of minimum area |
 
-Procedures keep their state in the globals `top_cell`, `cells`, `devices`, `metal2`, `trunks` and `wires`, which `begin_cell` resets.
+Procedures keep their state in the globals `top_cell`, `cells`, `devices`, `metal2`, `trunks`, `wires` and `placed`, which `begin_cell` resets.
