@@ -188,3 +188,89 @@ The outputs stay on pads over their cells, because the ``vc`` run passes above t
 above reaches them from metal4 or metal5. The top script also writes the LEF (``lef write -hide``: the pins
 and one obstruction over the rest), which ``make lef`` copies to the committed ``lef/wmf_ref.lef`` and
 signoff holds to the one just built.
+
+Rows on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff extracts ``wmf_ref`` flat from the top layout (capacitance only) and runs every bench on it at
+the five process corners and the six resistor corners, the Monte Carlo at tt. In the clean-clone CI run of
+73876ca it passed DRC, LVS, extraction and the LEF check for all four cells and met every row of the
+specification on the extracted block (SIGNOFF PASS). The cells measure 11250 um2 (``wmf_core``),
+1264.3 um2 (``wmf_trim``) and 2405.2 um2 (``wmf_sink``), and the block 15885 um2 (114.93 by 137.79 um),
+against the specification's 20000 um2; our target of 12000 um2 is missed and listed in
+``signoff/pending``. The worst figure of each row, against the schematic's in the clean-clone CI run of
+d6529c4, the last that judged the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - extracted (73876ca)
+     - schematic (d6529c4)
+   * - ``i_out_high``
+     - 100.9 (tt_res_high)
+     - 100.9 (tt_res_high)
+   * - ``i_out_high_diode_load``
+     - 100.9 (tt_res_high)
+     - 100.9 (tt_res_high)
+   * - ``i_out_low``
+     - 99.54 (tt_res_low)
+     - 99.55 (tt_res_low)
+   * - ``i_out_low_diode_load``
+     - 99.56 (tt_res_low)
+     - 99.57 (tt_res_low)
+   * - ``mismatch_snk0``
+     - 0.01632 (tt, sigma/mean of 40 samples)
+     - 0.01641 (tt, sigma/mean of 40 samples)
+   * - ``mismatch_snk1``
+     - 0.01644 (tt, sigma/mean of 40 samples)
+     - 0.01679 (tt, sigma/mean of 40 samples)
+   * - ``mismatch_src0``
+     - 0.01505 (tt, sigma/mean of 40 samples)
+     - 0.01611 (tt, sigma/mean of 40 samples)
+   * - ``mismatch_src1``
+     - 0.01542 (tt, sigma/mean of 40 samples)
+     - 0.01719 (tt, sigma/mean of 40 samples)
+   * - ``startup_release``
+     - 0.9997 to 1.001
+     - 0.9999 to 1.001
+   * - ``startup_time``
+     - 12.12 (ss_res_low vdd=1.2)
+     - 11.45 (ss_res_low vdd=1.2)
+   * - ``supply_current``
+     - 0.609 (ff_res_high)
+     - 0.609 (ff_res_high)
+   * - ``supply_sensitivity``
+     - 0.00735 (ff_res_high)
+     - 0.00741 (ff_res_high)
+   * - ``supply_sensitivity_diode_load``
+     - 0.007334 (ff_res_high)
+     - 0.007393 (ff_res_high)
+   * - ``tempco``
+     - 2455 (fs_res_low)
+     - 2339 (fs_res_low)
+   * - ``trim_in_range``
+     - 5.103 to 23.69
+     - 5.096 to 23.68
+   * - ``trim_range_high``
+     - 1.366 (ff_res_high)
+     - 1.366 (ff_res_high)
+   * - ``trim_range_low``
+     - 0.775 (ff_res_high)
+     - 0.775 (ff_res_high)
+   * - ``trim_step_min``
+     - 1.419 (fs)
+     - 1.419 (fs)
+   * - ``zero_state``
+     - 0.9999 (tt vdd=1.2)
+     - 0.9999 (tt vdd=1.2)
+
+The extracted wiring slows the start-up by about 6% (its t90 at ss with res low and 1.2 V rose from
+11.45 to 12.12 us, against 50 us). The box tempco reads 5% higher on the extracted block. ``signoff sim``
+of ``tempco`` on 73876ca at fs with res low gave the same current at -40 C on both netlists (86.31 nA) and
+1.5% more at 125 C on the extracted one (126.56 against 124.67 nA), which points at the leakage of the
+drain and source junctions that the extraction adds and the schematic lacks. The mismatch figures differ
+by up to 10% of themselves, within the spread of a 40-sample estimate (about 11%), since signoff numbers
+the extracted devices anew and so draws other samples from the same seeds. Every other figure moves by
+less than 0.2% of its limit. The extraction holds no wire resistance (``parasitics = "c"`` for the top level),
+so the vss star is held by the layout script and not seen by a simulation.

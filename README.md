@@ -24,7 +24,7 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `bin/furrow calibrate DESIGN [--corner C ...]` | simulates the reference at code 16 and 1.5 V at each corner (also `tt_res_high` and the like), picks the trim code by the trim law and prints it with the predicted and simulated current |
 | `bin/furrow help` | lists the tool's commands and options |
 
-`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of 73876ca on two cores, the stages took 178 s (bench tests), 2 s (trim lengths) and 1815 s (signoff: 562 s for the rows on the extracted block at eleven corners, 1252 s for the six faults), about 34 minutes in all.
 
 ## Sign-off
 
