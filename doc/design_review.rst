@@ -131,8 +131,9 @@ Second review
        PS1, and the sink diode ND with NS0 and NS1 in the common-centroid ``sink_n`` array. ``mirror_p`` is
        drawn in ``wmf_core`` inside a ring of dummies. ``sink_n`` is drawn in ``wmf_sink`` with a dummy at
        each end of both rows (``D ND NS0 NS1 D`` over ``D NS1 NS0 ND D``) in place of a full ring of long
-       dummies, to keep the block small. The layout check that reads these groups is not built yet and is
-       listed in ``signoff/pending``.
+       dummies, to keep the block small. ``tools/layout_check`` reads these groups from the GDS and holds
+       their centroids together within 0.01 um (see ``doc/layout.rst``); the missing dummies at the ends
+       of ``sink_n``'s columns are listed in ``signoff/pending`` as ``furrow:layout:column_dummies``.
 
 Review of the built block
 -------------------------
@@ -179,7 +180,7 @@ Review of the built block
      - Trim unit lengths must be drawn exactly, since the model has no head resistance.
      - major
      - ``cells/wmf_trim/layout.tcl`` draws every unit with the kit's generator at the design length
-       (4.68 um). signoff's LVS holds sizes to 1% after it merges series resistors, so a unit drawn 0.5%
+       (4.69 um). signoff's LVS holds sizes to 1% after it merges series resistors, so a unit drawn 0.5%
        long, which moves R(16) by about 0.5%, would pass it. ``tools/trim_lengths.tcl`` reads the extracted
        ``wmf_trim`` in the ``trim_lengths`` stage of ``make test`` and fails unless every one of the 84 units
        of ``trim_r`` is there at the design length within 1 nm.
@@ -190,5 +191,9 @@ Review of the built block
    * - DR14
      - An open guard ring passes DRC, LVS and extraction.
      - major
-     - Not built yet (layout check).
-     - ``furrow:layout_check`` in ``signoff/pending``.
+     - ``tools/layout_check`` fails where no merged tap shape of the array's kind holds the array inside
+       its outline and every unit in a hole; ``make test`` runs it on the GDS of every cell.
+     - ``tests/faults/core_ring_side_removed.patch`` leaves out the right side of the p+ ring around
+       ``core_n`` on a copy of the cells; ``tests/layout_check_test.py`` rebuilds ``wmf_core`` from it with
+       Magic and requires the check to fail. Its own cases include a ring with a gap and a ring closed in
+       li1 over a break in its tap.

@@ -19,7 +19,7 @@ wmf_trim
 --------
 
 The trim resistor: 45 fixed units and the five binary segments of 1, 2, 4, 8 and 16 units, each unit a
-res_xhigh_po_0p69 of 4.68 um drawn by the kit's generator at exactly that length, since the model has no
+res_xhigh_po_0p69 of 4.69 um (4.68 um before the re-sizing on the fits over several widths) drawn by the kit's generator at exactly that length, since the model has no
 head resistance and one unit is 1.55% of R(16) (DR13 in ``doc/design_review.rst``).
 
 - One array, ``trim_r`` in the design file: four rows of 19 units with a dummy at each end of every row,
@@ -274,3 +274,90 @@ by up to 10% of themselves, within the spread of a 40-sample estimate (about 11%
 the extracted devices anew and so draws other samples from the same seeds. Every other figure moves by
 less than 0.2% of its limit. The extraction holds no wire resistance (``parasitics = "c"`` for the top level),
 so the vss star is held by the layout script and not seen by a simulation.
+
+Layout check
+------------
+
+``tools/layout_check GDS DESIGN NETLISTS`` (KLayout Python, run by ``$PYTHON_EXE``) checks the arrays that
+``cells/wmf_ref/design.tcl`` names, from the GDS alone. It flattens each cell of the GDS, extracts its
+transistors (gate = poly over diffusion, typed by lvtn and nwell), its res_xhigh_po units (poly under the
+poly resistor marker and urpm) and its nets with KLayout's netlist extractor, and names each net by the
+label on its metal. The cell's schematic netlist (``cells/CELL/CELL.spice``) then tells which labelled nets
+the units of each group touch: an instance ``XG_...`` belongs to group ``G``, and a unit of two devices in
+series is joined through its unlabelled middle node on both sides. A unit's place is the area centroid of
+its gates (the middle of its body for a resistor), averaged over the devices of a stack. So the groups
+come from the drawn shapes and their labels, not from the script that drew them. For this the core labels
+the drains of the output copies, ``ys0``, ``ys1`` and ``yf``, as it does its other probes; without these
+labels PS0, PS1 and PF touch the same nets and cannot be told apart.
+
+It fails where the centroids of the matched groups of an array differ by more than 0.01 um in x or y,
+where a row of an array, or a column of an array with a ring of dummies, lacks a dummy at either end,
+where the units do not lie on the design's grid of rows and columns, where no merged tap shape of the
+array's kind (tap and p+ implant for nfets and resistors, tap and n+ implant for pfets) holds the whole
+array inside its outline and every unit in one of its holes, where a group's unit count differs from the
+schematic's, and where an input is missing or cannot be read. ``make test`` runs it on the GDS of each cell
+as the stages ``layout_check_wmf_core``, ``layout_check_wmf_trim``, ``layout_check_wmf_sink`` and
+``layout_check_wmf_ref`` (the last checks all four arrays through the cells of the top level), one count
+each. Its tests, ``tests/layout_check_test.py`` (stage ``layout_check_tests``), draw a small array of
+nfet_01v8 units of their own (``tests/cases/layout_check/draw.py``) and hold: an offset just past 0.01 um
+(0.011) and just inside (0.009), unequal offsets in x and y in both orders, a missing dummy at a row end
+and at a column end, a ring with a gap, a ring whose li1 and implant are closed over a break in its tap, a
+missing and a garbled GDS, design file and netlist, and a group that the layout lacks. One figure is held
+to a hand calculation: the centroid of a three-unit group at known coordinates, moved by (0.3, -0.6) um,
+is (18.1, 25.8) um. The fault ``tests/faults/core_ring_side_removed.patch`` (DR14) leaves out the right side
+of the p+ ring around ``core_n`` on a copy of the cells; the check must then fail, and did.
+
+The arrays as placed, read by the check from the GDS of ``make layout`` on 2026-12-26 (top row first, D a
+dummy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - array (cell)
+     - unit
+     - rows as placed
+     - largest centroid offset
+     - ring
+   * - ``core_n`` (``wmf_core``)
+     - nfet_01v8_lvt W 4 L 8
+     - ``D D D D D D D D D`` / ``D D M2 M2 M2 M2 M2 D D`` / ``D M2 M2 M2 M1 M2 M2 M2 D`` /
+       ``D D M2 M2 M2 M2 M2 D D`` / ``D D D D D D D D D``
+     - 0.0000 um (M1, M2)
+     - p+, closed
+   * - ``mirror_p`` (``wmf_core``)
+     - pfet_01v8_lvt W 3 L 20, two in series
+     - ``D D D D D D D`` / ``D P1 P2 PS0 PS1 PF D`` / ``D PF PS1 PS0 P2 P1 D`` / ``D D D D D D D``
+     - 0.0000 um (P1, P2, PS0, PS1, PF)
+     - n+, closed
+   * - ``sink_n`` (``wmf_sink``)
+     - nfet_01v8_lvt W 4 L 20, two in series
+     - ``D ND NS0 NS1 D`` / ``D NS1 NS0 ND D``
+     - 0.0000 um (ND, NS0, NS1)
+     - p+, closed
+   * - ``trim_r`` (``wmf_trim``)
+     - res_xhigh_po_0p69 L 4.69
+     - ``D F x19 D`` / ``D F x19 D`` / ``D F x7 T4 x12 D`` / ``D T0 T1 T1 T2 x4 T3 x8 T4 x4 D``
+     - not held (groups of 1 to 45 units; their centroids lie up to 21.24 um apart)
+     - p+, closed
+
+Every cell passed. Offsets print to 0.1 nm; the three matched arrays read 0.0000 um in both x and y.
+
+What the check does not hold, or does not see:
+
+- ``sink_n`` and ``trim_r`` are arrays of ``ring 0`` in the design: one dummy at each end of every row and
+  no dummy row, to keep the block small (issue 12). Their columns end in active units (``sink_n``: NS1, NS0
+  and ND at both ends of its three inner columns; ``trim_r``: every inner column). The plan asks for a dummy
+  at both ends of every column too, so this is listed in ``signoff/pending`` as
+  ``furrow:layout:column_dummies``. The check prints the column ends of these arrays and marks them
+  ``not required``.
+- The trim segments are not held to a common centroid (``matched {}`` on ``trim_r``): they are of 1, 2, 4,
+  8 and 16 units, laid in order along the chain, and the trim code is calibrated per part. A gradient of
+  sheet resistance across the array therefore changes the step sizes, which the check does not measure.
+- Only the centroid is held, not the order of the units around it: a gradient of second order, or one
+  across cells (the sink bank and the core's mirror sit in different cells), is not seen.
+- Metal over the devices, wells and implants other than those that type a device, the spacing of dummies,
+  the dummies' gate connection (a dummy is any unit of the array's type and size whose nets match those of
+  the schematic's dummies) and the distance from a unit to its ring are not checked.
+- A ring is one merged tap shape with holes; a ring made of tap that is closed only by metal counts as open.
+  Nothing checks that the ring is contacted or tied to its supply (LVS does that for the tap nets).
+- The other devices of the cells (cascodes, bias, start-up, switches) are in no array and not checked.

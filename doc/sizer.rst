@@ -20,9 +20,9 @@ The survivors, smallest first, are solved at every corner over the supply range.
    * - row
      - figure
    * - i_low, i_high
-     - least and greatest I_OUT over the supply range
+     - least and greatest I_OUT over the supply range, or of every output's current where the design has outputs (see ``doc/solver.rst``)
    * - s_max
-     - greatest S of eq. (18)
+     - greatest S of eq. (18), of I_OUT or of every output
    * - headroom
      - M2's V_DS at the lowest supply less 2 U_T sqrt(i_c + 1/4) + 3 U_T
    * - supply_current
@@ -42,9 +42,11 @@ The same test prints the comparison for ``wmf_ref`` as a figure, not a gate: the
 wmf_ref
 -------
 
-``make`` runs ``bin/furrow size cells/wmf_ref/spec.tcl``, which writes ``cells/wmf_ref/design.tcl`` and ``cells/wmf_ref/size_report.txt``, then the netlists and the layout. The grid holds core units of W = 4 and 6 um at L = 8 um, with m = 16, m' = 1 and the pfet unit (W/L 3/20, two in series) fixed, because the arrays of the template are drawn for them. The trim unit is set for 100 nA at tt, 1.5 V and code 16 on a 0.01 um grid, and is R(16)/60 by the template's 45 fixed units. The sizer refuses a trim that leaves more than 64 units in at code 16, the range rule R(16)/64. The rows are the core current at code 16 over corners and supply (97 to 103 nA), S (0.03), M2's headroom at 1.2 V (0.05 V), the Pelgrom sigma of the core (0.03) and the supply current (0.7 uA, every pfet unit and the two bias branches).
+``make`` runs ``bin/furrow size cells/wmf_ref/spec.tcl``, which writes ``cells/wmf_ref/design.tcl`` and ``cells/wmf_ref/size_report.txt``, then the netlists and the layout. The grid holds core units of W = 4 and 6 um at L = 8 um, with m = 16, m' = 1 and the pfet unit (W/L 3/20, two in series) fixed, because the arrays of the template are drawn for them. The trim unit is set for 100 nA at tt, 1.5 V and code 16 on a 0.01 um grid, and is R(16)/60 by the template's 45 fixed units. The sizer refuses a trim that leaves more than 64 units in at code 16, the range rule R(16)/64. The rows are the output currents at code 16 over corners and supply (97 to 103 nA), their S (0.03), M2's headroom at 1.2 V (0.05 V), the Pelgrom sigma of the core (0.03) and the supply current (0.7 uA, every pfet unit and the two bias branches).
 
 In the run of 2026-12-25 (6.7 s) the sizer chose core units of W/L 4/8, with a smaller area than 6/8, and a trim unit of 4.68 um. ``tests/size.test`` checks that the sizer writes the committed design file again. On that design ``signoff run signoff/wmf_ref.toml --only drc,lvs,pex,spec`` passed DRC, LVS and extraction of ``wmf_core`` (now 9467 um2) and gave outputs of 100.11 to 100.62 nA at code 16 on the schematic, S up to 0.0071, mismatch sigma/mean of 1.70 to 1.83% and supply current up to 0.564 uA. The sizer's own rows for the core were 99.98 to 100.25 nA and a sigma of 1.1%: its sigma covers the core only, not the bank copies.
+
+Since the rows take the outputs, the sizer was run again on the fits over several widths (``bin/furrow size cells/wmf_ref/spec.tcl`` on 2026-12-26 with taskset -c 0-3, 133.8 s, against 6.7 s on the fits of one width, because each candidate now solves the four outputs at five corners and seven supplies with the series stacks at their middle nodes). It chose the same core and a trim unit of 4.69 um, 0.01 um longer, and wrote the committed ``cells/wmf_ref/size_report.txt``: outputs of 99.92 to 100.39 nA over the corners and S up to 0.0065 (isnk0 and isnk1 at ff), where the core alone has S up to 0.0016. The outputs' S is the solver's, which misses the dc bench by up to about a third (see ``doc/solver.rst``); its margin to the 0.03 row is 78% or more.
 
 Benchmark
 ---------

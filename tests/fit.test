@@ -108,7 +108,7 @@ set probe [point_index $sweep 0.5 0.45 0.3]
 test fit-error-just-past-limit {a point that the model misses by 5.2% fails, naming it} -body {
     set bad [scale_point $sweep $probe [expr {1.0 / 1.053}]]
     catch {furrow::fit::fit_mos $bad 0 n 4 8 tt synthetic} message
-    string match "*synthetic L=8 at tt*misses the simulated I_D by 5.2% at V_GS=0.5 V, V_DS=0.45 V, V_SB=0.3 V*" $message
+    string match "*synthetic W=4 L=8 at tt*misses the simulated I_D by 5.2% at V_GS=0.5 V, V_DS=0.45 V, V_SB=0.3 V*" $message
 } -result 1
 
 test fit-error-just-inside-limit {a point that the model misses by 4.6% passes} -body {
@@ -217,15 +217,169 @@ test fit-missing-corner-output {a corner whose run left no output fails, naming 
     list $status [string match "*sweep at ss*missing*" $output] [file exists [file join $dir ss.tcl]]
 } -result {1 1 0}
 
+test fit-model-stops-ngspice {a kit model that fails ngspice's parameter check fails the corner, naming the device} -body {
+    set dir [file join $scratch run_fatal]
+    furrow::fit::prepare_run sky130 ff $dir [file join $root fit sweep.sp]
+    set channel [open [file join $dir ngspice.out] w]
+    puts $channel "Checking parameters for BSIM 4.5 model xm66:plowvt_model.36"
+    puts $channel "Fatal: Pclm = -0.00733883 is not positive."
+    close $channel
+    lassign [furrow_command fit-corner --corner ff --run $dir --out [file join $dir ff.tcl]] status output
+    list $status [string match "*ngspice stopped at corner ff on the kit's model of pfet_01v8_lvt W=0.56 L=20 (plowvt_model.36): Pclm*" $output]
+} -result {1 1}
+
 test fit-missing-fit-file {loading a corner with no fit file fails} -body {
     catch {furrow::fit::load $scratch ss} message
     string match "*no fits for corner ss*" $message
+} -result 1
+
+test fit-file-without-widths {a fit file with one width per device and no width level fails to load} -body {
+    set dir [file join $scratch old_format]
+    file mkdir $dir
+    set channel [open [file join $dir tt.tcl] w]
+    puts $channel {set fit {kit sky130 corner tt mos {nfet_01v8_lvt {polarity n w 4 lengths {8 {vt0 0.4}}}}}}
+    close $channel
+    catch {furrow::fit::load $dir tt} message
+    string match "*holds no widths for nfet_01v8_lvt, so it is an older fit file*" $message
 } -result 1
 
 test fit-unknown-option {an unknown option fails} -body {
     lassign [furrow_command fit --corner tt] status output
     list $status [string match "*unknown option --corner*" $output]
 } -result {1 1}
+
+# WIDTH PICKER
+# A made-up model file: one subcircuit with its bins written as the kit writes
+# them (continuation lines, widths in m), and another subcircuit whose bins
+# must not count.
+proc model_file {name bins {extra {}}} {
+    set lines [list "* made-up bins" ".subckt other_fet d g s b" ".model other_model.1 nmos" \
+        "+ level = 54 lmin = 1E-6 lmax = 2E-6 wmin = 2.5E-7 wmax = 9E-7" ".ends other_fet" \
+        ".subckt test_fet d g s b mult=1"]
+    set index 0
+    foreach bin $bins {
+        lassign $bin wmin wmax
+        incr index
+        lappend lines ".model test_model.$index nmos" \
+            "+ level = 54 lmin = 1E-6 lmax = 2E-6 wmin = [expr {$wmin * 1e-6}]" \
+            "+ wmax = [expr {$wmax * 1e-6}] version = 4.5"
+    }
+    lappend lines {*}$extra ".ends test_fet"
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc picked {bins span} {
+    set bins [furrow::kit::width_bins [model_file picked $bins] test_fet]
+    furrow::kit::pick_widths $bins $span 2.0
+}
+
+set kit_bins {{0.42 1} {1 3} {3 5} {5 7} {7 1010}}
+
+test fit-widths-rule {the span's ends, every bin edge inside it and the middle of every bin wider than a factor 2} -body {
+    picked $kit_bins {0.42 20}
+} -result {0.42 0.65 1 1.73 3 5 7 11.83 20}
+
+test fit-widths-bins-in-any-order {bins listed from the widest down give the same widths} -body {
+    picked [lreverse $kit_bins] {0.42 20}
+} -result {0.42 0.65 1 1.73 3 5 7 11.83 20}
+
+test fit-widths-other-subcircuit {the bins of another subcircuit in the file do not count} -body {
+    furrow::kit::width_bins [model_file other $kit_bins] test_fet
+} -result {{0.42 1.0} {1.0 3.0} {3.0 5.0} {5.0 7.0} {7.0 1010.0}}
+
+test fit-widths-ratio-two {a bin of exactly a factor 2 is not split} -body {
+    picked {{1 2} {2 4} {4 10}} {1 4}
+} -result {1 2 4}
+
+test fit-widths-ratio-past-two {an interval just over a factor 2 gets its middle} -body {
+    picked {{1 2} {2 4.1} {4.1 10}} {1 4.1}
+} -result {1 2 2.86 4.1}
+
+test fit-widths-end-on-edge {a span ending on bin edges takes each edge once} -body {
+    picked $kit_bins {1 3}
+} -result {1 1.73 3}
+
+test fit-widths-end-inside-bin {a span ending inside a bin takes its ends and the edges between} -body {
+    picked $kit_bins {4 6}
+} -result {4 5 6}
+
+test fit-widths-single {a span of one width gives that width} -body {
+    picked $kit_bins {5 5}
+} -result 5
+
+test fit-widths-bottom {a span from the lowest wmin passes and one just below it fails} -body {
+    catch {picked $kit_bins {0.41 1}} message
+    list [lindex [picked $kit_bins {0.42 1}] 0] [string match "*width span 0.41 to 1 um leaves the kit's bins, 0.42 to 1010*" $message]
+} -result {0.42 1}
+
+test fit-widths-top {a span up to the highest wmax passes and one just past it fails} -body {
+    catch {picked $kit_bins {7 1010.01}} message
+    list [lindex [picked $kit_bins {7 1010}] end] [string match "*width span 7 to 1010.01 um leaves the kit's bins*" $message]
+} -result {1010 1}
+
+test fit-widths-above {an edge listed as fitted above it moves up by 0.01 um before the middles are placed} -body {
+    set bins [furrow::kit::width_bins [model_file picked $kit_bins] test_fet]
+    furrow::kit::pick_widths $bins {0.42 20} 2.0 {1}
+} -result {0.42 0.65 1.01 1.74 3 5 7 11.83 20}
+
+test fit-widths-above-no-edge {a width listed as fitted above it that is no edge inside the span fails} -body {
+    set bins [furrow::kit::width_bins [model_file picked $kit_bins] test_fet]
+    catch {furrow::kit::pick_widths $bins {1 20} 2.0 {1}} message
+    string match "*1 um is listed to be fitted above it, but it is no bin edge inside the span 1 to 20 um*" $message
+} -result 1
+
+test fit-widths-gap {bins that leave a gap inside the span fail, naming it} -body {
+    catch {picked {{0.42 1} {1.5 3}} {0.5 2}} message
+    string match "*no bin of the kit models W from 1.0 to 1.5 um*" $message
+} -result 1
+
+test fit-widths-gap-outside-span {a gap outside the span does not matter} -body {
+    picked {{0.42 1} {1.5 3}} {1.5 2}
+} -result {1.5 2}
+
+test fit-widths-missing-file {a missing model file fails} -body {
+    catch {furrow::kit::width_bins [file join $scratch none.spice] test_fet} message
+    string match "*model file*none.spice is missing*" $message
+} -result 1
+
+test fit-widths-no-subcircuit {a model file without the subcircuit fails} -body {
+    catch {furrow::kit::width_bins [model_file no_subckt $kit_bins] missing_fet} message
+    string match "*has no subcircuit missing_fet*" $message
+} -result 1
+
+test fit-widths-no-models {a subcircuit with no binned model fails} -body {
+    catch {furrow::kit::width_bins [model_file empty {}] test_fet} message
+    string match "*test_fet holds no binned model*" $message
+} -result 1
+
+test fit-widths-garbled-value {a wmin that is no number fails, naming the model} -body {
+    set path [model_file garbled {} [list ".model test_model.9 nmos" "+ wmin = 4.2E-7x wmax = 1E-6"]]
+    catch {furrow::kit::width_bins $path test_fet} message
+    string match "*model test_model.9 of test_fet has wmin = 4.2E-7x, not a number*" $message
+} -result 1
+
+test fit-widths-no-wmax {a model with wmin and no wmax fails} -body {
+    set path [model_file no_wmax {} [list ".model test_model.9 nmos" "+ wmin = 4.2E-7 lmin = 1E-6"]]
+    catch {furrow::kit::width_bins $path test_fet} message
+    string match "*model test_model.9 of test_fet has no wmax*" $message
+} -result 1
+
+test fit-widths-reversed-bin {a model whose wmin is not below its wmax fails} -body {
+    set path [model_file reversed {{1 0.42}}]
+    catch {furrow::kit::width_bins $path test_fet} message
+    string match "*model test_model.1 of test_fet has wmin 1.0 um and wmax 0.42 um*" $message
+} -result 1
+
+test fit-widths-kit {the kit's tt section models nfet_01v8_lvt in a file whose bins give the committed widths} -body {
+    set kit [furrow::kit::get sky130]
+    set fitted [lsort -real [dict keys [dict get [furrow::fit::load [file join $root fits sky130] tt] mos nfet_01v8_lvt widths]]]
+    list [file tail [furrow::kit::model_file $kit tt nfet_01v8_lvt]] \
+        [expr {[furrow::kit::widths $kit tt nfet_01v8_lvt] eq $fitted}]
+} -result {models_fet.spice 1}
 
 # RESISTOR AND PAIRS
 # A line through R = 100 + 3000 L, with the point at L = 4 moved. The largest
@@ -330,9 +484,9 @@ test fit-runner-missing-program {a program that does not exist is reported} -bod
 } -result {2 one}
 
 # SECOND SIMULATION AT ONE POINT
-# nfet_01v8_lvt at L = 8 um and the trim switch at tt, from the committed fits.
+# nfet_01v8_lvt at W = 5 um and L = 8 um and the trim switch at tt, from the committed fits.
 set fits [furrow::fit::load [file join $root fits sky130] tt]
-set model [furrow::fit::model $fits nfet_01v8_lvt 8]
+set model [furrow::fit::model $fits nfet_01v8_lvt 5 8]
 set point_dir [file join $scratch point]
 file mkdir $point_dir
 set channel [open [file join $point_dir corner.lib] w]

@@ -76,7 +76,7 @@ test size-run {one grid point at tt is sized to the target current and written} 
     furrow::size::write_design $result $path fits/sky130 [file join $scratch one design.tcl]
     set again [furrow::solve::load_design [file join $scratch one design.tcl]]
     list [expr {abs([dict get $op i_out] / 100e-9 - 1.0) < 1e-3}] [dict get $again m] [dict get $again resistor l]
-} -result {1 8 227.919}
+} -result {1 8 228.512}
 
 test size-none-meets {a target that no candidate meets fails, naming the cause} -body {
     set path [write_file tight.tcl {

@@ -99,10 +99,10 @@ test solve-wtv {the WTV core of eq. (14) solves at 1.8 V with the native's sourc
         [expr {abs([dict get $point v_s] - 0.47) < 0.05}]
 } -result {1 1}
 
-test solve-wtv-headroom {at 1.2 V the WTV core has no room for M2 and the failure says so} -body {
+test solve-wtv-headroom {at 1.1 V the WTV core has no room for M2 and the failure says so} -body {
     set design [furrow::solve::load_design [file join $root tests cases wtv_core.tcl]]
-    catch {furrow::solve::point $fits $design 1.2 [furrow::solve::options $fits $design]} message
-    string match "*no nonzero root at V_DD = 1.2 V*resistor drop leaves M2 no drain voltage*" $message
+    catch {furrow::solve::point $fits $design 1.1 [furrow::solve::options $fits $design]} message
+    string match "*no nonzero root at V_DD = 1.1 V*resistor drop leaves M2 no drain voltage*" $message
 } -result 1
 
 # DESIGN AND FIT FILES
@@ -141,6 +141,137 @@ test solve-length-outside-fits {a device longer than every fitted length fails} 
     catch {furrow::solve::point $fits $design 1.5 [furrow::solve::options $fits $design]} message
     string match "*L=40 um lies outside the fitted lengths*" $message
 } -result 1
+
+# WIDTHS
+# A fitted width and length give the fit itself. Between fitted widths and
+# lengths ln(I_D / W) is interpolated in ln W and ln L.
+test solve-width-fitted {at a fitted width and length the device carries exactly the fitted current} -body {
+    set model [furrow::fit::model $fits nfet_01v8_lvt 5 8]
+    set worst 0.0
+    foreach {vgs vds vsb} {0.3 0.9 0.0 0.45 0.2 0.1 0.6 1.5 0.3} {
+        set current [furrow::solve::device_current $fits {type nfet_01v8_lvt w 5 l 8} $vgs $vds $vsb]
+        set worst [expr {max($worst, [relative $current [furrow::ekv::drain_current $model $vgs $vds $vsb]])}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test solve-width-bilinear {at W = 4 um and L = 6 um the current is the bilinear interpolation of the four fits around it} -body {
+    set t_w [expr {log(4.0 / 3.0) / log(5.0 / 3.0)}]
+    set t_l [expr {log(6.0 / 4.0) / log(8.0 / 4.0)}]
+    set worst 0.0
+    foreach {vgs vds vsb} {0.3 0.9 0.0 0.45 0.2 0.1 0.6 1.5 0.3} {
+        set sum 0.0
+        foreach w {3 5} weight_w [list [expr {1.0 - $t_w}] $t_w] {
+            foreach l {4 8} weight_l [list [expr {1.0 - $t_l}] $t_l] {
+                set current [furrow::ekv::drain_current [furrow::fit::model $fits nfet_01v8_lvt $w $l] $vgs $vds $vsb]
+                set sum [expr {$sum + $weight_w * $weight_l * log($current / $w)}]
+            }
+        }
+        set current [furrow::solve::device_current $fits {type nfet_01v8_lvt w 4 l 6} $vgs $vds $vsb]
+        set worst [expr {max($worst, [relative $current [expr {4.0 * exp($sum)}]])}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test solve-width-below-fits {a device narrower than every fitted width fails} -body {
+    catch {furrow::solve::device_current $fits {type nfet_01v8_lvt w 0.41 l 8} 0.5 0.9 0.0} message
+    string match "*nfet_01v8_lvt W=0.41 um lies outside the fitted widths 0.42 to 20 um*" $message
+} -result 1
+
+test solve-width-above-fits {a device wider than every fitted width fails} -body {
+    catch {furrow::solve::device_current $fits {type pfet_01v8_lvt w 21 l 8} 0.5 0.9 0.0} message
+    string match "*pfet_01v8_lvt W=21 um lies outside the fitted widths 0.42 to 20 um*" $message
+} -result 1
+
+test solve-width-nearest {the nearest fitted width in ln W lies below W = 1.3 um and above W = 1.4 um} -body {
+    set below [furrow::solve::nearest_fit $fits {type nfet_01v8_lvt w 1.3 l 8}]
+    set above [furrow::solve::nearest_fit $fits {type nfet_01v8_lvt w 1.4 l 8}]
+    list [expr {$below eq [dict get $fits mos nfet_01v8_lvt widths 1 lengths 8]}] \
+        [expr {$above eq [dict get $fits mos nfet_01v8_lvt widths 1.73 lengths 8]}]
+} -result {1 1}
+
+# pfet_01v8_lvt at W = 5.5 um and L = 2 um in ngspice, between the fitted widths
+# 5 and 7 um. Its current per width falls by up to a factor 1.7 from one to the
+# other at this length, so the weights taken the wrong way round miss by far
+# more than the tolerance, which the second figure shows.
+set width_dir [file join $scratch width]
+file mkdir $width_dir
+set channel [open [file join $width_dir corner.lib] w]
+puts $channel ".lib \"[furrow::kit::library [furrow::kit::get sky130]]\" tt"
+close $channel
+file copy -force [file join $root tests cases width_point.sp] $width_dir
+furrow::run::one_thread $width_dir
+set width_from [pwd]
+cd $width_dir
+set width_status [catch {exec ngspice -b width_point.sp -o ngspice.out} width_message]
+cd $width_from
+
+test solve-width-against-ngspice {pfet_01v8_lvt at W = 5.5 um against ngspice within 3% from 5 nA to 2 uA} -body {
+    set rows [furrow::fit::read_table [file join $width_dir width.dat] {v-sweep i(vm)} "width check"]
+    set t [expr {log(5.5 / 5.0) / log(7.0 / 5.0)}]
+    set worst 0.0
+    set swapped_worst 0.0
+    set count 0
+    foreach row $rows {
+        lassign $row vgs simulated
+        set simulated [expr {abs($simulated)}]
+        if {$simulated < 5e-9 || $simulated > 2e-6} {
+            continue
+        }
+        incr count
+        set current [furrow::solve::device_current $fits {type pfet_01v8_lvt w 5.5 l 2} $vgs 0.9 0.0]
+        set worst [expr {max($worst, [relative $current $simulated])}]
+        set low [expr {[furrow::solve::device_current $fits {type pfet_01v8_lvt w 5 l 2} $vgs 0.9 0.0] / 5.0}]
+        set high [expr {[furrow::solve::device_current $fits {type pfet_01v8_lvt w 7 l 2} $vgs 0.9 0.0] / 7.0}]
+        set swapped [expr {5.5 * exp($t * log($low) + (1.0 - $t) * log($high))}]
+        set swapped_worst [expr {max($swapped_worst, [relative $swapped $simulated])}]
+    }
+    list $width_status [expr {$count > 30}] [expr {$worst < 0.03}] [expr {$swapped_worst > 0.1}]
+} -result {0 1 1 1}
+
+# TABLE IN V_DS
+# The table correction between two V_DS points is a monotone cubic (Fritsch and Butland).
+test ekv-hermite-points {at its points the cubic is the table} -body {
+    set grid {0.0 1.0 2.0 3.0}
+    set line {0.0 1.0 3.0 3.5}
+    list [furrow::ekv::hermite $line $grid 1 0.0] [furrow::ekv::hermite $line $grid 1 1.0]
+} -result {1.0 3.0}
+
+test ekv-hermite-hand {on grid 0, 1, 2 and line 0, 1, 3 at V_DS = 0.5 the cubic gives 0.458333, by hand} -body {
+    # Slopes: 1 at 0 (one-sided), 6 / (3 / 1 + 3 / 2) = 4/3 at 1. Value 0.125 * 1 + 0.5 * 1 - 0.125 * 4/3.
+    format %.6f [furrow::ekv::hermite {0.0 1.0 3.0} {0.0 1.0 2.0} 0 0.5]
+} -result 0.458333
+
+test ekv-hermite-continuous {the slope just left and just right of a point agrees, where the linear table jumps} -body {
+    set grid {0.0 1.0 2.0 3.0}
+    set line {0.0 1.0 3.0 3.5}
+    set left [expr {([furrow::ekv::hermite $line $grid 0 1.0] - [furrow::ekv::hermite $line $grid 0 0.999]) / 0.001}]
+    set right [expr {([furrow::ekv::hermite $line $grid 1 0.001] - [furrow::ekv::hermite $line $grid 1 0.0]) / 0.001}]
+    expr {abs($left - $right) < 0.01}
+} -result 1
+
+test ekv-hermite-monotone {a rising line with a sharp bend rises everywhere between its points, without overshoot} -body {
+    set grid {0.0 0.05 0.1 0.2 0.3}
+    set line {0.0 0.5 0.6 0.62 0.63}
+    set previous -1.0
+    set rising 1
+    foreach j {0 1 2 3} {
+        for {set i 0} {$i <= 20} {incr i} {
+            set value [furrow::ekv::hermite $line $grid $j [expr {$i / 20.0}]]
+            if {$value < $previous - 1e-12 || $value > 0.63 + 1e-12} {
+                set rising 0
+            }
+            set previous $value
+        }
+    }
+    set rising
+} -result 1
+
+test ekv-hermite-extremum {at a point where the line turns the slope is 0, so the cubic stays between its ends} -body {
+    set grid {0.0 1.0 2.0}
+    set line {0.0 1.0 0.5}
+    list [furrow::ekv::point_slope $line $grid 1] [expr {[furrow::ekv::hermite $line $grid 0 0.9] <= 1.0}]
+} -result {0.0 1}
 
 # EQ. (13)
 set table2 [dict create]

@@ -20,16 +20,22 @@ stage() {
 
 : > build/test/stages
 
+# Adds the last `N passed, N failed` line of a suite's output to the counts; a suite without one is a failure
+add_counts() {
+    local line
+    line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$1" | tail -1)
+    if [ -n "$line" ]; then
+        passed=$(( passed + $(echo "$line" | cut -d' ' -f1) ))
+        failed=$(( failed + $(echo "$line" | cut -d' ' -f3) ))
+    else
+        echo "$2 printed no count line"
+        failed=$(( failed + 1 ))
+    fi
+}
+
 # BENCH TESTS
 stage bench_tests bash -c 'tclsh tests/all.tcl 2>&1 | tee build/test/bench_tests.out; exit ${PIPESTATUS[0]}'
-line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/test/bench_tests.out | tail -1)
-if [ -n "$line" ]; then
-    passed=$(( passed + $(echo "$line" | cut -d' ' -f1) ))
-    failed=$(( failed + $(echo "$line" | cut -d' ' -f3) ))
-else
-    echo "bench tests printed no count line"
-    failed=$(( failed + 1 ))
-fi
+add_counts build/test/bench_tests.out "bench tests"
 
 # TRIM UNIT LENGTHS
 # signoff's LVS holds resistor sizes to 1% after merging the series units, while one unit is 1.55% of R(16).
@@ -40,6 +46,22 @@ if stage trim_lengths bash -c 'signoff extract signoff/wmf_ref.toml wmf_trim > b
 else
     failed=$(( failed + 1 ))
 fi
+
+# LAYOUT CHECK
+# Centroids, dummies and guard rings of the arrays of design.tcl (tools/layout_check), on the GDS of
+# every laid-out cell, one count each; our own check, so not part of signoff.
+for cell in wmf_core wmf_trim wmf_sink wmf_ref; do
+    if stage "layout_check_$cell" bash -c "\$PYTHON_EXE tools/layout_check build/$cell/$cell.gds cells/wmf_ref/design.tcl cells \
+            > build/test/layout_check_$cell.out 2>&1; status=\$?; cat build/test/layout_check_$cell.out; exit \$status"; then
+        passed=$(( passed + 1 ))
+    else
+        failed=$(( failed + 1 ))
+    fi
+done
+
+# The check's own tests, on cases that they draw and on the DR14 fault
+stage layout_check_tests bash -c '$PYTHON_EXE tests/layout_check_test.py 2>&1 | tee build/test/layout_check_tests.out; exit ${PIPESTATUS[0]}'
+add_counts build/test/layout_check_tests.out "layout check tests"
 
 # SIGN-OFF
 # SIGNOFF OPEN exits 0: what failed is all on signoff/pending.

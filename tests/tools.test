@@ -9,6 +9,9 @@ file mkdir $scratch
 # TRIM LENGTHS
 set lengths_tool [file join $root tools trim_lengths.tcl]
 set design [file join $root cells wmf_ref design.tcl]
+# The cases take the unit length of the committed design, so that they follow a re-sizing
+set unit_l [apply {{path} { source $path; dict get $design trim unit l }} $design]
+proc unit_length {delta} { format %.4f [expr {$::unit_l + $delta}] }
 
 proc trim_lengths {args} {
     set status 0
@@ -20,11 +23,11 @@ proc trim_lengths {args} {
     list $status $output
 }
 
-# An extracted trim with the 84 units of trim_r at 4.68 um, except the changes given as index and line tail
+# An extracted trim with the 84 units of trim_r at the design length, except the changes given as index and line tail
 proc trim_netlist {name changes} {
     set lines [list "* stand-in" ".subckt wmf_trim s vss trim4 trim3 trim2 trim1 trim0"]
     for {set i 0} {$i < 84} {incr i} {
-        set tail "l=4.68"
+        set tail "l=$::unit_l"
         if {[dict exists $changes $i]} {
             set tail [dict get $changes $i]
         }
@@ -42,21 +45,21 @@ proc trim_netlist {name changes} {
 
 test trim-lengths-exact {84 units at the design length pass} -body {
     lassign [trim_lengths [trim_netlist exact {}] $design] status output
-    list $status [string match {*84 units*l=4.68*} $output]
+    list $status [string match "*84 units*l=$unit_l*" $output]
 } -result {0 1}
 
 test trim-lengths-inside {a unit 0.9 nm long passes} -body {
-    lindex [trim_lengths [trim_netlist inside {5 l=4.6809}] $design] 0
+    lindex [trim_lengths [trim_netlist inside [list 5 l=[unit_length 0.0009]]] $design] 0
 } -result 0
 
 test trim-lengths-long {a unit 1.1 nm long fails, named} -body {
-    lassign [trim_lengths [trim_netlist long {5 l=4.6811}] $design] status output
-    list $status [string match {*X5 has l=4.6811*} $output]
+    lassign [trim_lengths [trim_netlist long [list 5 l=[unit_length 0.0011]]] $design] status output
+    list $status [string match "*X5 has l=[unit_length 0.0011]*" $output]
 } -result {1 1}
 
 test trim-lengths-short {a unit 1.1 nm short fails, named} -body {
-    lassign [trim_lengths [trim_netlist short {70 l=4.6789}] $design] status output
-    list $status [string match {*X70 has l=4.6789*} $output]
+    lassign [trim_lengths [trim_netlist short [list 70 l=[unit_length -0.0011]]] $design] status output
+    list $status [string match "*X70 has l=[unit_length -0.0011]*" $output]
 } -result {1 1}
 
 test trim-lengths-missing-unit {83 units fail} -body {

@@ -382,7 +382,7 @@ foreach net {vdd vss s nd vc isrc0 isrc1} {
     incr index
 }
 # Probes
-foreach net {pg ng pc j jb x nb1 y1 y2} {
+foreach net {pg ng pc j jb x nb1 y1 y2 ys0 ys1 yf} {
     pin $net metal3 {*}[trunk_middle $net]
 }
 

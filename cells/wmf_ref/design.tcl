@@ -23,7 +23,7 @@ dict set design startup {
     cjb  {type nfet_01v8_lvt w 20 l 5}
     nsu  {type nfet_01v8 w 1 l 0.5}
 }
-dict set design trim {unit {type res_xhigh_po_0p69 l 4.68} fixed 45 bits 5 switch {type nfet_01v8 w 8 l 0.15}}
+dict set design trim {unit {type res_xhigh_po_0p69 l 4.69} fixed 45 bits 5 switch {type nfet_01v8 w 8 l 0.15}}
 dict set design arrays {
     core_n {
         unit nmos_unit
@@ -51,6 +51,7 @@ dict set design arrays {
     trim_r {
         unit trim
         ring 0
+        matched {}
         rows {
             {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
             {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}

@@ -59,7 +59,10 @@ dict set spec template trim {
 # Slot names are groups, D is a dummy. A ring of dummies is added around each array
 # that does not say ring 0. The units of trim_r form one chain from s down to vss,
 # along the top row from the left, back along the next row, and so on. F is a fixed
-# unit and TB a unit of the segment of bit B.
+# unit and TB a unit of the segment of bit B. `matched` lists the groups whose
+# centroids tools/layout_check holds together (every group but D if it is not
+# given). trim_r holds none: its segments are of 1 to 16 units and are trimmed
+# per part, so only its row-end dummies are held (see doc/layout.rst).
 dict set spec template arrays {
     core_n {
         unit nmos_unit
@@ -87,6 +90,7 @@ dict set spec template arrays {
     trim_r {
         unit trim
         ring 0
+        matched {}
         rows {
             {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
             {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}

@@ -138,16 +138,51 @@ proc furrow::ekv::correction {model vds ic vsb} {
     set lnm [dict get $model lnm]
     lassign [bracket [dict get $model lambda vsb] $vsb] k f_vsb
     lassign [bracket [dict get $model log_ic] [expr {log(max($ic, 1e-300))}]] i f_ic
-    lassign [bracket [dict get $model lambda vds] $vds] j f_vds
+    set grid [dict get $model lambda vds]
+    lassign [bracket $grid $vds] j f_vds
     set sum 0.0
     foreach dk {0 1} wk [list [expr {1.0 - $f_vsb}] $f_vsb] {
         foreach di {0 1} wi [list [expr {1.0 - $f_ic}] $f_ic] {
-            set line [lindex $lnm $k+$dk $i+$di]
-            set value [expr {(1.0 - $f_vds) * [lindex $line $j] + $f_vds * [lindex $line $j+1]}]
+            set value [hermite [lindex $lnm $k+$dk $i+$di] $grid $j $f_vds]
             set sum [expr {$sum + $wk * $wi * $value}]
         }
     }
     return $sum
+}
+
+# A line of the table between its V_DS points j and j + 1, at fraction t, by a
+# monotone cubic (Fritsch and Butland's slopes at the points), so that
+# d ln I_D / d V_DS is continuous across a point
+proc furrow::ekv::hermite {line grid j t} {
+    set h [expr {[lindex $grid $j+1] - [lindex $grid $j]}]
+    set y0 [lindex $line $j]
+    set y1 [lindex $line $j+1]
+    set d0 [point_slope $line $grid $j]
+    set d1 [point_slope $line $grid [expr {$j + 1}]]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    return [expr {(2.0 * $t3 - 3.0 * $t2 + 1.0) * $y0 + ($t3 - 2.0 * $t2 + $t) * $h * $d0 \
+        + (-2.0 * $t3 + 3.0 * $t2) * $y1 + ($t3 - $t2) * $h * $d1}]
+}
+
+proc furrow::ekv::point_slope {line grid k} {
+    set last [expr {[llength $grid] - 1}]
+    if {$k == 0} {
+        return [expr {([lindex $line 1] - [lindex $line 0]) / ([lindex $grid 1] - [lindex $grid 0])}]
+    }
+    if {$k == $last} {
+        return [expr {([lindex $line $last] - [lindex $line $last-1]) / ([lindex $grid $last] - [lindex $grid $last-1])}]
+    }
+    set h0 [expr {[lindex $grid $k] - [lindex $grid $k-1]}]
+    set h1 [expr {[lindex $grid $k+1] - [lindex $grid $k]}]
+    set a [expr {([lindex $line $k] - [lindex $line $k-1]) / $h0}]
+    set b [expr {([lindex $line $k+1] - [lindex $line $k]) / $h1}]
+    if {$a * $b <= 0.0} {
+        return 0.0
+    }
+    set w1 [expr {2.0 * $h1 + $h0}]
+    set w2 [expr {$h1 + 2.0 * $h0}]
+    return [expr {($w1 + $w2) / ($w1 / $a + $w2 / $b)}]
 }
 
 # Drain current of a prepared model, magnitudes for either polarity

@@ -16,7 +16,7 @@ proc furrow::fit::prepare_run {kitname corner dir deck} {
     puts $channel "* Written by furrow fit (lib/furrow/fit.tcl)"
     puts $channel ".lib \"$library\" ${corner}_mm"
     close $channel
-    set map [furrow::kit::write_devices $kit [file join $dir devices.sp]]
+    set map [furrow::kit::write_devices $kit $corner [file join $dir devices.sp]]
     set channel [open [file join $dir map.tcl] w]
     puts $channel [list set map $map]
     close $channel
@@ -246,7 +246,7 @@ proc furrow::fit::fit_mos {sweep column polarity w l corner device} {
     set vds_grid [dict get $sweep vds]
     set vsb_grid [dict get $sweep vsb]
     set ref_index [lsearch -real $vds_grid $v_ref]
-    set what "$device L=$l at $corner"
+    set what "$device W=$w L=$l at $corner"
 
     # STARTING POINT
     set first [slice $sweep $column 0 $ref_index $sign]
@@ -466,6 +466,22 @@ proc furrow::fit::collect {kitname corner dir} {
     }
     source $map_file
 
+    # A model that fails ngspice's parameter check ends the run's analyses, though ngspice exits cleanly
+    set log [file join $dir ngspice.out]
+    if {[file readable $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[regexp {model x[mq](\d+):(\S+)\s*\n\s*Fatal: ([^\n]*)} $text -> index model message]} {
+            lassign [lindex $map [expr {$index - 1}]] source kind device key
+            set where [expr {$kind eq "mos" && $source eq "sweep" ? "W=[lindex $key 0] L=[lindex $key 1]" : $key}]
+            error "furrow: ngspice stopped at corner $corner on the kit's model of $device $where ($model): [string trim $message]"
+        }
+        if {[regexp -line {^\s*Fatal[^\n]*} $text line]} {
+            error "furrow: ngspice stopped at corner $corner: [string trim $line]"
+        }
+    }
+
     set sweep_probes {v(b) v(d)}
     set res_probes {}
     set pair_probes {}
@@ -491,10 +507,10 @@ proc furrow::fit::collect {kitname corner dir} {
             continue
         }
         if {$kind eq "mos"} {
-            set spec [dict get $kit mos $device]
-            dict set fit mos $device polarity [dict get $spec polarity]
-            dict set fit mos $device w [dict get $spec w]
-            dict set fit mos $device lengths $key [fit_mos $sweep $column [dict get $spec polarity] [dict get $spec w] $key $corner $device]
+            set polarity [dict get $kit mos $device polarity]
+            lassign $key w l
+            dict set fit mos $device polarity $polarity
+            dict set fit mos $device widths $w lengths $l [fit_mos $sweep $column $polarity $w $l $corner $device]
         } else {
             dict set fit switch $device [fit_switch $sweep $column [dict get $kit switch $device] $corner $device]
         }
@@ -571,31 +587,37 @@ proc furrow::fit::write_fit {fit path} {
     lappend lines "    mos \{"
     dict for {device spec} [dict get $fit mos] {
         lappend lines "        $device \{"
-        lappend lines "            polarity [dict get $spec polarity] w [dict get $spec w]"
-        lappend lines "            lengths \{"
-        dict for {l result} [dict get $spec lengths] {
-            lappend lines "                $l \{"
-            foreach key {vt0 n0 gamma phi is is_square k theta n_ic vgs_range core_error worst} {
-                lappend lines "                    $key [list [dict get $result $key]]"
-            }
-            lappend lines "                    lambda \{"
-            foreach key {vds vsb ic} {
-                lappend lines "                        $key [list [dict get $result lambda $key]]"
-            }
-            lappend lines "                        anchor \{"
-            foreach row [dict get $result lambda anchor] {
-                lappend lines "                            [list $row]"
-            }
-            lappend lines "                        \}"
-            lappend lines "                        values \{"
-            foreach plane [dict get $result lambda values] {
-                lappend lines "                            \{"
-                foreach row $plane {
-                    lappend lines "                                [list $row]"
+        lappend lines "            polarity [dict get $spec polarity]"
+        lappend lines "            widths \{"
+        dict for {w lengths} [dict get $spec widths] {
+            lappend lines "                $w \{"
+            lappend lines "                    lengths \{"
+            dict for {l result} [dict get $lengths lengths] {
+                lappend lines "                        $l \{"
+                foreach key {vt0 n0 gamma phi is is_square k theta n_ic vgs_range core_error worst} {
+                    lappend lines "                            $key [list [dict get $result $key]]"
                 }
+                lappend lines "                            lambda \{"
+                foreach key {vds vsb ic} {
+                    lappend lines "                                $key [list [dict get $result lambda $key]]"
+                }
+                lappend lines "                                anchor \{"
+                foreach row [dict get $result lambda anchor] {
+                    lappend lines "                                    [list $row]"
+                }
+                lappend lines "                                \}"
+                lappend lines "                                values \{"
+                foreach plane [dict get $result lambda values] {
+                    lappend lines "                                    \{"
+                    foreach row $plane {
+                        lappend lines "                                        [list $row]"
+                    }
+                    lappend lines "                                    \}"
+                }
+                lappend lines "                                \}"
                 lappend lines "                            \}"
+                lappend lines "                        \}"
             }
-            lappend lines "                        \}"
             lappend lines "                    \}"
             lappend lines "                \}"
         }
@@ -626,18 +648,25 @@ proc furrow::fit::load {directory corner} {
     if {![dict exists $fit corner] || [dict get $fit corner] ne $corner} {
         error "furrow: $path does not hold the fits of corner $corner"
     }
+    if {[dict exists $fit mos]} {
+        dict for {device spec} [dict get $fit mos] {
+            if {![dict exists $spec widths]} {
+                error "furrow: $path holds no widths for $device, so it is an older fit file (run furrow fit)"
+            }
+        }
+    }
     return $fit
 }
 
-# Prepared EKV model of one device and length from a loaded fit
-proc furrow::fit::model {fit device l} {
-    if {![dict exists $fit mos $device lengths $l]} {
-        error "furrow: no fit of $device at L=$l in corner [dict get $fit corner]"
+# Prepared EKV model of one device at a fitted width and length from a loaded fit
+proc furrow::fit::model {fit device w l} {
+    if {![dict exists $fit mos $device widths $w lengths $l]} {
+        error "furrow: no fit of $device at W=$w L=$l in corner [dict get $fit corner]"
     }
-    set model [dict get $fit mos $device lengths $l]
+    set model [dict get $fit mos $device widths $w lengths $l]
     dict set model u_t [dict get $fit u_t]
     dict set model v_ref [dict get $fit v_ref]
-    dict set model w [dict get $fit mos $device w]
+    dict set model w $w
     dict set model l $l
     return [furrow::ekv::prepare $model]
 }

@@ -4,7 +4,7 @@ namespace eval furrow {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {ekv lm kit fit run solve netlist size track calibrate} {
+foreach part {ekv lm kit fit run solve outputs netlist size track calibrate} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -35,9 +35,9 @@ proc furrow::usage {} {
 
 commands:
   fit [--kit sky130] [--corners tt,ss,ff,sf,fs] [--out fits/sky130] [--run build/fit] [--jobs N]
-      Sweeps the kit's devices with ngspice, one launch per corner, fits the
-      EKV parameters, lambda tables, A_VT, resistor and switch figures, and
-      writes OUT/CORNER.tcl. Fails where a fitted model misses its own sweep
+      Sweeps the kit's devices with ngspice, one launch per corner, at widths
+      picked from the kit's W bins, fits the EKV parameters, lambda tables,
+      A_VT, resistor and switch figures, and writes OUT/CORNER.tcl. Fails where a fitted model misses its own sweep
       by more than 5% between 5 nA and 2 uA.
   fit-corner --corner C --run DIR --out FILE [--kit sky130]
       Fits one corner from a run folder whose ngspice run has finished
@@ -45,8 +45,10 @@ commands:
   solve DESIGN --corner C --vdd FROM:TO:STEP [--fits fits/sky130] [--code 16] [--bulk vss|source]
       Solves the reference loop of a design file at one corner's fits and
       prints I_OUT, S, the region of each device and the kept root at each
-      supply, then the same as a Tcl dict. --bulk source ties M2's bulk to
-      its source, as eq. (13) assumes.
+      supply, for a full reference such as wmf_ref also the current and S of
+      every output (isrc0 and isrc1 into 0.5 V, isnk0 and isnk1 from
+      V_DD - 0.5 V), then the same as a Tcl dict. --bulk source ties M2's
+      bulk to its source, as eq. (13) assumes.
   size SPEC [--fits fits/sky130] [--out cells/NAME]
       Sizes m, m', the unit widths and lengths and the resistor or trim unit
       of a core from a spec file (a plain core, or wmf_ref with the rest of
@@ -86,8 +88,10 @@ proc furrow::file_argument {arguments command what} {
     return $path
 }
 
+# nproc follows OMP_NUM_THREADS, which furrow::run::batch sets to 1 for its jobs, so it is asked without it.
+# Otherwise every batch after the first in a process would run one job at a time.
 proc furrow::cpu_count {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     return 1
@@ -177,11 +181,13 @@ proc furrow::command_fit {arguments} {
         set worst 0.0
         set where ""
         dict for {device spec} [dict get $fit mos] {
-            dict for {l result} [dict get $spec lengths] {
-                set error [dict get $result worst error]
-                if {abs($error) >= abs($worst)} {
-                    set worst $error
-                    set where "$device L=$l"
+            dict for {w lengths} [dict get $spec widths] {
+                dict for {l result} [dict get $lengths lengths] {
+                    set error [dict get $result worst error]
+                    if {abs($error) >= abs($worst)} {
+                        set worst $error
+                        set where "$device W=$w L=$l"
+                    }
                 }
             }
         }
@@ -235,6 +241,11 @@ proc furrow::command_solve {arguments} {
     set started [clock milliseconds]
     set solver_options [furrow::solve::options $fit $design code $code bulk [dict get $options bulk]]
     set points [furrow::solve::sweep $fit $design $from $to $step $solver_options]
+    set outputs {}
+    if {[furrow::outputs::present $design]} {
+        set outputs [furrow::outputs::sweep $fit $design $from $to $step $solver_options \
+            [dict get [lindex $points 0] i_out]]
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     puts [format "%-6s %-10s %-9s %-6s %s" "V_DD" "I_OUT (nA)" "S" "root" "regions"]
@@ -242,9 +253,31 @@ proc furrow::command_solve {arguments} {
         puts [format "%-6s %-10.3f %-9.5f %-6s %s" [dict get $point vdd] [expr {[dict get $point i_out] * 1e9}] \
             [dict get $point s] [dict get $point root] [dict get $point regions]]
     }
+    if {[llength $outputs] > 0} {
+        puts ""
+        puts [format "Outputs: isrc0 and isrc1 into %g V, isnk0 and isnk1 from V_DD - %g V" \
+            $furrow::outputs::source_pin $furrow::outputs::sink_pin]
+        set header [list [format %-6s V_DD]]
+        foreach {pin group} $furrow::outputs::pins {
+            lappend header [format "%-10s %-9s" "$pin (nA)" S]
+        }
+        puts [string trimright [join $header " "]]
+        foreach point $outputs {
+            set line [list [format %-6s [dict get $point vdd]]]
+            foreach {pin group} $furrow::outputs::pins {
+                lappend line [format "%-10.3f %-9.5f" [expr {[dict get $point outputs $pin i_out] * 1e9}] \
+                    [dict get $point outputs $pin s]]
+            }
+            puts [string trimright [join $line " "]]
+        }
+    }
     puts [format "R = %.4g Ohm at code %d, corner %s, M2 bulk at %s, %.1f s" \
         [dict get $solver_options resistance] $code [dict get $options corner] [dict get $options bulk] $seconds]
-    puts [list set solution [dict create corner [dict get $options corner] resistance [dict get $solver_options resistance] points $points]]
+    set solution [dict create corner [dict get $options corner] resistance [dict get $solver_options resistance] points $points]
+    if {[llength $outputs] > 0} {
+        dict set solution outputs [lmap point $outputs {dict create vdd [dict get $point vdd] outputs [dict get $point outputs]}]
+    }
+    puts [list set solution $solution]
 }
 
 proc furrow::command_size {arguments} {

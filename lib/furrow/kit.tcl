@@ -4,10 +4,13 @@ namespace eval furrow::kit {
             library {sky130A libs.tech combined sky130.lib.spice}
             corners {tt ss ff sf fs}
             prefix sky130_fd_pr__
+            # An edge listed in above is fitted 0.01 um above it. ngspice models a width on an
+            # edge by the bin below, and at ff the kit's pfet_01v8_lvt bin below 0.55 um has a
+            # negative pclm from about W = 0.54 um, where ngspice stops.
             mos {
-                nfet_01v8_lvt {polarity n w 4 lengths {0.5 1 2 4 8 20} pair {w 4 l 2}}
-                pfet_01v8_lvt {polarity p w 4 lengths {0.5 1 2 4 8 20} pair {w 4 l 2}}
-                nfet_03v3_nvt {polarity n w 5 lengths {0.5 0.6 0.7 0.8 0.9} pair {w 5 l 0.9}}
+                nfet_01v8_lvt {polarity n span {0.42 20} lengths {0.5 1 2 4 8 20} pair {w 4 l 2}}
+                pfet_01v8_lvt {polarity p span {0.42 20} above {0.55} lengths {0.5 1 2 4 8 20} pair {w 4 l 2}}
+                nfet_03v3_nvt {polarity n span {5 5} lengths {0.5 0.6 0.7 0.8 0.9} pair {w 5 l 0.9}}
             }
             switch {
                 nfet_01v8 {w 8 l 0.15 vds 0.01 vgs {0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8}}
@@ -38,6 +41,7 @@ namespace eval furrow::kit {
         ic_per_decade 3
         table_vds {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.75 0.9 1.2 1.5 1.8}
         iterations 100
+        wide_bin 2.0
     }
 }
 
@@ -104,6 +108,172 @@ proc furrow::kit::header {kit process res} {
     return "[join $lines \n]\n"
 }
 
+# WIDTH BINS
+# The file that models a device at a corner: the first file included by the
+# corner's _mm section of the combined library that holds the device's subcircuit.
+proc furrow::kit::model_file {kit corner device} {
+    set library [library $kit]
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    set section ${corner}_mm
+    set inside 0
+    set files {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
+            set inside [expr {$name eq $section}]
+        } elseif {[regexp -nocase {^\s*\.endl} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend files [file join [file dirname $library] $name]
+        }
+    }
+    if {[llength $files] == 0} {
+        error "furrow: $library has no section $section"
+    }
+    set subckt [dict get $kit prefix]$device
+    foreach path $files {
+        if {![file readable $path]} {
+            error "furrow: model file $path is missing"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -nocase -line "^\\s*\\.subckt\\s+$subckt\\s" $text]} {
+            return $path
+        }
+    }
+    error "furrow: no file of section $section of $library models $subckt"
+}
+
+# W bins {wmin wmax} in um of every .model inside one subcircuit of a model file
+proc furrow::kit::width_bins {path subckt} {
+    if {![file readable $path]} {
+        error "furrow: model file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Statements with their + continuation lines joined
+    set statements {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $statements] > 0} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } elseif {![string match {\**} [string trimleft $line]]} {
+            lappend statements $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set bins {}
+    foreach statement $statements {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $statement -> name]} {
+            set inside [string equal -nocase $name $subckt]
+            incr found $inside
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $statement]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^\s*\.model\s+(\S+)} $statement -> model]} {
+            continue
+        }
+        set bin {}
+        foreach key {wmin wmax} {
+            if {![regexp -nocase "\\m$key\\s*=\\s*(\\S+)" $statement -> value]} {
+                error "furrow: $path: model $model of $subckt has no $key"
+            }
+            if {![furrow::fit::is_number $value]} {
+                error "furrow: $path: model $model of $subckt has $key = $value, not a number"
+            }
+            lappend bin [expr {double(round($value * 1e10)) / 1e4}]
+        }
+        if {[lindex $bin 0] <= 0.0 || [lindex $bin 0] >= [lindex $bin 1]} {
+            error "furrow: $path: model $model of $subckt has wmin [lindex $bin 0] um and wmax [lindex $bin 1] um"
+        }
+        if {$bin ni $bins} {
+            lappend bins $bin
+        }
+    }
+    if {$found == 0} {
+        error "furrow: $path has no subcircuit $subckt"
+    }
+    if {[llength $bins] == 0} {
+        error "furrow: $path: $subckt holds no binned model"
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 $bins]]
+}
+
+# Fitted widths over a span: its ends, every bin edge inside it (0.01 um
+# above the edge where the edge is listed in above), and the geometric middle
+# (on a 0.01 um grid) of every interval between those that spans more than a
+# factor ratio. A span of one width gives that width.
+proc furrow::kit::pick_widths {bins span ratio {above {}}} {
+    lassign $span low high
+    if {!($low > 0.0 && $high >= $low)} {
+        error "furrow: width span $span is not two widths in rising order"
+    }
+    set bottom [lindex [lsort -real [lmap bin $bins {lindex $bin 0}]] 0]
+    set top [lindex [lsort -real [lmap bin $bins {lindex $bin 1}]] end]
+    if {$low < $bottom || $high > $top} {
+        error "furrow: width span $low to $high um leaves the kit's bins, $bottom to $top um"
+    }
+    set edges [lsort -real -unique [concat {*}$bins]]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$b <= $low || $a >= $high} {
+            continue
+        }
+        set covered 0
+        foreach bin $bins {
+            if {[lindex $bin 0] <= $a && [lindex $bin 1] >= $b} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            error "furrow: no bin of the kit models W from $a to $b um"
+        }
+    }
+    foreach edge $above {
+        if {[lsearch -exact -real $edges $edge] < 0 || $edge <= $low || $edge >= $high} {
+            error "furrow: $edge um is listed to be fitted above it, but it is no bin edge inside the span $low to $high um"
+        }
+    }
+
+    set picks [list $low]
+    foreach edge $edges {
+        if {$edge > $low && $edge < $high} {
+            lappend picks [expr {[lsearch -exact -real $above $edge] >= 0 ? $edge + 0.01 : $edge}]
+        }
+    }
+    if {$high > $low} {
+        lappend picks $high
+    }
+    set widths [list [lindex $picks 0]]
+    foreach a [lrange $picks 0 end-1] b [lrange $picks 1 end] {
+        if {$b / $a > $ratio} {
+            lappend widths [expr {double(round(sqrt($a * $b) * 100.0)) / 100.0}]
+        }
+        lappend widths $b
+    }
+    return [lmap width $widths {format %.6g $width}]
+}
+
+# Fitted widths of one device type at a corner, from the kit's own bins
+proc furrow::kit::widths {kit corner device} {
+    variable bin_cache
+    set path [model_file $kit $corner $device]
+    set subckt [dict get $kit prefix]$device
+    if {![info exists bin_cache([list $path $subckt])]} {
+        set bin_cache([list $path $subckt]) [width_bins $path $subckt]
+    }
+    set spec [dict get $kit mos $device]
+    set above [expr {[dict exists $spec above] ? [dict get $spec above] : {}}]
+    return [pick_widths $bin_cache([list $path $subckt]) [dict get $spec span] [dict get [grid] wide_bin] $above]
+}
+
 proc furrow::kit::check_corner {kit corner} {
     if {$corner ni [dict get $kit corners]} {
         error "furrow: unknown corner $corner (known: [join [dict get $kit corners] {, }])"
@@ -113,7 +283,7 @@ proc furrow::kit::check_corner {kit corner} {
 # DEVICE LIST
 # Writes devices.sp and pairs.sp for fit/sweep.sp and returns the column map:
 # a list of {column kind device key} in the order of the probe lists.
-proc furrow::kit::write_devices {kit path} {
+proc furrow::kit::write_devices {kit corner path} {
     set prefix [dict get $kit prefix]
     set grid [grid]
     set lines {}
@@ -125,18 +295,19 @@ proc furrow::kit::write_devices {kit path} {
 
     lappend lines "* DEVICES UNDER SWEEP"
     dict for {device spec} [dict get $kit mos] {
-        set w [dict get $spec w]
-        foreach l [dict get $spec lengths] {
-            incr index
-            if {[dict get $spec polarity] eq "n"} {
-                lappend lines "Vm$index d dm$index 0"
-                lappend lines "Xm$index dm$index g 0 b $prefix$device w=$w l=$l"
-            } else {
-                lappend lines "Vm$index dp dm$index 0"
-                lappend lines "Xm$index dm$index gp 0 bp $prefix$device w=$w l=$l"
+        foreach w [widths $kit $corner $device] {
+            foreach l [dict get $spec lengths] {
+                incr index
+                if {[dict get $spec polarity] eq "n"} {
+                    lappend lines "Vm$index d dm$index 0"
+                    lappend lines "Xm$index dm$index g 0 b $prefix$device w=$w l=$l"
+                } else {
+                    lappend lines "Vm$index dp dm$index 0"
+                    lappend lines "Xm$index dm$index gp 0 bp $prefix$device w=$w l=$l"
+                }
+                lappend sweep_probes "vm$index#branch"
+                lappend map [list sweep mos $device [list $w $l]]
             }
-            lappend sweep_probes "vm$index#branch"
-            lappend map [list sweep mos $device $l]
         }
     }
 

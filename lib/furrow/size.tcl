@@ -157,7 +157,9 @@ proc furrow::size::area {design} {
     return [expr {2.0 * $gates + 2.0 * $length}]
 }
 
-# Every row at one corner over the supply range
+# Every row at one corner over the supply range. Where the design has
+# outputs, the current and S rows are those of the outputs, and the core's
+# own figures are kept beside them for the report.
 proc furrow::size::corner_rows {fit design spec} {
     lassign [dict get $spec vdd] from to step
     set options [furrow::solve::options $fit $design]
@@ -166,9 +168,19 @@ proc furrow::size::corner_rows {fit design spec} {
     set sensitivities [lmap point $points {dict get $point s}]
     set first [lindex $points 0]
     set supply [tcl::mathfunc::max {*}[lmap point $points {supply_current $design $point}]]
-    return [dict create i_low [tcl::mathfunc::min {*}$currents] i_high [tcl::mathfunc::max {*}$currents] \
+    set rows [dict create i_low [tcl::mathfunc::min {*}$currents] i_high [tcl::mathfunc::max {*}$currents] \
         s_max [tcl::mathfunc::max {*}$sensitivities] headroom [headroom $fit $design $first] \
         supply_current $supply points $points]
+    if {[furrow::outputs::present $design]} {
+        set outputs [furrow::outputs::summary \
+            [furrow::outputs::sweep $fit $design $from $to $step $options [dict get $first i_out]]]
+        dict set rows core [dict filter $rows key i_low i_high s_max]
+        dict set rows outputs $outputs
+        foreach {key pick} {i_low min i_high max s_max max} {
+            dict set rows $key [tcl::mathfunc::$pick {*}[lmap pin [dict keys $outputs] {dict get $outputs $pin $key}]]
+        }
+    }
+    return $rows
 }
 
 # The core's two branches, or, where the design has pfet groups, every pfet
@@ -304,6 +316,22 @@ proc furrow::size::format_report {result spec_path} {
             lappend text [format "%s %+.1f%%" $key [expr {100.0 * $value}]]
         }
         lappend lines "       margins: [join $text {, }]"
+    }
+
+    # Outputs
+    set first [lindex [dict values [dict get $result report]] 0]
+    if {[dict exists $first rows outputs]} {
+        lappend lines ""
+        lappend lines [format "The i_low, i_high and s_max rows are the outputs' (isrc0 and isrc1 into %g V, isnk0 and isnk1 from V_DD - %g V):" \
+            $furrow::outputs::source_pin $furrow::outputs::sink_pin]
+        lappend lines [format "%-6s %-7s %-11s %-11s %s" corner output "i_low nA" "i_high nA" s_max]
+        dict for {corner entry} [dict get $result report] {
+            set figures [dict merge [dict create core [dict get $entry rows core]] [dict get $entry rows outputs]]
+            dict for {name row} $figures {
+                lappend lines [format "%-6s %-7s %-11.2f %-11.2f %.4f" $corner $name [expr {[dict get $row i_low] * 1e9}] \
+                    [expr {[dict get $row i_high] * 1e9}] [dict get $row s_max]]
+            }
+        }
     }
     return [join $lines \n]
 }

@@ -31,10 +31,12 @@ proc furrow::solve::load_design {path} {
 }
 
 # DEVICES
-# A device entry is {type T w W l L ?series N?}. The fits hold one width and a
-# list of lengths per type: the current scales with W, ln I_D is interpolated
-# in ln L between fitted lengths, and a stack of N equal devices is taken as
-# one device of N times the current's length (I_D / N at the same voltages).
+# A device entry is {type T w W l L ?series N?}. The fits hold a grid of widths
+# and lengths per type. ln I_D is interpolated in ln L between fitted lengths
+# and ln(I_D / W) in ln W between fitted widths, so a device inside a cell of
+# the grid gets the bilinear interpolation of its four corners. A stack of N
+# equal devices is taken as one device of N times the length (I_D / N at the
+# same voltages).
 proc furrow::solve::device_current {fit entry vgs vds vsb} {
     set type [dict get $entry type]
     if {![dict exists $fit mos $type]} {
@@ -43,47 +45,67 @@ proc furrow::solve::device_current {fit entry vgs vds vsb} {
     set w [dict get $entry w]
     set l [dict get $entry l]
     set series [expr {[dict exists $entry series] ? [dict get $entry series] : 1}]
-    set lengths [lsort -real [dict keys [dict get $fit mos $type lengths]]]
-    set w_fit [dict get $fit mos $type w]
-    if {$l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
-        error "furrow: $type L=$l um lies outside the fitted lengths [lindex $lengths 0] to [lindex $lengths end] um"
+    set widths [lsort -real [dict keys [dict get $fit mos $type widths]]]
+    if {$w < [lindex $widths 0] || $w > [lindex $widths end]} {
+        error "furrow: $type W=$w um lies outside the fitted widths [lindex $widths 0] to [lindex $widths end] um"
     }
-    set exact [lsearch -real $lengths $l]
+    set log_density 0.0
+    foreach {w_fit w_weight} [neighbours $widths $w] {
+        set lengths [lsort -real [dict keys [dict get $fit mos $type widths $w_fit lengths]]]
+        if {$l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
+            error "furrow: $type L=$l um lies outside the fitted lengths [lindex $lengths 0] to [lindex $lengths end] um"
+        }
+        foreach {l_fit l_weight} [neighbours $lengths $l] {
+            set current [furrow::ekv::drain_current [model $fit $type $w_fit $l_fit] $vgs $vds $vsb]
+            set log_density [expr {$log_density + $w_weight * $l_weight * log(max($current, 1e-300) / $w_fit)}]
+        }
+    }
+    return [expr {exp($log_density) * $w / $series}]
+}
+
+# Fitted values around x, each with its weight for interpolation in ln x:
+# x alone where it is fitted, else the two that bracket it
+proc furrow::solve::neighbours {values x} {
+    set exact [lsearch -exact -real $values $x]
     if {$exact >= 0} {
-        set current [furrow::ekv::drain_current [model $fit $type [lindex $lengths $exact]] $vgs $vds $vsb]
-        return [expr {$current * $w / $w_fit / $series}]
+        return [list [lindex $values $exact] 1.0]
     }
-    lassign [furrow::ekv::bracket $lengths $l] j fraction
-    set low [model $fit $type [lindex $lengths $j]]
-    set high [model $fit $type [lindex $lengths $j+1]]
-    set log_low [expr {log(max([furrow::ekv::drain_current $low $vgs $vds $vsb], 1e-300))}]
-    set log_high [expr {log(max([furrow::ekv::drain_current $high $vgs $vds $vsb], 1e-300))}]
-    set span [expr {log([lindex $lengths $j+1]) - log([lindex $lengths $j])}]
-    set t [expr {(log($l) - log([lindex $lengths $j])) / $span}]
-    set current [expr {exp((1.0 - $t) * $log_low + $t * $log_high)}]
-    return [expr {$current * $w / $w_fit / $series}]
+    lassign [furrow::ekv::bracket $values $x] j fraction
+    set low [lindex $values $j]
+    set high [lindex $values $j+1]
+    set t [expr {(log($x) - log($low)) / (log($high) - log($low))}]
+    return [list $low [expr {1.0 - $t}] $high $t]
 }
 
 # Prepared models are kept, because prepare inverts the core many times
-proc furrow::solve::model {fit type l} {
+proc furrow::solve::model {fit type w l} {
     variable models
     # Two fit sets of one corner (a test's and the kit's) differ in their parameters
-    set entry [dict get $fit mos $type lengths $l]
-    set key [list [dict get $fit corner] [dict get $fit kit] $type $l [dict get $fit u_t] \
+    set entry [dict get $fit mos $type widths $w lengths $l]
+    set key [list [dict get $fit corner] [dict get $fit kit] $type $w $l [dict get $fit u_t] \
         [dict get $entry vt0] [dict get $entry n0] [dict get $entry is]]
     if {![info exists models($key)]} {
-        set models($key) [furrow::fit::model $fit $type $l]
+        set models($key) [furrow::fit::model $fit $type $w $l]
     }
     return $models($key)
 }
 
-# Fitted parameters of the fitted length nearest to a device's length
+# Fitted parameters at the fitted width nearest to a device's width in ln W
+# and the fitted length nearest to its length
 proc furrow::solve::nearest_fit {fit entry} {
     set type [dict get $entry type]
-    set lengths [lsort -real [dict keys [dict get $fit mos $type lengths]]]
+    set widths [lsort -real [dict keys [dict get $fit mos $type widths]]]
+    set w [dict get $entry w]
+    set near_w [lindex $widths 0]
+    foreach width $widths {
+        if {abs(log($width / $w)) < abs(log($near_w / $w))} {
+            set near_w $width
+        }
+    }
+    set lengths [lsort -real [dict keys [dict get $fit mos $type widths $near_w lengths]]]
     lassign [furrow::ekv::bracket $lengths [dict get $entry l]] j fraction
-    set near [lindex $lengths [expr {$fraction < 0.5 ? $j : $j + 1}]]
-    return [dict get $fit mos $type lengths $near]
+    set near_l [lindex $lengths [expr {$fraction < 0.5 ? $j : min($j + 1, [llength $lengths] - 1)}]]
+    return [dict get $fit mos $type widths $near_w lengths $near_l]
 }
 
 # Inversion coefficient of a device at its operating point

@@ -8,7 +8,7 @@ Vg g 0 0
 Vd d 0 0.9
 Vb b 0 0
 Vm d dm 0
-Xm dm g 0 b sky130_fd_pr__nfet_01v8_lvt w=4 l=8
+Xm dm g 0 b sky130_fd_pr__nfet_01v8_lvt w=5 l=8
 Vs sd 0 0.005
 Xs sd g 0 b sky130_fd_pr__nfet_01v8 w=8 l=0.15
 

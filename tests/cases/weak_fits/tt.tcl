@@ -8,15 +8,23 @@ set fit {
     v_ref 0.9
     mos {
         nfet_01v8_lvt {
-            polarity n w 4
-            lengths {
-                8 {vt0 1.1 n0 1.05 gamma 0.0 phi 0.8 is 100.0 is_square 200.0 k 1.0 theta 0.0 n_ic 0.0}
+            polarity n
+            widths {
+                4 {
+                    lengths {
+                        8 {vt0 1.1 n0 1.05 gamma 0.0 phi 0.8 is 100.0 is_square 200.0 k 1.0 theta 0.0 n_ic 0.0}
+                    }
+                }
             }
         }
         pfet_01v8_lvt {
-            polarity p w 4
-            lengths {
-                8 {vt0 1.1 n0 1.05 gamma 0.0 phi 0.8 is 100.0 is_square 200.0 k 1.0 theta 0.0 n_ic 0.0}
+            polarity p
+            widths {
+                4 {
+                    lengths {
+                        8 {vt0 1.1 n0 1.05 gamma 0.0 phi 0.8 is 100.0 is_square 200.0 k 1.0 theta 0.0 n_ic 0.0}
+                    }
+                }
             }
         }
     }

@@ -1,0 +1,5 @@
+# Tracking core e: a wide long nfet and a narrow short pfet. Resistor for about 100 nA at tt and 1.5 V.
+set design [dict create cell plain_core m 8 m_prime 1]
+dict set design nmos_unit {type nfet_01v8_lvt w 10 l 12}
+dict set design pmos_unit {type pfet_01v8_lvt w 0.7 l 0.7}
+dict set design resistor {type res_xhigh_po w 0.69 l 255.6}

@@ -6,7 +6,7 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_ref` is laid out whole on a shared layout library (see `doc/layout.rst`): the top level places `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`), `wmf_trim` (the trim resistor and its switches) and `wmf_sink` (the sink bank), and signoff runs every bench on the extracted block. Magic writes its LEF, committed as `lef/wmf_ref.lef`. Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_ref` is laid out whole on a shared layout library (see `doc/layout.rst`): the top level places `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`), `wmf_trim` (the trim resistor and its switches) and `wmf_sink` (the sink bank), and signoff runs every bench on the extracted block. Magic writes its LEF, committed as `lef/wmf_ref.lef`. `tools/layout_check` checks the centroids, dummies and guard rings of the block's matched arrays on the GDS (see `doc/layout.rst`). Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -14,14 +14,15 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 |---|---|
 | `make` | sizes `wmf_ref` from `cells/wmf_ref/spec.tcl` (writing `design.tcl` and printing the report), writes the netlists and draws the layouts of the three cells and the top level into `build/` |
 | `make lef` | copies the LEF that the top layout wrote to `lef/wmf_ref.lef`, after a change to the layout |
-| `make test` | runs the tests of benches, tools and every part of `furrow`, the check of the trim's unit lengths on its extraction, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
+| `make test` | runs the tests of benches, tools and every part of `furrow`, the check of the trim's unit lengths on its extraction, the layout check on each cell's GDS and its tests, then `signoff run signoff/wmf_ref.toml`, and prints the time of each stage |
 | `make fits` or `bin/furrow fit` | sweeps the kit's devices at tt, ss, ff, sf and fs (one ngspice launch per corner, in parallel) and writes `fits/sky130/CORNER.tcl` |
-| `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root |
+| `bin/furrow solve DESIGN --corner C --vdd FROM:TO:STEP` | solves the reference loop of a design file on one corner's fits and prints I_OUT, S, regions and the kept root, and for `wmf_ref` the current and S of each output |
 | `make test-solver` | runs the solver's own tests |
 | `bin/furrow size SPEC` | sizes a core from a spec file and writes `cells/NAME/design.tcl` (or `--out DIR`) with a report of each row's margin at each corner |
 | `tclsh tools/size_benchmark.tcl` | times a sizing run against ngspice sweeps of the same predictions (a benchmark, not a test) |
 | `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
 | `bin/furrow calibrate DESIGN [--corner C ...]` | simulates the reference at code 16 and 1.5 V at each corner (also `tt_res_high` and the like), picks the trim code by the trim law and prints it with the predicted and simulated current |
+| `$PYTHON_EXE tools/layout_check GDS DESIGN NETLISTS` | checks the arrays of a design file on a GDS: centroids of matched groups within 0.01 um, a dummy at each end of the rows (and columns, where the array has a ring of dummies), a closed tap ring; prints PASS or FAIL per cell |
 | `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of 73876ca on two cores, the stages took 178 s (bench tests), 2 s (trim lengths) and 1815 s (signoff: 562 s for the rows on the extracted block at eleven corners, 1252 s for the six faults), about 34 minutes in all.
@@ -40,7 +41,7 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | ngspice 45 | benches and tests |
 | Magic 8.3 with the sky130A tech files | layout, DRC and extraction |
 | Netgen 1.5 | LVS, called by signoff |
-| KLayout 0.30 | the kit's DRC deck, called by signoff |
+| KLayout 0.30 | the kit's DRC deck, called by signoff; its Python module (in `$PYTHON_EXE`) reads the GDS for `tools/layout_check` |
 | tclsh 8.6 | the tool `furrow` and the tests |
 | sky130A under `$PDK_ROOT` | models, device generators and rules |
 | Python 3 with sympy | the independent evaluation of eq. (13) in the solver's tests |
@@ -57,5 +58,6 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | `lef/` | the LEF of `wmf_ref`, written by Magic from the top layout |
 | `benches/wmf_ref/` | ngspice decks that signoff runs |
 | `signoff/` | sign-off configuration, limits and the pending list |
+| `tools/` | our own checks (the layout check, the trim unit lengths) and the sizing benchmark |
 | `tests/` | tests of our own measurements, stand-in cells in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review table |
