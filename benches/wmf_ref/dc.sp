@@ -34,13 +34,13 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * gmin is a tenth of the default: on the extracted block at sf, Newton failed at one step of the sweep with a
 * singular matrix in the resistor model, and gmin stepping settled on a false point with s at -0.8 V and 3.3 uA
 * out. The output rows fail on such a point.
-* rshunt puts 1e15 Ohm from every node to ground, at most 1.8 fA each, so that every node keeps a conductance
-* to ground in a Newton step (the singular matrices named nodes of the trim chain). Without it, the
-* signoff run of 2026-12-26 of the fault m_equals_m_prime at fs with res low met singular matrices there and then an
-* overflow in the resistor model (4.4e183 squared: an ngspice error, so no value), and the
-* design itself met singular matrices at sf with res high. With it, the design's figures of that run moved by
-* at most 0.17% of themselves (s_max at sf with res high), and every fault run at the eleven corners gave values.
-.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200 gmin=1e-13 rshunt=1e15
+* itl2 is 1000, not 200: with 200 the run of the fault m_equals_m_prime (a nearly dead core at code 31) at fs
+* with res low stopped on an overflow in the resistor model during gmin stepping in the signoff run of
+* 2026-12-26, an ngspice error and so no value. With 1000 the same decks ran at all eleven corners without an
+* error, and the design's figures at the eleven corners moved by at most 3e-5 of themselves (runs of those
+* decks outside CI on 2026-12-26). It is a setting tried on those runs, not a cure: the fault's runs still
+* need gmin stepping at most points and print singular-matrix warnings at every corner.
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=1000 gmin=1e-13
 
 .control
 dc Vdd 1.2 1.8 0.01

@@ -40,14 +40,7 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * gmin is a tenth of the default: on the extracted block at sf, Newton failed at one step of the sweep with a
 * singular matrix in the resistor model, and gmin stepping settled on a false point with s at -0.8 V and 3.3 uA
 * out. The output rows fail on such a point.
-* rshunt puts 1e15 Ohm from every node to ground, at most 1.8 fA each, so that every node keeps a conductance
-* to ground in a Newton step (the singular matrices named nodes of the trim chain). Without it, the
-* signoff run of 2026-12-26 of the fault m_equals_m_prime at fs with res low met singular matrices there and then an
-* overflow in the resistor model (4.4e183 squared: an ngspice error, so no value), and the
-* design itself met singular matrices at sf with res high, both in the dc bench, which shares these options.
-* With it, the dc bench's figures moved by at most 0.17% of themselves (s_max at sf with res high), and every
-* fault run at the eleven corners gave values. This bench was not compared with and without it.
-.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200 gmin=1e-13 rshunt=1e15
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200 gmin=1e-13
 
 .control
 dc Vdd 1.2 1.8 0.01
