@@ -275,6 +275,17 @@ the extracted devices anew and so draws other samples from the same seeds. Every
 less than 0.2% of its limit. The extraction holds no wire resistance (``parasitics = "c"`` for the top level),
 so the vss star is held by the layout script and not seen by a simulation.
 
+After the re-sizing on the fits over several widths (trim unit 4.69 um, see ``doc/sizer.rst``), the core's
+new probe labels (``ys0``, ``ys1``, ``yf``) and the ``dc`` sweep run down from 1.8 V (see the comment in
+``benches/wmf_ref/dc.sp``), ``signoff run signoff/wmf_ref.toml`` on commit 9c2a441 (2026-12-26, taskset -c
+2-7, 28.3 minutes) ended in SIGNOFF PASS. Its worst figures on the extracted block: i_out 99.31 nA
+(tt_res_low) to 100.64 nA (tt_res_high), supply_sensitivity 0.00735 (ff_res_high), startup_time 12.12 us
+(ss_res_low, 1.2 V), zero_state 0.99986, startup_release 0.99976 to 1.0006, supply_current 0.6077 uA
+(ff_res_high), mismatch sigma/mean 1.64 to 1.81% (40 samples at tt), trim range 0.775 to 1.366, trim_step_min
+1.419% (fs), trim codes 5.24 to 23.81 needed, tempco 2455 ppm/C (stretch row, missed), area 15885 um2
+(``wmf_trim`` 1265.6 um2). All six faults were caught; ``m_equals_m_prime`` read 1.53 to 3.02 nA. The
+clean-clone CI run of the same commit on two cores ended in SIGNOFF PASS with the same worst figures.
+
 Layout check
 ------------
 
@@ -305,10 +316,11 @@ and at a column end, a ring with a gap, a ring whose li1 and implant are closed 
 missing and a garbled GDS, design file and netlist, and a group that the layout lacks. One figure is held
 to a hand calculation: the centroid of a three-unit group at known coordinates, moved by (0.3, -0.6) um,
 is (18.1, 25.8) um. The fault ``tests/faults/core_ring_side_removed.patch`` (DR14) leaves out the right side
-of the p+ ring around ``core_n`` on a copy of the cells; the check must then fail, and did.
+of the p+ ring around ``core_n`` on a copy of the cells; the check must then fail, and did in the clean-clone
+CI run of 9c2a441, where all 18 of these tests passed.
 
-The arrays as placed, read by the check from the GDS of ``make layout`` on 2026-12-26 (top row first, D a
-dummy):
+The arrays as placed, read by the check from the GDS of ``make layout`` in the clean-clone CI run of 9c2a441
+on 2026-12-26 (top row first, D a dummy):
 
 .. list-table::
    :header-rows: 1
