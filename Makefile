@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all size schematic rebuilt layout lef fits test test-solver clean
+.PHONY: all size schematic rebuilt layout lef fits test test-solver budget crossings datasheet clean
 
 all: size schematic layout
 
@@ -59,8 +59,38 @@ fits:
 test-solver:
 	tclsh tests/solve.test
 
-test: schematic rebuilt layout
+test:
 	bash tests/stages.sh
+
+# Each stage of the last make test against the CI budget on two cores
+budget:
+	tclsh tools/ci_budget.tcl
+
+# The datasheet of wmf_ref and its plots, from a sign-off run (RUN=its folder, CONFIG=the configuration it used)
+datasheet:
+	$(PYTHON_EXE) tools/datasheet.py --run $(or $(RUN),build/signoff/wmf_ref) --config $(or $(CONFIG),signoff/wmf_ref.toml) --jobs $(or $(JOBS),1)
+
+# CROSSINGS
+# The dc, startup and startup_long benches on the extracted block at the crossings of signoff/crossings.toml,
+# and the tempco bench at the binding corners for the drift of the trimmed current, one run folder each,
+# outside CI. The table goes to build/crossings/table.rst.
+CROSSINGS := ss_cold sf_cold ff_hot fs_hot ss_cold_res_high ff_hot_res_low ss_res_high ff_res_low tt_hot_res_low ss_hot
+
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) -k -j $$(nproc) $(foreach run,$(CROSSINGS) drift,build/crossings/$(run).done)
+	tclsh tools/crossings.tcl build/crossings $(CROSSINGS) > build/crossings/table.rst
+	cat build/crossings/table.rst
+
+build/crossings/drift.done:
+	signoff sim signoff/wmf_ref.toml tempco --out build/crossings/drift -j 1 > build/crossings/drift.log 2>&1
+	touch $@
+
+build/crossings/%.done:
+	signoff sim signoff/crossings.toml dc startup startup_long --corner $* --out build/crossings/$* -j 1 \
+		> build/crossings/$*.log 2>&1
+	touch $@
 
 clean:
 	rm -rf build

@@ -6,7 +6,14 @@ Device fits
 Sweeps
 ------
 
-Every corner is one ngspice launch of ``fit/sweep.sp`` in its own folder under ``build/fit/``, with one thread. The launches run in parallel, as many as there are cores. The deck loads the kit's combined model set (``libs.tech/combined/sky130.lib.spice``), which is also the set that signoff simulates with, at the corner's ``_mm`` section with the mismatch switch off. The mismatch pairs are a second circuit that the same launch loads after the sweeps.
+Every corner is one ngspice launch of ``fit/sweep.sp`` in its own folder under ``build/fit/``, with one thread. The launches run in parallel, as many as there are cores. The deck loads the kit's combined model set (``libs.tech/combined/sky130.lib.spice``), which is also the set that signoff simulates with, at the corner's ``_mm`` section with the mismatch switch off, through the model header described below. The mismatch pairs are a second circuit that the same launch loads after the sweeps.
+
+Model header
+------------
+
+Every ngspice launch of the project's own (the fitter, ``furrow calibrate`` outside signoff, the tracking and bench tests) loads the models through ``furrow::kit::header KIT PROCESS RES ?MISMATCH?`` in ``lib/furrow/kit.tcl``. It reads the corner's section (or its ``_mm`` section) of ``sky130.lib.spice`` and writes it out as ``.param`` and ``.include`` lines with whole paths, leaving out the legacy discrete models under ``corners/``, which no cell of ours uses. A resistor corner takes the process section and swaps its passive files, as signoff does. The header is written into each run folder under ``build/`` and never committed. A ``.lib`` call of the same section took 3.4 to 4.1 s to load here on 2026-12-26, and the header 0.08 to 0.13 s (one nfet_01v8_lvt, tt, with and without ``set ngbehavior=hsa``).
+
+``tests/kit.test`` holds the header to the kit's own ``.lib`` sections: the currents of nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, nfet_03v3_nvt and res_xhigh_po at two or three bias points each (``tests/cases/header_devices.sp``) at the five process corners and the six resistor corners of the sign-off, and one Monte Carlo draw at ``tt_mm``, agree within 1e-6 relative. The kit pairs its passive corners with typical transistors only (sections ``hh`` and ``ll``), so at a process corner with high or low resistors the transistors are held to the process's section and the resistors to ``hh`` or ``ll``. Signoff's benches keep signoff's own header.
 
 .. list-table::
    :header-rows: 1

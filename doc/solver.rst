@@ -9,7 +9,7 @@ Loop
 The loop follows Fig. 4 and eq. (10) of "Low Current References with Supply Insensitive Biasing", section 3, with every device evaluated by the fitted model of ``doc/fitter.rst`` at its own V_GS, V_DS and V_SB. For a trial I_OUT:
 
 - P1 (m' units, or the P1 count of ``pmos_groups``) carries I_OUT, which sets V_pg. Without a pfet cascode P1 is a diode and P2 sees V_SD = V_DD - V_ng, so the mirror's lambda at the real V_SD enters I_REF. With the pfet cascode of ``cascode_p`` both halves see the same V_SD.
-- P2 and M1 meet at V_ng, found by bisection.
+- P2 and M1 meet at V_ng.
 - M2 (m units) has its source at I_OUT R and its bulk at vss (``--bulk source`` ties it to the source, as eq. (13) assumes). Under the nfet cascode of ``cascode_n`` its drain sits at V_vc - V_GS of the cascode, with V_vc the sum of the two bias diodes' V_GS at the bias current.
 - The residual is ln(I_M2 / I_OUT).
 
@@ -19,12 +19,57 @@ The resistor is one res_xhigh_po or the trim chain at ``--code``: the fixed unit
 
 The fits hold every device type on a grid of widths and lengths (see ``doc/fitter.rst``). A length between two fitted lengths interpolates ln I_D linearly in ln L, and a width between two fitted widths interpolates the current per unit width, ln(I_D / W), linearly in ln W, so a device between two widths and two lengths gets the bilinear interpolation of the four fits around it. A device at a fitted width and length is the fit itself. A width or length outside the fitted range fails, naming the device and the range. A stack of N equal devices is taken as one device of N times the length (I_D / N at the same voltages).
 
+Every node of the loop is solved by Newton steps with the slopes of the EKV form itself: each device evaluation gives I_D and d ln I_D / d V_GS, d V_DS and d V_SB, worked out from the core, the table correction and the interpolation. The steps fall back to bisection where one leaves the bracket of the node, so that a node whose balance lies beyond an end of its range ends there as a bisection would. A node solve starts from its last solution carried to the new I_OUT by its slope and curvature, and ends at a step below 1e-9 V. From these slopes the loop's residual carries its slope in ln I_OUT too, so that no second operating point is needed for it.
+
+``furrow::solve::options`` prepares every device of the loop once for a design and a corner: the fits around it, their weights and the fitted parameters as flat lists. A line of a device's lambda table, with the slopes of its monotone cubic, is worked out the first time an evaluation needs it and then kept, because a device visits few of the table's 91 lines. The currents are those of ``furrow::ekv::drain_current`` within rounding (``tests/solve.test`` holds the fitted and the interpolated device to 1e-12).
+
 Roots
 -----
 
-Eq. (11) always has the zero root, which the solver lists as rejected and never returns. It scans the residual on a grid of ten points per decade of I_OUT from 1 pA to 10 uA, refines every sign change by Newton steps in ln I_OUT that fall back to bisection when a step leaves the bracket (at most 100 steps), and keeps the stable root (residual falling through zero) with the largest current. Smaller stable roots and unstable roots are listed as rejected with their reason. A root below 1 pA is not bracketed and cannot be kept. Where no nonzero root exists, the solver fails with that message. Every loop has a count.
+Eq. (11) always has the zero root, which the solver lists as rejected and never returns. The full search scans the residual on a grid of ten points per decade of I_OUT from 1 pA to 10 uA, refines every sign change by Newton steps in ln I_OUT that fall back to bisection when a step leaves the bracket (at most 100 steps, ending below a residual of 1e-10), and keeps the stable root (residual falling through zero) with the largest current. Smaller stable roots and unstable roots are listed as rejected with their reason. A root below 1 pA is not bracketed and cannot be kept. Where no nonzero root exists, the solver fails with that message. Every loop has a count.
+
+The grid needs only the sign of the residual, so its node solves end at a step below 1 mV, and a grid point whose residual is below 0.01 is solved again to 1e-9 V. The mirror and M1 do not depend on R or M2, so the grid keeps their solution for other designs with the same devices, supply and current, as the sizer's candidates have.
+
+The full search runs only at the first supply point of a sweep. Every later point starts from the root of the point before, carried along by its S, and takes Newton steps in ln I_OUT held to a factor e^0.5 either side of that guess. It lists only the zero root as rejected. Where the steps find no falling crossing there, the full search runs after all. The two points 5 mV either side that S needs start the same way, and where only their current is needed the last Newton step from a residual below 1e-6 is taken without another operating point, since it lands within about 1e-12 of the root.
+
+The sizer searches the grid from the top down (``point ... top``, ``sweep ... top``). It stops at the first falling crossing, which is the kept root of the full search, and lists only the roots above it. ``furrow solve`` searches the whole grid from the bottom, so that its first point lists every rejected root.
 
 S is eq. (18) by a central difference of 5 mV on the solved loop. The closed forms eq. (12), (13), (15), (19) and (20) are functions of their own.
+
+Device evaluations
+------------------
+
+The solver counts its device evaluations (``furrow::solve::count``, set to zero by ``furrow::solve::reset``, which also drops the kept first guesses and mirrors). One evaluation is one device at one bias, whatever number of fits its interpolation reads. The counts below are of the sized plain core of ``tests/cases/plain_sized`` and of ``cells/wmf_ref/design.tcl`` (the core loop alone) at tt over 1.2 to 1.8 V in 0.1 V steps, each point with the two solutions for its S, counted on 2026-12-26 with the solver before this change (by a wrapper around its ``device_current``) and after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sweep
+     - first point
+     - every later point
+     - whole sweep
+   * - plain core, before
+     - 13,017
+     - 3,562
+     - 34,389
+   * - plain core, full search first
+     - 359
+     - 38
+     - 587
+   * - plain core, search from the top first
+     - 154
+     - 38
+     - 382
+   * - wmf_ref core, before
+     - 25,757
+     - 5,480
+     - 58,637
+   * - wmf_ref core, full search first
+     - 677
+     - 34
+     - 881
+
+``tests/solve.test`` holds the plain core's sweep (full search first) to 587 evaluations, and the same check held to one evaluation fewer than the sweep takes must fail.
 
 Outputs
 -------
@@ -35,7 +80,7 @@ On a full reference (a design with ``pmos_groups``, ``sink_groups``, both cascod
 - the cascode bias: PVC, a copy on pg, feeds NB2 over NB1, which set vc, and NPC, a copy of NB1, feeds the diode PB, which sets pc,
 - M2 under M2C, its gate at that vc.
 
-pc follows pg through the bias, and P1's V_SD follows pc, so the nodes are relaxed in turn until none moves by more than 1e-11 V, each pass gaining about two decades. The loop's root is then refined next to the core solver's root. Every balance of two devices is solved by the Illinois form of regula falsi to 1e-12 V.
+These equations are solved together by Newton steps with the devices' own slopes: the unknowns are ln I_OUT, the node voltages (V_SG of P1, the sources of P1C and P2C, pc, the bias nodes, ng and M2's drain), ln of the bias current, of I_REF and of the pc branch, and the middle node of every stack of two. Each equation is a log ratio of two currents, and the steps end where every one is below 1e-12. A step is scaled down to at most 0.1 V (or 0.1 in ln I). The first point starts from one pass of single solves at the core solver's root, and every later solution from the one before, with the nodes under vdd moved by the change of supply. Before this change the nodes were relaxed in turn, each balance solved by the Illinois form of regula falsi, and the outputs of ``wmf_ref`` at tt over seven supplies took 344,464 device evaluations and 22.0 s, counted and timed with a wrapper around its ``device_current``. The Newton system takes 3,095 evaluations and 0.19 s (both on 2026-12-26, in one process pinned to one core), with every output's current within 1e-13 and its S within 1e-8 of the relaxation's.
 
 From that loop each output is one branch into its pin:
 
@@ -52,9 +97,9 @@ From that loop each output is one branch into its pin:
      - NS0 or NS1 (two sink units, gate nd) under NS0C or NS1C (gate vc)
      - V_DD - 0.5 V
 
-The sink diode nd is fed by PF (two pfet units) over PFC into ND (two sink units) under NDC, whose drain is nd. The feed and the diode are relaxed in turn as the loop is. The pins are those of ``benches/wmf_ref/dc.sp``. S of each output is eq. (18) by the same 5 mV central difference as the core's.
+The sink diode nd is fed by PF (two pfet units) over PFC into ND (two sink units) under NDC, whose drain is nd. The feed and the diode are one Newton system, and each output one more. The pins are those of ``benches/wmf_ref/dc.sp``. S of each output is eq. (18) by the same 5 mV central difference as the core's.
 
-In this loop a stack of two units (the pfet units of the mirror and the bank, the sink units) is solved at its middle node: the unit at the source side at (V_GS, V_M, V_SB) and the one at the drain side at (V_GS - V_M, V_DS - V_M, V_SB + V_M) carry one current, found by the same regula falsi in V_M. Taken as one device of twice the length, as the core's loop takes it, the stack's d ln I_D / d V_DS at V_DS near 0.23 V was 0.41 per V where ngspice gives 0.34 (pfet_01v8_lvt W 3, L 20 um, V_SG = 0.63 V, tt), and solved at its middle node 0.31 per V. ``tests/outputs.test`` holds the stack's current and slope to a second ngspice run of two units in series (``tests/cases/stack_point.sp``) within 1% and 10%. Stacks of more than two units keep the form of one long device.
+In this loop a stack of two units (the pfet units of the mirror and the bank, the sink units) is solved at its middle node: the unit at the source side at (V_GS, V_M, V_SB) and the one at the drain side at (V_GS - V_M, V_DS - V_M, V_SB + V_M) carry one current, V_M being one more unknown of the system. Taken as one device of twice the length, as the core's loop takes it, the stack's d ln I_D / d V_DS at V_DS near 0.23 V was 0.41 per V where ngspice gives 0.34 (pfet_01v8_lvt W 3, L 20 um, V_SG = 0.63 V, tt), and solved at its middle node 0.31 per V. ``tests/outputs.test`` holds the stack's current and slope to a second ngspice run of two units in series (``tests/cases/stack_point.sp``) within 1% and 10%, and the stack as a group of the Newton systems to the stack solved alone within 1e-9. Stacks of more than two units keep the form of one long device.
 
 ``furrow size`` takes its i_low, i_high and s_max rows from the outputs where a design has them, and its report lists the core's and each output's figures at every corner.
 
@@ -87,7 +132,7 @@ Checks
 
 The ngspice figures come from the deck in ``tests/fixtures/wmf_core.sp`` with measurements at 1.5 V added, run at tt on 2026-12-25. The solver's figures of the plain core and of ``wmf_ref`` come from ``bin/furrow solve`` on 2026-12-26 on the committed fits (``bin/furrow fit`` of 2026-12-26, over several widths, with the monotone cubic in V_DS). On the fits of one width per type and the linear interpolation in V_DS the plain core gave 98.58 nA and S 0.153 at 1.5 V, 95.44 nA at 1.2 V and 101.52 nA at 1.8 V. On ``cells/wmf_ref/design.tcl`` at code 16 and 1.5 V the solver gives a core current of 99.96 nA at tt (99.80 to 100.12 nA over the five corners), while signoff's ``dc`` bench measured outputs of 99.85 to 100.11 nA at tt on the schematic in the clean-clone CI run of commit 59040fc. The design's pfet groups set the mirror's units: P1 and P2 are two units each.
 
-Three supply points of the plain core with their S took 3.3 s on this machine (``furrow solve`` on 2026-12-26), about 0.37 s per solution of the loop, against 0.33 s with the fits of one width and the linear form (2026-12-25), because the nfet units of W = 4 um take the fits at 3 and 5 um. One supply point of ``wmf_ref`` with its outputs took 5.2 s.
+On 2026-12-26, each pinned to one core of this 8-core machine (``taskset -c 2``), ``bin/furrow solve tests/cases/plain_core.tcl --corner tt --vdd 1.2:1.8:0.3`` printed 3.4 s before the Newton steps with the devices' own slopes and 0.1 s after them, and ``bin/furrow solve cells/wmf_ref/design.tcl --corner tt --vdd 1.5:1.5:0.1``, one point with its outputs, 5.8 s and 0.1 s. The printed tables of both were the same before and after, as were those of seven more runs over 1.2 to 1.8 V (the plain cores of ``tests/cases`` and ``core_e``, the WTV core and ``wmf_ref`` at one or two corners each). In one process the seven-point sweep of the plain core of the table above takes 0.04 s, against 2.0 s before with the counting wrapper.
 
 Outputs against the dc bench
 ----------------------------
@@ -235,12 +280,12 @@ In the run of ``tests/track.test`` of 2026-12-26 (in ``tclsh tests/all.tcl``, on
      - +0.9% (ff, 1.2 V)
      - 35 of 35
 
-Every point of every core is within 10%: I_OUT within 1.0% and S within 2.4%. The own cores took 55.1 s of the test (40 solver jobs, then 40 ngspice launches, two at a time), and the outputs of ``wmf_ref`` 109.2 s. In the run of 2026-12-25 on the first fits over several widths, with the linear interpolation in V_DS, I_OUT had been within 4.7% and S had missed at 72 points: core_a at ss (every supply, worst -33.0%), core_b at every corner (worst -15.8%) and core_f at every point (worst +28.8%). The monotone cubic in V_DS took these misses away; these cores solve no stacks, so the stack at its middle node played no part.
+Every point of every core is within 10%: I_OUT within 1.0% and S within 2.4%. In the runs of ``tclsh tests/track.test`` of 2026-12-26 on one core (``taskset -c 3``, so one job at a time) the own cores took 189.8 s (40 solver jobs, then 40 ngspice launches) before the Newton steps and 12.5 s after them, and the outputs of ``wmf_ref`` 112.5 s and 14.5 s. The test printed the same figures in both runs, and in two runs after the change the solver's predictions of the own cores moved by at most 3.4e-10 in I_OUT and 3.0e-8 in S. In the run of 2026-12-25 on the first fits over several widths, with the linear interpolation in V_DS, I_OUT had been within 4.7% and S had missed at 72 points: core_a at ss (every supply, worst -33.0%), core_b at every corner (worst -15.8%) and core_f at every point (worst +28.8%). The monotone cubic in V_DS took these misses away; these cores solve no stacks, so the stack at its middle node played no part.
 
 Limits of the solver
 --------------------
 
-- The grid scan and the bisections cost thousands of device evaluations per point, not tens. Newton steps take their slope by a difference, not from analytic derivatives.
+- The first point of a sweep still scans the grid of the full search: 154 to 677 device evaluations in the table above, against 34 to 38 for every later point.
 - The table correction is a monotone cubic in V_DS through the table's points, whose slopes are estimates from the neighbouring points; S by a 5 mV difference still changes from point to point by more than the circuit's (0.1499 at 1.5 V, 0.1544 at 1.6 V and 0.1600 at 1.7 V on the plain core, on the committed fits; with the linear form it was 0.1493, 0.1507 and 0.1586).
 - In the core's loop a stack of two devices is modelled as one device of twice the length, and the bias copy for the nfet cascode ignores the mirror's lambda; only the loop with outputs solves stacks of two at their middle nodes. Stacks of more than two units (the start-up's PU, 32 in series) keep the form of one long device everywhere.
 - The outputs' S misses the dc bench by more than 10% at 100 of 140 points, by up to -34.4% (fs) and +23.2% (ss), after three attempts (see above). The currents are within 0.07%, so the sizer's current rows stand on the outputs, while its s_max row reads an S about a fifth to a third low at most corners.

@@ -1,7 +1,7 @@
 furrow fit: drain current sweeps, resistor points and mismatch pairs at one corner
 
-* The fitter writes corner.lib (the kit's library at this corner's _mm
-* section), devices.sp (instances and probe lists) and pairs.sp into the
+* The fitter writes corner.lib (the kit's models of this corner's _mm
+* section, from furrow::kit::header), devices.sp (instances and probe lists) and pairs.sp into the
 * run folder.
 .include corner.lib
 .include devices.sp

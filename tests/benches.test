@@ -4,14 +4,43 @@ source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # STARTUP HAND CALCULATIONS
 # Supply of each start-up run, as time and fraction of vdd pairs held after the last pair, and the time at
-# which the run ends. The uic run has the supply up from the start.
+# which the run is read. The uic runs have the supply up from the start.
 set startup_runs [dict create \
     uic_ratio {200e-6 {0 1}} \
-    ramp_10u_ratio {210e-6 {0 0 10e-6 1}} \
+    ramp_10u_ratio {210e-6 {0 0 10e-6 1}}]
+
+# The dip chain of benches/wmf_ref/startup_long.sp: names, levels in volts and hold times
+set chain_dips {
+    dip_0v0_10u 0 10e-6 dip_0v2_10u 0.2 10e-6 dip_0v4_10u 0.4 10e-6 dip_0v6_10u 0.6 10e-6
+    dip_0v0_100u 0 100e-6 dip_0v2_100u 0.2 100e-6 dip_0v4_100u 0.4 100e-6 dip_0v6_100u 0.6 100e-6
+    dip_0v2_1m 0.2 1e-3
+}
+set chain_gap 80e-6
+
+# Supply of the chain as time and fraction pairs, and the start of each return ramp by name
+proc chain_supply {vdd} {
+    global chain_dips chain_gap
+    set points {0 0 10e-6 1}
+    set returns {}
+    set start 200e-6
+    foreach {name level hold} $chain_dips {
+        set back [expr {$start + 1e-6 + $hold}]
+        lappend points $start 1 [expr {$start + 1e-6}] [expr {$level / $vdd}] $back [expr {$level / $vdd}] \
+            [expr {$back + 10e-6}] 1
+        dict set returns $name $back
+        set start [expr {$back + $chain_gap}]
+    }
+    list $points $returns
+}
+
+lassign [chain_supply 1.8] chain_points chain_returns
+set long_runs [dict create \
+    half_ratio {50e-6 {0 1}} \
     ramp_1m_ratio {1.2e-3 {0 0 1e-3 1}} \
-    ramp_10m_ratio {10.2e-3 {0 0 10e-3 1}} \
-    brownout_ratio [list 521e-6 [list 0 0 10e-6 1 210e-6 1 211e-6 [expr {0.2 / 1.8}] 311e-6 [expr {0.2 / 1.8}] \
-        321e-6 1]]]
+    ramp_10m_ratio {10.2e-3 {0 0 10e-3 1}}]
+dict for {name back} $chain_returns {
+    dict set long_runs ${name}_ratio [list [expr {$back + 50e-6}] $chain_points]
+}
 
 # A first-order lag of time constant tau, starting at 0, behind a piecewise linear target. On a segment from
 # a with slope m the lag is a + m t - m tau + (y0 - a + m tau) exp(-t / tau).
@@ -33,11 +62,27 @@ proc lag {tau points t_end} {
 }
 
 # Ratios of a core whose isnk0 lags the supply by one RC
-proc rc_ratios {tau} {
-    global startup_runs
-    dict map {name run} $startup_runs {
+proc rc_ratios {tau {runs startup_runs}} {
+    upvar #0 $runs table
+    dict map {name run} $table {
         lag $tau [lindex $run 1] [lindex $run 0]
     }
+}
+
+# Time from start at which the lag behind the supply of points crosses 0.9, by bisection; the lag rises
+# through the window
+proc lag_t90 {tau points start} {
+    set low $start
+    set high [expr {$start + $::chain_gap}]
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lag $tau $points $middle] < 0.9} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($middle - $start) * 1e6}
 }
 
 # Time at which the lag behind a 0 to 1 ramp reaches 0.9, valid when that is after the ramp.
@@ -95,9 +140,9 @@ proc trim_figures {offset weights} {
 }
 
 set dc_figures {i_out_min_na i_out_max_na s_max i_vdd_ua}
-set startup_figures {
-    i_op_na held_ratio held_j_v uic_ratio ramp_10u_ratio ramp_1m_ratio ramp_10m_ratio brownout_ratio zero_ratio_min
-}
+set startup_figures {i_op_na uic_ratio ramp_10u_ratio zero_ratio_min}
+set long_figures [concat {i_op_na held_ratio held_j_v half_ratio ramp_1m_ratio ramp_10m_ratio zero_ratio_min} \
+    [lmap {name level hold} $chain_dips {string cat $name _ratio}]]
 
 # HARNESS
 test harness-ngspice-missing {a simulator missing from PATH fails the run} -setup {
@@ -154,6 +199,32 @@ test dc-order-falling {lowest output on isnk1, highest on isrc0} -body {
     concat [bench::near $figures i_out_min_na 90 0.005] \
         [bench::near $figures i_out_max_na 110 0.005] \
         [bench::near $figures i_vdd_ua 2.21 0.005]
+} -result {}
+
+# UNSETTLED POINTS
+# A point whose outputs jump at one supply is what gmin stepping leaves when it settles on a false solution.
+# The bench tries three settings, and since the stand-in's point is false at all of them, the run must fail.
+test dc-unsettled-point {a point 4% above its neighbours fails the run at every setting, with no figure} -body {
+    bench::run dc dc_unsettled -expect $dc_figures -param {spike 0.04}
+} -returnCodes error -match glob -result {*exited with status 1*}
+
+test dc-unsettled-just-past {a step of 2.1% of the largest current between two points fails the run} -body {
+    # The mean jumps from 100 to 102.1 nA and back, a step of 2.1 / 102.1 = 2.06% of the largest.
+    bench::run dc dc_unsettled -expect $dc_figures -param {spike 0.021}
+} -returnCodes error -match glob -result {*exited with status 1*}
+
+test dc-settled-just-inside {a step of 1.9% of the largest current passes and is measured} -body {
+    set figures [bench::run dc dc_unsettled -expect [linsert $dc_figures end sweep_attempts] -param {spike 0.019}]
+    concat [bench::near $figures i_out_max_na 101.9 0.001] [bench::near $figures sweep_attempts 1 1e-9]
+} -result {}
+
+test dc-unsettled-s-below {s at -2 mV fails the run} -body {
+    bench::run dc dc_unsettled -expect $dc_figures -param {s_volts -2m}
+} -returnCodes error -match glob -result {*exited with status 1*}
+
+test dc-settled-s-inside {s at -0.5 mV passes} -body {
+    set figures [bench::run dc dc_unsettled -expect $dc_figures -param {s_volts -0.5m}]
+    bench::near $figures i_out_min_na 100 0.001
 } -result {}
 
 test dc-sensitivity-sink {largest sensitivity on isnk1} -body {
@@ -256,7 +327,7 @@ test trim-bits-exchanged-hand {hand figures agree with the exchanged weights} -b
 } -result {0.6098 2.5000 -33.3333 38.4615}
 
 # STARTUP
-test startup-rc-fast {RC core, 90% at 20 us, every run at its operating current} -body {
+test startup-rc-fast {RC core, 90% at 20 us, both runs at their operating current} -body {
     set tau [tau_for_t90 20e-6 10e-6]
     set figures [bench::run startup startup_rc -expect [linsert $startup_figures end t90_us] \
         -param [list tau $tau]]
@@ -277,8 +348,7 @@ test startup-rc-limit {RC core, 90% just past the 50 us limit} -body {
 
 test startup-rc-slow {RC core of 200 us, lowest on the uic run, no t90_us} -body {
     set figures [bench::run startup startup_rc -expect $startup_figures -param {tau 200u}]
-    # uic run 1 - exp(-1) = 0.6321. The 10 us ramp run ends 10 us later at 0.6412, below 90%. The 1 ms and
-    # 10 ms ramps end at 0.9269 and 0.9926. The brown-out leaves 0.7934.
+    # uic run 1 - exp(-1) = 0.6321. The 10 us ramp run ends 10 us later at 0.6412, below 90%.
     set expected [rc_ratios 200e-6]
     concat [startup_near $figures $expected] \
         [bench::near $figures zero_ratio_min [expr {1 - exp(-1)}] 0.005] \
@@ -287,23 +357,19 @@ test startup-rc-slow {RC core of 200 us, lowest on the uic run, no t90_us} -body
 
 test startup-parked {a core that stays at zero prints no t90_us} -body {
     set figures [bench::run startup startup_parked -expect $startup_figures]
-    # The nodesets put x at 0.3 V, so both operating points run at the full current.
+    # The nodesets put x at 0.3 V, so the operating point runs at the full current.
     concat [bench::near $figures i_op_na 100 0.005] \
-        [bench::near $figures held_ratio 1 0.005] \
-        [startup_near $figures {
-            uic_ratio 0 ramp_10u_ratio 0 ramp_1m_ratio 0 ramp_10m_ratio 0 brownout_ratio 0 zero_ratio_min 0
-        }] \
+        [startup_near $figures {uic_ratio 0 ramp_10u_ratio 0 zero_ratio_min 0}] \
         [bench::absent $figures t90_us]
 } -result {}
 
 test startup-uic-lower {a core held off by pg ends lowest on the uic run} -body {
     set figures [bench::run startup startup_gate -expect [linsert $startup_figures end t90_us] \
         -param {tau_gate 100u}]
-    # The uic run starts with pg at vdd and ends at 1 - exp(-2) of the operating current. Every other run
-    # starts with pg at 0 and follows the supply, which crosses 90% at 0.9 of the 10 us ramp.
+    # The uic run starts with pg at vdd and ends at 1 - exp(-2) of the operating current. The ramp run starts
+    # with pg at 0 and follows the supply, which crosses 90% at 0.9 of the 10 us ramp.
     concat [bench::near $figures i_op_na 100 0.005] \
-        [startup_near $figures [dict create uic_ratio [expr {1 - exp(-2)}] \
-            ramp_10u_ratio 1 ramp_1m_ratio 1 ramp_10m_ratio 1 brownout_ratio 1]] \
+        [startup_near $figures [dict create uic_ratio [expr {1 - exp(-2)}] ramp_10u_ratio 1]] \
         [bench::near $figures zero_ratio_min [expr {1 - exp(-2)}] 0.005] \
         [bench::near $figures t90_us 9 0.005]
 } -result {}
@@ -311,7 +377,7 @@ test startup-uic-lower {a core held off by pg ends lowest on the uic run} -body 
 test startup-dip-last-crossing {t90_us is the last of three crossings} -body {
     set figures [bench::run startup startup_dip -expect [linsert $startup_figures end t90_us]]
     # Up through 90% at 9 us on the ramp, down at 15.33 us, up again on the 1 us recovery edge where
-    # 1 - 0.3 (26 - t) = 0.9, at 25.67 us. Every run ends after the dip with the supply up.
+    # 1 - 0.3 (26 - t) = 0.9, at 25.67 us. The run ends after the dip with the supply up.
     concat [bench::near $figures t90_us [expr {26 - 1.0 / 3}] 0.005] \
         [bench::near $figures ramp_10u_ratio 1 0.005] \
         [bench::near $figures zero_ratio_min 1 0.005]
@@ -328,121 +394,50 @@ test startup-supply-param {an appended vdd reaches the deck} -body {
         [bench::near $figures t90_us 9 0.005]
 } -result {}
 
-# Each run of the window stand-in ends at 1 less its own depth, given in the order of the runs.
-proc window_run {depths} {
-    global startup_figures
-    set params {}
-    foreach name {d_uic d_ramp_10u d_ramp_1m d_ramp_10m d_brownout} depth $depths {
-        lappend params $name $depth
-    }
-    bench::run startup startup_window -expect $startup_figures -param $params
-}
-
-test startup-lowest-uic {uic run lowest, depths falling in run order} -body {
-    set figures [window_run {0.75 0.6 0.45 0.3 0.15}]
-    concat [startup_near $figures {
-            uic_ratio 0.25 ramp_10u_ratio 0.4 ramp_1m_ratio 0.55 ramp_10m_ratio 0.7 brownout_ratio 0.85
-        }] \
-        [bench::near $figures zero_ratio_min 0.25 0.005]
+test startup-lowest-uic {uic run lower than the ramp run} -body {
+    set figures [bench::run startup startup_window -expect $startup_figures -param {d_uic 0.4 d_ramp_10u 0.2}]
+    concat [startup_near $figures {uic_ratio 0.6 ramp_10u_ratio 0.8}] \
+        [bench::near $figures zero_ratio_min 0.6 0.005]
 } -result {}
 
-test startup-lowest-ramp-10u {10 us ramp run lowest, uic run highest} -body {
-    set figures [window_run {0.15 0.75 0.6 0.45 0.3}]
-    concat [startup_near $figures {
-            uic_ratio 0.85 ramp_10u_ratio 0.25 ramp_1m_ratio 0.4 ramp_10m_ratio 0.55 brownout_ratio 0.7
-        }] \
-        [bench::near $figures zero_ratio_min 0.25 0.005]
-} -result {}
-
-test startup-lowest-ramp-1m {1 ms ramp run lowest, 10 us ramp run highest} -body {
-    set figures [window_run {0.3 0.15 0.75 0.6 0.45}]
-    concat [startup_near $figures {
-            uic_ratio 0.7 ramp_10u_ratio 0.85 ramp_1m_ratio 0.25 ramp_10m_ratio 0.4 brownout_ratio 0.55
-        }] \
-        [bench::near $figures zero_ratio_min 0.25 0.005]
-} -result {}
-
-test startup-lowest-ramp-10m {10 ms ramp run lowest, 1 ms ramp run highest} -body {
-    set figures [window_run {0.45 0.3 0.15 0.75 0.6}]
-    concat [startup_near $figures {
-            uic_ratio 0.55 ramp_10u_ratio 0.7 ramp_1m_ratio 0.85 ramp_10m_ratio 0.25 brownout_ratio 0.4
-        }] \
-        [bench::near $figures zero_ratio_min 0.25 0.005]
-} -result {}
-
-test startup-lowest-brownout {brown-out run lowest, depths rising in run order} -body {
-    set figures [window_run {0.15 0.3 0.45 0.6 0.75}]
-    concat [startup_near $figures {
-            uic_ratio 0.85 ramp_10u_ratio 0.7 ramp_1m_ratio 0.55 ramp_10m_ratio 0.4 brownout_ratio 0.25
-        }] \
-        [bench::near $figures zero_ratio_min 0.25 0.005]
+test startup-lowest-ramp-10u {ramp run lower than the uic run} -body {
+    set figures [bench::run startup startup_window -expect $startup_figures -param {d_uic 0.2 d_ramp_10u 0.4}]
+    concat [startup_near $figures {uic_ratio 0.8 ramp_10u_ratio 0.6}] \
+        [bench::near $figures zero_ratio_min 0.6 0.005]
 } -result {}
 
 test startup-t90-gate-above {a 10 us ramp run ending at 0.91 prints t90_us} -body {
-    set figures [window_run {0 0.09 0 0 0}]
+    set figures [bench::run startup startup_window -expect $startup_figures -param {d_ramp_10u 0.09}]
     # isnk0 follows the supply through 90% at 9 us, and the window at the end only takes it down to 0.91.
     concat [bench::near $figures ramp_10u_ratio 0.91 0.005] \
         [bench::near $figures t90_us 9 0.005]
 } -result {}
 
 test startup-t90-gate-below {a 10 us ramp run ending at 0.89 prints no t90_us} -body {
-    set figures [window_run {0 0.11 0 0 0}]
+    set figures [bench::run startup startup_window -expect $startup_figures -param {d_ramp_10u 0.11}]
     concat [bench::near $figures ramp_10u_ratio 0.89 0.005] \
         [bench::near $figures zero_ratio_min 0.89 0.005] \
         [bench::absent $figures t90_us]
 } -result {}
 
-test startup-edge-slow-ramps {a core kicked only by a supply edge parks on the slow ramps} -body {
-    set figures [bench::run startup startup_edge -expect $startup_figures]
-    # A running x sits at 0.3 V, a ratio of 1, and a parked one at 0. The 1 us high-pass j settles at 1 us
-    # times the supply slope, which is 0.18 V on the 10 us ramp and 0.16 V on the recovery from the brown-out,
-    # but only 1.8 mV and 0.18 mV on the 1 ms and 10 ms ramps, against a kick threshold of 50 mV. jb starts
-    # the uic run.
-    set threshold 0.05
-    set expected [dict create uic_ratio 1]
-    foreach {name rise ramp} {ramp_10u_ratio 1.8 10e-6 ramp_1m_ratio 1.8 1e-3 ramp_10m_ratio 1.8 10e-3
-        brownout_ratio 1.6 10e-6} {
-        dict set expected $name [expr {1e-6 * $rise / $ramp > $threshold ? 1 : 0}]
-    }
-    dict set expected zero_ratio_min [tcl::mathfunc::min {*}[dict values $expected]]
-    startup_near $figures $expected
-} -result {}
-
-test startup-once-brownout {a kick that works only once leaves the core off after a brown-out} -body {
-    set figures [bench::run startup startup_once -expect $startup_figures]
-    # Every run starts x, which settles at 0.3 V, a ratio of 1. The brown-out collapses x, and done, charged by
-    # the first start, holds the kick off on the recovery.
-    concat [startup_near $figures {
-            uic_ratio 1 ramp_10u_ratio 1 ramp_1m_ratio 1 ramp_10m_ratio 1 brownout_ratio 0 zero_ratio_min 0
-        }] \
-        [bench::near $figures held_ratio 1 0.005]
-} -result {}
-
-test startup-static {a static kick starts the core on every run} -body {
+test startup-static {a static kick starts the core on both runs} -body {
     set figures [bench::run startup startup_static -expect [linsert $startup_figures end t90_us]]
-    # x settles at 0.3 V, a ratio of 1, wherever the supply is up at the end. On the 10 us ramp the kick
-    # begins as the supply passes 0.5 V, 2.8 us in, and carries x past 90% before the ramp ends.
+    # x settles at 0.3 V, a ratio of 1. On the 10 us ramp the kick begins as the supply passes 0.5 V, 2.8 us in,
+    # and carries x past 90% before the ramp ends.
     concat [bench::near $figures i_op_na 100 0.005] \
-        [startup_near $figures {
-            uic_ratio 1 ramp_10u_ratio 1 ramp_1m_ratio 1 ramp_10m_ratio 1 brownout_ratio 1 zero_ratio_min 1
-        }] \
+        [startup_near $figures {uic_ratio 1 ramp_10u_ratio 1 zero_ratio_min 1}] \
         [bench::within $figures t90_us 0 10]
 } -result {}
 
-test startup-held-on {a start-up that stays set on raises the held operating point} -body {
-    set figures [bench::run startup startup_held -expect $startup_figures]
-    # The nodeset puts j at vdd, where it holds, and isnk0 = i_run (1 + 1.8 / 1.8). From the zero state j stays
-    # at 0 and every run ends at the operating current.
-    concat [bench::near $figures i_op_na 100 0.005] \
-        [bench::near $figures held_ratio [expr {1 + 1.8 / 1.8}] 0.005] \
-        [bench::near $figures held_j_v 1.8 0.005] \
-        [bench::near $figures zero_ratio_min 1 0.005]
+test startup-delay-inside {a core back 45 us after the ramp starts passes the 50 us row} -body {
+    set figures [bench::run startup startup_delay -expect [linsert $startup_figures end t90_us] -param {back 45u}]
+    concat [bench::within $figures t90_us 44.8 45.2] \
+        [startup_near $figures {uic_ratio 1 ramp_10u_ratio 1 zero_ratio_min 1}]
 } -result {}
 
-test startup-held-released {j tied to vss through a resistor leaves the held operating point alone} -body {
-    set figures [bench::run startup startup_rc -expect $startup_figures]
-    concat [bench::near $figures held_ratio 1 0.005] \
-        [bench::within $figures held_j_v -1e-3 1e-3]
+test startup-delay-past {a core back 60 us after the ramp starts gives t90_us past the 50 us row} -body {
+    set figures [bench::run startup startup_delay -expect [linsert $startup_figures end t90_us] -param {back 60u}]
+    bench::within $figures t90_us 59.8 60.2
 } -result {}
 
 # This case fails while the bench gives vdd no initial condition for the uic run. ngspice then takes vdd as 0
@@ -450,16 +445,16 @@ test startup-held-released {j tied to vss through a resistor leaves the held ope
 test startup-uic-supply-up {a gate capacitor to vdd starts the uic run at vdd, not twice vdd} -body {
     set figures [bench::run startup startup_coupled -expect $startup_figures -param {tau_gate 100u}]
     # With the supply up, pg starts at vdd and decays in tau_gate, so the uic run ends at 1 - exp(-2). On the
-    # other runs pg is vdd less its RC lag, and each ratio is the lag of the supply.
+    # ramp run pg is vdd less its RC lag, and the ratio is the lag of the supply.
     set expected [dict replace [rc_ratios 100e-6] uic_ratio [expr {1 - exp(-2)}]]
     concat [startup_near $figures $expected] \
         [bench::near $figures zero_ratio_min [expr {1 - exp(-2)}] 0.005]
 } -result {}
 
-# ngspice warns of the missing node and then stops on a syntax error in the .ic and .nodeset lines that name it.
+# ngspice only warns of an initial condition or nodeset on a missing node, which the harness takes as a failure.
 test startup-stand-in-without-j {a stand-in without the net j fails the run} -body {
     bench::run startup startup_no_j -expect $startup_figures
-} -returnCodes error -match glob -result {*exited with status 1*}
+} -returnCodes error -match glob -result {*non-existent node - xdut.xcore.j*}
 
 # STARTUP WITH THE LATCH RELEASED
 test released-parked {a parked core stays at zero} -body {
@@ -477,6 +472,157 @@ test released-gate {a core held by pg recovers as pg discharges} -body {
     # pg starts at vdd and decays for 200 us, two time constants.
     bench::near $figures uic_ratio [expr {1 - exp(-2)}] 0.005
 } -result {}
+
+# STARTUP, LONG BENCH
+test long-rc-fast {RC core, every run and return of the long bench at its lag, t90_us the slowest return} -body {
+    set tau [tau_for_t90 20e-6 10e-6]
+    set figures [bench::run startup_long startup_rc -expect [linsert $long_figures end t90_us] \
+        -param [list tau $tau]]
+    set expected [rc_ratios $tau long_runs]
+    # From the half-charged start the lag begins at 0 with the supply up. The slowest return is the one from
+    # the 100 us dip to 0 V, where the lag starts near 0 as on the first ramp.
+    set slowest [expr {$tau * log(10) * 1e6}]
+    dict for {name back} $chain_returns {
+        set slowest [expr {max($slowest, [lag_t90 $tau $chain_points $back])}]
+    }
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [startup_near $figures $expected] \
+        [bench::near $figures zero_ratio_min [tcl::mathfunc::min {*}[dict values $expected]] 0.005] \
+        [bench::within $figures t90_us [expr {$slowest - 0.3}] [expr {$slowest + 0.3}]] \
+        [bench::within $figures dip_0v0_100u_t90_us 19.6 20.3]
+} -result {}
+
+test long-parked {a core that stays at zero reads 0 on every run of the long bench and prints no t90_us} -body {
+    set figures [bench::run startup_long startup_parked -expect $long_figures]
+    set expected [dict map {name run} $long_runs {expr 0}]
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [bench::near $figures held_ratio 1 0.005] \
+        [startup_near $figures $expected] \
+        [bench::within $figures zero_ratio_min -1e-3 1e-3] \
+        [bench::absent $figures t90_us]
+} -result {}
+
+test long-delay-inside {a core back 45 us after every return passes both 50 us rows} -body {
+    set figures [bench::run startup_long startup_delay -expect [linsert $long_figures end t90_us] -param {back 45u}]
+    # The half-charged start is back at 45 - 9.5 us, every return at 45 us, each read at 50 us.
+    set expected [dict map {name run} $long_runs {expr 1}]
+    concat [bench::within $figures t90_us 44.8 45.2] \
+        [bench::within $figures half_t90_us 35.3 35.7] \
+        [startup_near $figures $expected] \
+        [bench::near $figures zero_ratio_min 1 0.005]
+} -result {}
+
+test long-delay-past {a core back 60 us after every return gives t90_us past 50 us and fails the read at 50 us} -body {
+    set figures [bench::run startup_long startup_delay -expect [linsert $long_figures end t90_us] -param {back 60u}]
+    concat [bench::within $figures t90_us 59.8 60.2] \
+        [bench::within $figures dip_0v2_100u_ratio -1e-3 1e-3] \
+        [bench::within $figures zero_ratio_min -1e-3 1e-3]
+} -result {}
+
+test long-delay-after-read {a core back 55 us after every return, after the read at 50 us, reads 0} -body {
+    set figures [bench::run startup_long startup_delay -expect [linsert $long_figures end t90_us] -param {back 55u}]
+    concat [bench::within $figures zero_ratio_min -1e-3 1e-3] \
+        [bench::within $figures t90_us 54.8 55.2]
+} -result {}
+
+test long-delay-never-back {a core still down when the next dip starts prints no t90_us} -body {
+    set figures [bench::run startup_long startup_delay -expect $long_figures -param {back 85u}]
+    concat [bench::within $figures zero_ratio_min -1e-3 1e-3] \
+        [bench::absent $figures t90_us]
+} -result {}
+
+test long-slowest-return {t90_us takes the returns when they are slower than the half-charged start} -body {
+    set figures [bench::run startup_long startup_delay -expect [linsert $long_figures end t90_us] \
+        -param {back 40u first_extra 10u}]
+    # Half-charged start at 40 - 9.5 + 10 = 40.5 us, every return at 40 us
+    concat [bench::within $figures half_t90_us 40.3 40.7] \
+        [bench::within $figures t90_us 40.3 40.7]
+} -result {}
+
+test long-slowest-half {t90_us takes the half-charged start when it is slower than the returns} -body {
+    set figures [bench::run startup_long startup_delay -expect [linsert $long_figures end t90_us] \
+        -param {back 30u first_extra 20u}]
+    # Half-charged start at 30 - 9.5 + 20 = 40.5 us, every return at 30 us
+    concat [bench::within $figures half_t90_us 40.3 40.7] \
+        [bench::within $figures dip_0v0_10u_t90_us 29.8 30.2] \
+        [bench::within $figures t90_us 40.3 40.7]
+} -result {}
+
+test long-lowest-half {half-charged start lowest, below the slow ramps} -body {
+    set figures [bench::run startup_long startup_window -expect $long_figures \
+        -param {d_half 0.5 d_ramp_1m 0.3 d_ramp_10m 0.2}]
+    concat [startup_near $figures {half_ratio 0.5 ramp_1m_ratio 0.7 ramp_10m_ratio 0.8}] \
+        [bench::near $figures zero_ratio_min 0.5 0.005]
+} -result {}
+
+test long-lowest-ramp {10 ms ramp lowest, the half-charged start above it} -body {
+    set figures [bench::run startup_long startup_window -expect $long_figures \
+        -param {d_half 0.2 d_ramp_1m 0.3 d_ramp_10m 0.5}]
+    concat [startup_near $figures {half_ratio 0.8 ramp_1m_ratio 0.7 ramp_10m_ratio 0.5}] \
+        [bench::near $figures zero_ratio_min 0.5 0.005]
+} -result {}
+
+test long-lowest-dip {a return read low at its 50 us sets zero_ratio_min below the ramps} -body {
+    set t_dip [expr {[dict get $chain_returns dip_0v4_100u] + 50e-6}]
+    set figures [bench::run startup_long startup_window -expect $long_figures \
+        -param [list d_dip 0.6 t_dip $t_dip d_ramp_1m 0.3]]
+    concat [startup_near $figures {dip_0v4_100u_ratio 0.4 dip_0v4_10u_ratio 1 ramp_1m_ratio 0.7}] \
+        [bench::near $figures zero_ratio_min 0.4 0.005]
+} -result {}
+
+test long-edge-slow-ramps {a core kicked only by a supply edge parks on the slow ramps and comes back from dips} -body {
+    set figures [bench::run startup_long startup_edge -expect $long_figures]
+    # A running x sits at 0.3 V, a ratio of 1, and a parked one at 0. The 1 us high-pass j settles at 1 us
+    # times the supply slope: 0.18 V on a 10 us ramp from 0, at least 0.12 V on a return from 0.6 V, but only
+    # 1.8 mV and 0.18 mV on the 1 ms and 10 ms ramps, against a kick threshold of 50 mV. jb starts the
+    # half-charged run.
+    set expected [dict map {name run} $long_runs {expr 1}]
+    dict set expected ramp_1m_ratio 0
+    dict set expected ramp_10m_ratio 0
+    concat [startup_near $figures $expected] \
+        [bench::within $figures zero_ratio_min -1e-3 1e-3]
+} -result {}
+
+test long-once {a kick that works only once leaves the core off after the first dip} -body {
+    set figures [bench::run startup_long startup_once -expect $long_figures]
+    # Every run starts x. The first dip collapses x, and done, charged by the first start, holds the kick off on
+    # every return after it.
+    set expected [dict map {name run} $long_runs {expr 0}]
+    foreach name {half_ratio ramp_1m_ratio ramp_10m_ratio} {
+        dict set expected $name 1
+    }
+    concat [startup_near $figures $expected] \
+        [bench::near $figures held_ratio 1 0.005]
+} -result {}
+
+test long-static {a static kick starts the core on every run and every return} -body {
+    set figures [bench::run startup_long startup_static -expect [linsert $long_figures end t90_us]]
+    set expected [dict map {name run} $long_runs {expr 1}]
+    concat [startup_near $figures $expected] \
+        [bench::near $figures zero_ratio_min 1 0.005] \
+        [bench::within $figures t90_us 0 10]
+} -result {}
+
+test long-held-on {a start-up that stays set on raises the held operating point} -body {
+    set figures [bench::run startup_long startup_held -expect $long_figures]
+    # The nodeset puts j at vdd, where it holds, and isnk0 = i_run (1 + 1.8 / 1.8). From the zero state j stays
+    # at 0 and every run ends at the operating current.
+    concat [bench::near $figures i_op_na 100 0.005] \
+        [bench::near $figures held_ratio [expr {1 + 1.8 / 1.8}] 0.005] \
+        [bench::near $figures held_j_v 1.8 0.005] \
+        [bench::near $figures zero_ratio_min 1 0.005]
+} -result {}
+
+test long-held-released {j tied to vss through a resistor leaves the held operating point alone} -body {
+    set figures [bench::run startup_long startup_rc -expect $long_figures]
+    concat [bench::near $figures held_ratio 1 0.005] \
+        [bench::within $figures held_j_v -1e-3 1e-3]
+} -result {}
+
+# There ngspice also stops on a syntax error in the .nodeset line whose values are expressions.
+test long-stand-in-without-j {a stand-in without the net j fails the long bench} -body {
+    bench::run startup_long startup_no_j -expect $long_figures
+} -returnCodes error -match glob -result {*exited with status 1*}
 
 # DIODE LOADS
 test dc-diode-order {unequal outputs into kit diode loads, lowest on isnk0, highest on isrc1} -body {

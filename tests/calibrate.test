@@ -36,7 +36,7 @@ proc law_ratios {fixed} {
 # The routine on the stand-in, with its parameters overridden: returns the figures, or fails with the log's
 # reason.
 set serial 0
-proc run_routine {params ratios g target {out_of_range fail}} {
+proc run_routine {params ratios g target {out_of_range fail} {read mean}} {
     global scratch stand_in bench serial
     set dir [file join $scratch [format run%02d [incr serial]]]
     file mkdir $dir
@@ -46,7 +46,7 @@ proc run_routine {params ratios g target {out_of_range fail}} {
         puts $channel ".param $name=$value"
     }
     close $channel
-    set control [furrow::calibrate::control $ratios $g $target 1.5 0 $out_of_range]
+    set control [furrow::calibrate::control $ratios $g $target 1.5 0 $out_of_range $read]
     set deck [furrow::calibrate::deck "calibration test" "" [list $stand_in $overrides] $bench $control 0]
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel $deck
@@ -108,6 +108,29 @@ test calibrate-outputs-swapped {the same outputs in the other order give the sam
         [law_ratios 45] 1.0 100e-9]
     list [format %.3f [dict get $figures i_16_na]] [expr {int([dict get $figures trim_code])}]
 } -result {101.500 15}
+
+test calibrate-read-one-output {read on isrc0, the current at code 16 is that output's alone} -body {
+    set figures [run_routine {i_16 100n scale_src0 0.94 scale_src1 1.0 scale_snk0 1.02 scale_snk1 1.1} \
+        [law_ratios 45] 1.0 100e-9 fail isrc0]
+    # 94 nA at code 16; code 19 gives 94 * 60 / 57 = 98.947 nA and code 20 gives 94 * 60 / 56 = 100.714 nA.
+    list [format %.3f [dict get $figures i_16_na]] [expr {int([dict get $figures trim_code])}]
+} -result {94.000 20}
+
+test calibrate-read-other-output {read on isnk1 of the same part, the current is isnk1's} -body {
+    set figures [run_routine {i_16 100n scale_src0 0.94 scale_src1 1.0 scale_snk0 1.02 scale_snk1 1.1} \
+        [law_ratios 45] 1.0 100e-9 fail isnk1]
+    # 110 nA at code 16; code 10 gives 110 * 60 / 66 = 100 nA.
+    list [format %.3f [dict get $figures i_16_na]] [expr {int([dict get $figures trim_code])}]
+} -result {110.000 10}
+
+test calibrate-read-unknown {a pin that the outputs do not have fails} -body {
+    furrow::calibrate::control [law_ratios 45] 1.0 100e-9 1.5 0 fail isrc2
+} -returnCodes error -match glob -result {*reads mean or one of isrc0, isrc1, isnk0, isnk1, not isrc2*}
+
+test calibrate-output-option-garbled {--output takes a pin name or mean only} -body {
+    lassign [furrow_command calibrate $design_path --output vdd] status output
+    list $status [string match "*--output is mean, isrc0, isrc1, isnk0 or isnk1, not vdd*" $output]
+} -result {1 1}
 
 # RANGE
 test calibrate-needs-code-above {a target past code 31 fails and names the code it needs} -body {
@@ -209,6 +232,111 @@ test calibrate-signoff-broken-design {as a bench, a design with no operating poi
     list $status [string match "*g = 1, since the solver finds no operating point*" $output] \
         [regexp -line {^law_g = 1(\.0+)?(e\+0+)?$} $output] [regexp -line {^i_out_min_na = } $output]
 } -result {0 1 1 1}
+
+test calibrate-signoff-measure-off {with --measure off the routine runs on the bench's circuit and the bench's own lines do not} -body {
+    set dir [file join $scratch signoff_measure_off]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts -nonewline $channel [furrow::kit::header [furrow::kit::get sky130] tt nom]
+    close $channel
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $stand_in SIGNOFF_DIR $dir \
+        SIGNOFF_PROCESS tt SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt]
+    lassign [furrow_command calibrate $design_path --signoff $bench --measure off] status output
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_CORNER} {
+        unset ::env($name)
+    }
+    list $status [regexp -line {^trim_needed = } $output] [regexp -line {^i_out_min_na = } $output]
+} -result {0 1 0}
+
+test calibrate-measure-garbled {--measure takes on or off only} -body {
+    lassign [furrow_command calibrate $design_path --signoff $bench --measure none] status output
+    list $status [string match "*--measure is on or off*" $output]
+} -result {1 1}
+
+test calibrate-measure-without-signoff {--measure off outside a signoff run fails} -body {
+    lassign [furrow_command calibrate $design_path --measure off] status output
+    list $status [string match "*--measure off applies to a --signoff run*" $output]
+} -result {1 1}
+
+# TRIMMED BENCH
+# benches/wmf_ref/trimmed.sp as signoff runs it, on the stand-in with its parameters set: the part is trimmed
+# on isrc0 and all four outputs are measured at that code.
+set trimmed_bench [file join $root benches wmf_ref trimmed.sp]
+set trimmed_serial 0
+proc trimmed_run {params} {
+    global scratch stand_in design_path trimmed_bench trimmed_serial
+    set dir [file join $scratch [format trimmed%02d [incr trimmed_serial]]]
+    file mkdir $dir
+    set channel [open $stand_in r]
+    set text [read $channel]
+    close $channel
+    set line [lindex [split $text \n] 0]
+    foreach {name value} $params {
+        regsub "\\m$name=\\S+" $line "$name=$value" line
+    }
+    set netlist [file join $dir stand_in.sp]
+    set channel [open $netlist w]
+    puts -nonewline $channel [join [lreplace [split $text \n] 0 0 $line] \n]
+    close $channel
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts -nonewline $channel [furrow::kit::header [furrow::kit::get sky130] tt nom]
+    close $channel
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $dir \
+        SIGNOFF_PROCESS tt SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt]
+    lassign [furrow_command calibrate $design_path --signoff $trimmed_bench --output isrc0] status output
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_CORNER} {
+        unset ::env($name)
+    }
+    if {$status != 0} {
+        error "trimmed bench failed: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test trimmed-inside {a part trimmed on isrc0 with its other outputs 2% apart stays inside the rows} -body {
+    set figures [trimmed_run {i_16 100n scale_snk0 0.98 scale_snk1 1.02}]
+    list [expr {int([dict get $figures trim_code])}] [format %.3f [dict get $figures i_out_min_na]] \
+        [format %.3f [dict get $figures i_out_max_na]]
+} -result {16 98.000 102.000}
+
+test trimmed-just-above {an output 4.1% above the trimmed one reads 104.1 nA, past the 104 nA row} -body {
+    set figures [trimmed_run {i_16 100n scale_snk1 1.041}]
+    format %.3f [dict get $figures i_out_max_na]
+} -result 104.100
+
+test trimmed-just-below-order {an output 4.1% below the trimmed one reads 95.9 nA, in either pin} -body {
+    set low_snk [trimmed_run {i_16 100n scale_snk0 0.959}]
+    set low_src [trimmed_run {i_16 100n scale_src1 0.959}]
+    list [format %.3f [dict get $low_snk i_out_min_na]] [format %.3f [dict get $low_src i_out_min_na]]
+} -result {95.900 95.900}
+
+test trimmed-code-above-range {a part that needs a code above 31 is measured at 31 and reads low} -body {
+    # Code 31 gives 70 * 60 / 45 = 93.333 nA, below the 96 nA row.
+    set figures [trimmed_run {i_16 70n}]
+    # The law's ratios and g come from the design's fits and solver, not from the stand-in's law, so the need
+    # is only known to lie past 31.5.
+    list [expr {int([dict get $figures trim_code])}] [expr {[dict get $figures trim_needed] > 31.5}] \
+        [format %.3f [dict get $figures i_out_min_na]]
+} -result {31 1 93.333}
+
+test trimmed-code-below-range {a part that needs a code below 0 is measured at 0 and reads high} -body {
+    # Code 0 gives 140 * 60 / 76 = 110.526 nA, above the 104 nA row.
+    set figures [trimmed_run {i_16 140n}]
+    list [expr {int([dict get $figures trim_code])}] [format %.3f [dict get $figures i_out_max_na]]
+} -result {0 110.526}
+
+test trimmed-garbled-calibration {a calibration log whose code is no number fails} -body {
+    set log "trim_code = nan\ntrim_needed = 16\nlaw_g = 1\ni_16_na = 100\npredicted_na = 100\nsimulated_na = 100\nlaw_error_pct = 0"
+    furrow::calibrate::check [furrow::calibrate::figures $log] $log stand-in
+} -returnCodes error -match glob -result {*printed no trim_code*}
 
 # FLAT EXTRACTION
 # signoff's extracted block is one flat subcircuit with x1/n named x1_n, so the bench's inner probes follow.

@@ -82,6 +82,28 @@ proc write_sweep {sweep path} {
 set sweep [synthetic $known $clm]
 set recovered [furrow::fit::fit_mos $sweep 0 n 4 8 tt synthetic]
 
+# The fitter's residuals are the EKV core written out; they must equal the core's to the last bit, in weak,
+# moderate and strong inversion, at two V_SB and past the softplus cut-offs.
+test fit-residuals-equal-core {log_residuals gives exactly ln(core / I) at every point} -body {
+    set p {0.41 0.37 -0.2 -15.3 0.4 0.3}
+    set model [furrow::fit::unpack $p 1.32 $u_t 0.9]
+    set points {}
+    set expected {}
+    foreach {vgs vsb} {-2.0 0.0 -0.4 0.0 0.1 0.0 0.35 0.0 0.5 0.3 0.9 0.3 1.8 0.3 1.8 0.6 3.5 0.6} {
+        set current 2.5e-8
+        lappend points $vgs $vsb $current
+        lappend expected [expr {log([lindex [furrow::ekv::core $model $vgs 0.9 $vsb] 0] / $current)}]
+    }
+    set residuals [furrow::fit::log_residuals $points 1.32 $u_t 0.9 $p]
+    set unequal {}
+    foreach a $residuals b $expected {
+        if {$a != $b} {
+            lappend unequal "$a != $b"
+        }
+    }
+    set unequal
+} -result {}
+
 test fit-synthetic-recovery {the fitter recovers known EKV parameters} -body {
     list [expr {abs([dict get $recovered vt0] - 0.42) < 0.003}] \
         [expr {abs([dict get $recovered n0] / 1.30 - 1.0) < 0.02}] \
@@ -490,7 +512,7 @@ set model [furrow::fit::model $fits nfet_01v8_lvt 5 8]
 set point_dir [file join $scratch point]
 file mkdir $point_dir
 set channel [open [file join $point_dir corner.lib] w]
-puts $channel ".lib \"[furrow::kit::library [furrow::kit::get sky130]]\" tt"
+puts -nonewline $channel [furrow::kit::header [furrow::kit::get sky130] tt nom]
 close $channel
 file copy -force [file join $root tests cases fit_point.sp] $point_dir
 furrow::run::one_thread $point_dir

@@ -1,3 +1,6 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require furrow
+
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable simulator ngspice
@@ -20,7 +23,7 @@ proc bench::deck_text {deck case params vdd kit} {
         if {![info exists ::env(PDK_ROOT)]} {
             error "PDK_ROOT is not set, so the kit models cannot be loaded"
         }
-        append text ".lib $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n"
+        append text [furrow::kit::header [furrow::kit::get sky130] tt nom]
     }
     append text ".include $case_file\n"
     foreach {name value} $params {

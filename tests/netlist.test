@@ -28,7 +28,7 @@ test netlist-units {every multi-unit device is repeated unit instances, with no 
     set text [furrow::netlist::plain_core $design test]
     list [regexp -nocase {\sm\s*=} $text] [llength [regexp -all -inline {\nXM2_\d+ } $text]] \
         [llength [regexp -all -inline {\nXP1_\d+ } $text]] [dict get $design m] [dict get $design m_prime]
-} -result {0 8 1 8 1}
+} -result {0 8 2 8 2}
 
 test netlist-series {a stack of two is two instances joined by an inner node} -body {
     set design [dict create cell stack m 2 m_prime 1 nmos_unit {type nfet_01v8_lvt w 2 l 4} \
@@ -114,7 +114,7 @@ test netlist-dummy-ring {an array without ring 0 counts a ring of dummies around
 set mc_dir [file join $scratch mc]
 file mkdir $mc_dir
 set channel [open [file join $mc_dir corner.lib] w]
-puts $channel ".lib \"[furrow::kit::library [furrow::kit::get sky130]]\" tt_mm"
+puts -nonewline $channel [furrow::kit::header [furrow::kit::get sky130] tt nom 1]
 close $channel
 file copy -force [file join $root tests cases unit_mc.sp] $mc_dir
 furrow::run::one_thread $mc_dir

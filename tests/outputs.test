@@ -49,6 +49,31 @@ test outputs-stack-half {a stack of two in saturation carries about half of one 
     expr {$ratio > 0.45 && $ratio < 0.55}
 } -result 1
 
+test outputs-stack-system {a stack of two as a group of the Newton systems carries what the stack solved alone carries} -body {
+    set device [furrow::solve::prepare $fit $unit]
+    set worst 0.0
+    foreach {vgs vds} {0.63 0.23 0.63 0.6 0.5 0.05} {
+        set furrow::outputs::state {}
+        lassign [furrow::outputs::group S $device $stack 3 [furrow::outputs::voltage $vgs] [furrow::outputs::voltage $vds] \
+            [furrow::outputs::voltage 0.0] i] names equations
+        set names [concat i $names]
+        lassign [furrow::outputs::solve_system stack $names $equations 1.5 {} \
+            [list apply {{names} {dict create i -16.0 S_m 0.01}} $names]] u
+        set alone [furrow::outputs::current $fit $stack 3 $vgs $vds 0.0]
+        set worst [expr {max($worst, abs(exp([lindex $u 0]) / $alone - 1.0))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test outputs-system-singular {a system whose equations do not hold its unknowns fails to settle} -body {
+    set device [furrow::solve::prepare $fit $unit]
+    set furrow::outputs::state {}
+    set equations [list [list 0.0 {a -1.0} [list [list 1.0 $device 0.0 [furrow::outputs::voltage 0.6] \
+        [furrow::outputs::voltage 0.5] [furrow::outputs::voltage 0.0]]]] [list 0.0 {a -1.0} {}]]
+    catch {furrow::outputs::solve_system bad {a b} $equations 1.5 {} {apply {{} {dict create a -16.0 b 0.0}}}} message
+    string match "*does not settle*" $message
+} -result 1
+
 test outputs-stack-units {units multiply a stack's current} -body {
     set one [furrow::outputs::current $fit $stack 1 0.63 0.4 0.0]
     set three [furrow::outputs::current $fit $stack 3 0.63 0.4 0.0]

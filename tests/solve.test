@@ -48,18 +48,20 @@ test solve-no-root {a core with m below m' has no nonzero root and fails with th
 } -result 1
 
 # A stand-in loop whose residual crosses zero at the currents given, falling
-# through the first, so that stable and unstable crossings alternate.
+# through the first, so that stable and unstable crossings alternate. Its
+# slope in ln I_OUT is the product rule's.
 proc stand_in {crossings} {
     rename furrow::solve::operating_point furrow::solve::real_operating_point
     proc furrow::solve::operating_point {fit design vdd i_out options} [string map [list @CROSSINGS@ $crossings] {
-        set residual -1.0
+        set sign [expr {[llength {@CROSSINGS@}] % 2 == 0 ? 1.0 : -1.0}]
+        set residual $sign
+        set slope 0.0
         foreach crossing {@CROSSINGS@} {
-            set residual [expr {$residual * (log($i_out) - log($crossing))}]
+            set factor [expr {log($i_out) - log($crossing)}]
+            set slope [expr {$slope * $factor + $residual}]
+            set residual [expr {$residual * $factor}]
         }
-        if {[llength {@CROSSINGS@}] % 2 == 0} {
-            set residual [expr {-$residual}]
-        }
-        dict create i_out $i_out residual $residual
+        dict create i_out $i_out residual $residual slope $slope
     }]
 }
 
@@ -77,6 +79,30 @@ test solve-second-root {with three nonzero roots the stable one of 100 nA is kep
         [lmap entry [lrange [dict get $point rejected] 1 end] {format %.3g [dict get $entry i_out]}]
 } -result {1 {{zero root of eq. (11)} unstable {stable, below the kept root}} {1e-08 1e-09}}
 
+test solve-top-order {from the top down the same stable root of 100 nA is kept, and the roots below it are not searched} -body {
+    stand_in {1e-9 1e-8 1e-7}
+    set point [furrow::solve::point {} {} 1.5 {} top]
+    real_loop
+    list [expr {[relative [dict get $point i_out] 1e-7] < 1e-6}] [llength [dict get $point rejected]] [dict get $point search]
+} -result {1 1 top}
+
+test solve-top-order-unstable {from the top down an unstable root above the stable one is passed and named} -body {
+    stand_in {1e-9 1e-8}
+    set top [furrow::solve::point {} {} 1.5 {} top]
+    set full [furrow::solve::point {} {} 1.5 {}]
+    real_loop
+    list [expr {[relative [dict get $top i_out] 1e-9] < 1e-6}] [expr {[relative [dict get $full i_out] 1e-9] < 1e-6}] \
+        [lmap entry [dict get $top rejected] {dict get $entry reason}]
+} -result {1 1 {{zero root of eq. (11)} unstable}}
+
+test solve-top-order-no-root {from the top down a core without a nonzero root fails with the message and limit of the full search} -body {
+    set design [furrow::solve::load_design [file join $root tests cases wtv_core.tcl]]
+    set options [furrow::solve::options $fits $design]
+    catch {furrow::solve::point $fits $design 1.1 $options top} top
+    catch {furrow::solve::point $fits $design 1.1 $options} full
+    list [string match "*no nonzero root at V_DD = 1.1 V*resistor drop leaves M2 no drain voltage*" $top] [expr {$top eq $full}]
+} -result {1 1}
+
 test solve-floor-over {a root just over 1 pA is kept} -body {
     stand_in {1.05e-12}
     set point [furrow::solve::point {} {} 1.5 {}]
@@ -90,6 +116,42 @@ test solve-floor-under {a root just under 1 pA is not a root the solver can keep
     real_loop
     list $failed [string match "*no nonzero root*" $message]
 } -result {1 1}
+
+# DEVICE EVALUATIONS
+# A plain core at tt over seven supplies with their S: the full search at 1.2 V,
+# then every point from the one before. The core is the one furrow size picked
+# for the plain spec on the fits of 2026-12-25 (tests/cases/solver_count_core.tcl),
+# kept so that the count stays on one design. The limit is the count of the run
+# of 2026-12-26; before the Newton steps with the devices' own slopes the same
+# sweep took 34,389 evaluations.
+set evaluation_limit 587
+
+proc sweep_within {limit} {
+    set design [furrow::solve::load_design [file join $::root tests cases solver_count_core.tcl]]
+    set options [furrow::solve::options $::fits $design]
+    furrow::solve::reset
+    set points [furrow::solve::sweep $::fits $design 1.2 1.8 0.1 $options]
+    set count [furrow::solve::count]
+    if {[llength $points] != 7 || $count > $limit} {
+        error "furrow: [llength $points] points took $count device evaluations, over the limit of $limit"
+    }
+    return $count
+}
+
+test solve-evaluations {a plain core's sweep of seven supplies at tt stays within the limit of device evaluations} -body {
+    expr {[sweep_within $evaluation_limit] > 0}
+} -result 1
+
+test solve-evaluations-past {the same sweep held to one evaluation fewer than it takes fails} -body {
+    set count [sweep_within $evaluation_limit]
+    list [catch {sweep_within [expr {$count - 1}]} message] [string match "*over the limit of [expr {$count - 1}]*" $message]
+} -result {1 1}
+
+test solve-evaluations-reset {reset starts the count from zero} -body {
+    sweep_within $evaluation_limit
+    furrow::solve::reset
+    furrow::solve::count
+} -result 0
 
 # WTV
 test solve-wtv {the WTV core of eq. (14) solves at 1.8 V with the native's source near 0.47 V} -body {
@@ -197,7 +259,7 @@ test solve-width-nearest {the nearest fitted width in ln W lies below W = 1.3 um
 set width_dir [file join $scratch width]
 file mkdir $width_dir
 set channel [open [file join $width_dir corner.lib] w]
-puts $channel ".lib \"[furrow::kit::library [furrow::kit::get sky130]]\" tt"
+puts -nonewline $channel [furrow::kit::header [furrow::kit::get sky130] tt nom]
 close $channel
 file copy -force [file join $root tests cases width_point.sp] $width_dir
 furrow::run::one_thread $width_dir
@@ -337,8 +399,7 @@ file mkdir $deck_dir
 set channel [open [file join $root tests fixtures wmf_core.sp] r]
 set deck [read $channel]
 close $channel
-set library [furrow::kit::library [furrow::kit::get sky130]]
-set deck [string map [list @LIB@ $library @CORNER@ tt \
+set deck [string map [list ".lib @LIB@ @CORNER@" [furrow::kit::header [furrow::kit::get sky130] tt nom] \
     "meas dc s_max max sens from=1.2 to=1.8" \
     "meas dc s_max max sens from=1.2 to=1.8\nmeas dc i_out_15 find icore at=1.5\nmeas dc s_15 find sens at=1.5"] $deck]
 set channel [open [file join $deck_dir deck.sp] w]

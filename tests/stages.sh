@@ -33,6 +33,13 @@ add_counts() {
     fi
 }
 
+# NETLISTS AND LAYOUTS
+if stage build make schematic rebuilt layout; then
+    passed=$(( passed + 1 ))
+else
+    failed=$(( failed + 1 ))
+fi
+
 # BENCH TESTS
 stage bench_tests bash -c 'tclsh tests/all.tcl 2>&1 | tee build/test/bench_tests.out; exit ${PIPESTATUS[0]}'
 add_counts build/test/bench_tests.out "bench tests"
@@ -63,13 +70,21 @@ done
 stage layout_check_tests bash -c '$PYTHON_EXE tests/layout_check_test.py 2>&1 | tee build/test/layout_check_tests.out; exit ${PIPESTATUS[0]}'
 add_counts build/test/layout_check_tests.out "layout check tests"
 
+# DATASHEET
+# The generator's tests on tests/cases/datasheet_*, the symbol's pin order and the xschem testbench
+stage datasheet_tests bash -c '$PYTHON_EXE tests/datasheet_test.py 2>&1 | tee build/test/datasheet_tests.out; exit ${PIPESTATUS[0]}'
+add_counts build/test/datasheet_tests.out "datasheet tests"
+
 # SIGN-OFF
 # SIGNOFF OPEN exits 0: what failed is all on signoff/pending.
-if stage signoff signoff run signoff/wmf_ref.toml; then
+if stage signoff_wmf_ref signoff run signoff/wmf_ref.toml; then
     passed=$(( passed + 1 ))
 else
     failed=$(( failed + 1 ))
 fi
+
+# Each stage against the plan's budget; a benchmark, which gates nothing
+tclsh tools/ci_budget.tcl build/test/stages build/signoff/wmf_ref/report.json || echo "ci_budget could not read this run"
 
 echo "$passed passed, $failed failed" | tee "$counts"
 [ "$failed" -eq 0 ]

@@ -32,26 +32,57 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * TOLERANCES
 * S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05. The tighter
 * tolerance needs more Newton steps at some points of the sweep, hence itl2.
-* gmin is a tenth of the default: on the extracted block at sf, Newton failed at one step of the sweep with a
-* singular matrix in the resistor model, and gmin stepping settled on a false point with s at -0.8 V and 3.3 uA
-* out. The output rows fail on such a point.
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200 gmin=1e-13
 
 .control
-* The sweep runs down from 1.8 V. Up from 1.2 V, the run of the fault m_equals_m_prime (a core with no nonzero
-* root, at code 31) at fs with res low stopped on an overflow in the resistor model during gmin stepping in
-* the signoff run of 2026-12-26, an ngspice error and so no value. Down, the same decks ran at all eleven
-* corners without an error, and the design's figures at the eleven corners moved by at most 3e-5 of
-* themselves (runs of those decks outside CI on 2026-12-26). It was tried on those runs and is not a cure:
-* the fault's runs still need gmin stepping at most points and print singular-matrix warnings at every
-* corner. itl2 = 1000 also ran them without an error but took about twice as long. rshunt did too, but it
-* hid an output left open from the bench tests.
-dc Vdd 1.8 1.2 -0.01
-
-let src0 = i(Vsrc0)
-let src1 = i(Vsrc1)
-let snk0 = i(Vsnk0)
-let snk1 = i(Vsnk1)
+* SETTLED SWEEP
+* The sweep runs down from 1.8 V: up from 1.2 V, a core with no nonzero root (the design of the fault
+* m_equals_m_prime) at fs with res low stopped on an overflow in the resistor model. Cold, most points of the sweep need gmin stepping, and where that fails
+* ngspice can keep a point that solved no circuit of ours (DR18: at ss and sf at -40 C one point near 1.3 V read
+* 4.2 uA with s at -0.62 V, between points of 99 nA). So every sweep is checked: no step of 10 mV may move the
+* mean of the four outputs by 2% of the sweep's largest (an S of 0.1 moves it by 0.08%), and s may not fall
+* below -1 mV. A sweep that fails the check is run again with the default gmin, which settled both cold
+* corners, and then with the lower gmin and more Newton steps. If none settles, the run stops with an error
+* and prints no figure.
+* The lower gmin is the first choice because on the extracted block at sf, 27 C, the default one let gmin
+* stepping settle on a false point once.
+set attempt = 0
+set settled = 0
+while $attempt lt 3
+  if $attempt eq 1
+    option gmin=1e-12
+  end
+  if $attempt eq 2
+    option gmin=1e-13 itl2=1000
+  end
+  dc Vdd 1.8 1.2 -0.01
+  let src0 = i(Vsrc0)
+  let src1 = i(Vsrc1)
+  let snk0 = i(Vsnk0)
+  let snk1 = i(Vsnk1)
+  let mean = (src0 + src1 + snk0 + snk1) / 4
+  let scale = max(vecmax(abs(mean)), 1e-12)
+  let count = length(mean)
+  let jump = vecmax(abs(mean[1,count-1] - mean[0,count-2])) / scale
+  let s_low = vecmin(v(xdut.s))
+  if jump lt 0.02
+    if s_low gt -1e-3
+      set settled = 1
+    end
+  end
+  if $settled eq 1
+    break
+  end
+  echo "dc sweep $attempt not settled: a step of $&jump of the largest current, s down to $&s_low V"
+  let next = $attempt + 1
+  set attempt = "$&next"
+end
+if $settled eq 0
+  echo "error: the dc sweep settled at no setting"
+  quit 1
+end
+let sweep_attempts = $attempt + 1
+print sweep_attempts
 
 let low = vecmin(src0)
 let low = min(low, vecmin(src1))

@@ -43,12 +43,46 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl2=200 gmin=1e-13
 
 .control
-dc Vdd 1.2 1.8 0.01
-
-let src0 = i(Vsrc0)
-let src1 = i(Vsrc1)
-let snk0 = i(Vsnk0)
-let snk1 = i(Vsnk1)
+* SETTLED SWEEP
+* Checked and run again at other settings as in the dc bench (DR18): no step of 10 mV may move the mean of
+* the four outputs by 2% of the sweep's largest, and s may not fall below -1 mV.
+set attempt = 0
+set settled = 0
+while $attempt lt 3
+  if $attempt eq 1
+    option gmin=1e-12
+  end
+  if $attempt eq 2
+    option gmin=1e-13 itl2=1000
+  end
+  dc Vdd 1.2 1.8 0.01
+  let src0 = i(Vsrc0)
+  let src1 = i(Vsrc1)
+  let snk0 = i(Vsnk0)
+  let snk1 = i(Vsnk1)
+  let mean = (src0 + src1 + snk0 + snk1) / 4
+  let scale = max(vecmax(abs(mean)), 1e-12)
+  let count = length(mean)
+  let jump = vecmax(abs(mean[1,count-1] - mean[0,count-2])) / scale
+  let s_low = vecmin(v(xdut.s))
+  if jump lt 0.02
+    if s_low gt -1e-3
+      set settled = 1
+    end
+  end
+  if $settled eq 1
+    break
+  end
+  echo "dc sweep $attempt not settled: a step of $&jump of the largest current, s down to $&s_low V"
+  let next = $attempt + 1
+  set attempt = "$&next"
+end
+if $settled eq 0
+  echo "error: the dc sweep settled at no setting"
+  quit 1
+end
+let sweep_attempts = $attempt + 1
+print sweep_attempts
 
 let low = min(min(vecmin(src0), vecmin(src1)), min(vecmin(snk0), vecmin(snk1)))
 let high = max(max(vecmax(src0), vecmax(src1)), max(vecmax(snk0), vecmax(snk1)))

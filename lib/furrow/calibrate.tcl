@@ -45,7 +45,9 @@ proc furrow::calibrate::predict {i_16 ratios g} {
 # A target out of range, or no current at code 16, stops the run where out_of_range is "fail". Where it is
 # "measure" the run says so, takes the end code nearest the need and goes on, so that a bench measures the
 # part as it is and its rows fail on their figures; trim_needed tells the code that was needed.
-proc furrow::calibrate::control {ratios g target restore_vdd {mismatch_off 0} {out_of_range fail}} {
+# With read set to one output pin (isrc0, isrc1, isnk0 or isnk1) the current is that output's alone, as a
+# tester reads one pin of a part.
+proc furrow::calibrate::control {ratios g target restore_vdd {mismatch_off 0} {out_of_range fail} {read mean}} {
     variable codes
     variable outputs
     variable calibration_vdd
@@ -53,7 +55,14 @@ proc furrow::calibrate::control {ratios g target restore_vdd {mismatch_off 0} {o
         error "furrow: the trim law needs $codes ratios, not [llength $ratios]"
     }
     set last [expr {$codes - 1}]
-    set mean "([join [lmap source $outputs {string cat "i($source)"}] { + }]) / [llength $outputs]"
+    set sources [lmap source $outputs {string cat i [string tolower [string range $source 1 end]]}]
+    if {$read eq "mean"} {
+        set mean "([join [lmap source $outputs {string cat "i($source)"}] { + }]) / [llength $outputs]"
+    } elseif {[set at [lsearch -exact $sources $read]] >= 0} {
+        set mean "i([lindex $outputs $at])"
+    } else {
+        error "furrow: the calibration reads mean or one of [join $sources {, }], not $read"
+    }
     set lines {}
     lappend lines "* CALIBRATION, written by furrow calibrate (lib/furrow/calibrate.tcl)"
     if {$mismatch_off} {
@@ -228,7 +237,8 @@ proc furrow::calibrate::figures {log} {
     set figures [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[string is double -strict $value]} {
+            # Tcl's double parser takes nan and inf, which a broken run prints
+            if {[furrow::fit::is_number $value]} {
                 dict set figures $name $value
             }
         }
@@ -261,8 +271,8 @@ proc furrow::calibrate::check {figures log where} {
 }
 
 # SIGNOFF COMMAND BENCH
-# One corner as signoff hands it over in the environment: the routine and then the bench's own control lines
-# in one launch in SIGNOFF_DIR. Prints every figure of the run.
+# One corner as signoff hands it over in the environment: the routine and then, unless measure is off, the
+# bench's own control lines in one launch in SIGNOFF_DIR. Prints every figure of the run.
 proc furrow::calibrate::signoff_run {design g options} {
     variable calibration_vdd
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_CORNER} {
@@ -276,12 +286,12 @@ proc furrow::calibrate::signoff_run {design g options} {
     set fit [furrow::fit::load [dict get $options fits] $::env(SIGNOFF_PROCESS)]
     set ratios [ratios $fit $design $calibration_vdd]
     set control [control $ratios $g [dict get $options target] $::env(SIGNOFF_VDD) \
-        [expr {[dict get $options mismatch] eq "off"}] measure]
+        [expr {[dict get $options mismatch] eq "off"}] measure [dict get $options output]]
     set dir $::env(SIGNOFF_DIR)
     file mkdir $dir
     set deck [deck "furrow calibrate and [file tail [dict get $options signoff]] at $::env(SIGNOFF_CORNER)" \
         ".include [file normalize $::env(SIGNOFF_HEADER)]\n" [list $::env(SIGNOFF_NETLIST)] \
-        [dict get $options signoff] $control 1]
+        [dict get $options signoff] $control [expr {[dict get $options measure] eq "on"}]]
     set channel [open [file join $dir calibrate.sp] w]
     puts -nonewline $channel $deck
     close $channel

@@ -7,14 +7,13 @@ namespace eval furrow::fit {
 proc furrow::fit::prepare_run {kitname corner dir deck} {
     set kit [furrow::kit::get $kitname]
     furrow::kit::check_corner $kit $corner
-    set library [furrow::kit::library $kit]
     file mkdir $dir
     foreach name [list sweep.dat res.dat pairs.dat ngspice.out $corner.tcl] {
         file delete [file join $dir $name]
     }
     set channel [open [file join $dir corner.lib] w]
     puts $channel "* Written by furrow fit (lib/furrow/fit.tcl)"
-    puts $channel ".lib \"$library\" ${corner}_mm"
+    puts -nonewline $channel [furrow::kit::header $kit $corner nom 1]
     close $channel
     set map [furrow::kit::write_devices $kit $corner [file join $dir devices.sp]]
     set channel [open [file join $dir map.tcl] w]
@@ -202,11 +201,35 @@ proc furrow::fit::unpack {p n0 u_t v_ref} {
         n_ic [expr {0.25 * tanh($n_ic) - 0.1}]]
 }
 
+# ln(I_model / I_sim) at every point. This is furrow::ekv::core written out with the same operations in the
+# same order, so that the fits stay the same to the last bit. The fit calls it several hundred times per
+# device on a few hundred points, where the calls and dict reads of the core took most of the fitter's time.
+# The terms that depend on V_SB alone are taken once per V_SB. tests/fit.test holds it to the core.
 proc furrow::fit::log_residuals {points n0 u_t v_ref p} {
-    set model [unpack $p $n0 $u_t $v_ref]
+    lassign $p vt0 gamma log_phi log_is root_theta n_ic_raw
+    set phi [expr {exp($log_phi)}]
+    set is [expr {exp($log_is)}]
+    set theta [expr {$root_theta ** 2}]
+    set n_ic [expr {0.25 * tanh($n_ic_raw) - 0.1}]
+    set reverse [expr {$v_ref / $u_t}]
     set residuals {}
+    set last_vsb ""
     foreach {vgs vsb current} $points {
-        set id [lindex [furrow::ekv::core $model $vgs $v_ref $vsb] 0]
+        if {$vsb != $last_vsb} {
+            set vt [expr {$vt0 + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}]
+            set n [expr {1.0 + ($n0 - 1.0) * sqrt($phi / ($phi + $vsb))}]
+            set specific [expr {$is * $n / $n0}]
+            set last_vsb $vsb
+        }
+        set half [expr {($vgs - $vt) / ($n * $u_t) / 2.0}]
+        set soft [expr {$half > 35.0 ? $half : ($half < -35.0 ? exp($half) : log(1.0 + exp($half)))}]
+        set forward [expr {($vgs - $vt) / ($n * (1.0 + $soft * $soft) ** $n_ic * $u_t)}]
+        set half [expr {$forward / 2.0}]
+        set soft [expr {$half > 35.0 ? $half : ($half < -35.0 ? exp($half) : log(1.0 + exp($half)))}]
+        set ic [expr {$soft * $soft}]
+        set half [expr {($forward - $reverse) / 2.0}]
+        set soft [expr {$half > 35.0 ? $half : ($half < -35.0 ? exp($half) : log(1.0 + exp($half)))}]
+        set id [expr {$specific * ($ic - $soft * $soft) / (1.0 + $theta * 2.0 * $n * $u_t * sqrt($ic))}]
         if {$id <= 0.0} {
             error "furrow: model current not positive"
         }

@@ -69,12 +69,15 @@ commands:
       simulated current and the largest error of the law. A corner is tt, ss,
       ff, sf or fs, or one of them with _res_high or _res_low. The netlist is
       the design's four cells unless --netlist names one file.
-  calibrate DESIGN --signoff BENCH [--mismatch off]
+  calibrate DESIGN --signoff BENCH [--mismatch off] [--measure off] [--output PIN]
       The same routine as a signoff command bench at one corner: the netlist,
       models and run folder come from SIGNOFF_NETLIST, SIGNOFF_HEADER and
       SIGNOFF_DIR, and the bench's own control lines run at the picked code
       in the same ngspice launch. With --mismatch off the code is picked with
-      the kit's mismatch switched off.
+      the kit's mismatch switched off. With --measure off only the routine
+      runs, on the bench's circuit. The current is the mean of the four
+      outputs, or with --output isrc0 (isrc1, isnk0, isnk1) that pin's alone,
+      as a tester reads one pin (also outside --signoff).
   help
       Prints this text.}
 }
@@ -335,12 +338,20 @@ proc furrow::command_calibrate {arguments} {
     }
     set options [options $rest [dict create netlist "" target 100e-9 bench [file join $root benches wmf_ref dc.sp] \
         fits [file join $root fits sky130] run [file join $root build calibrate] jobs [cpu_count] \
-        signoff "" mismatch on]]
+        signoff "" mismatch on measure on output mean]]
     if {![string is double -strict [dict get $options target]] || [dict get $options target] <= 0} {
         error "furrow: --target must be a positive current"
     }
-    if {[dict get $options mismatch] ni {on off}} {
-        error "furrow: --mismatch is on or off"
+    foreach key {mismatch measure} {
+        if {[dict get $options $key] ni {on off}} {
+            error "furrow: --$key is on or off"
+        }
+    }
+    if {[dict get $options output] ni {mean isrc0 isrc1 isnk0 isnk1}} {
+        error "furrow: --output is mean, isrc0, isrc1, isnk0 or isnk1, not [dict get $options output]"
+    }
+    if {[dict get $options measure] eq "off" && [dict get $options signoff] eq ""} {
+        error "furrow: --measure off applies to a --signoff run"
     }
     set design [furrow::solve::load_design $path]
     if {![dict exists $design trim]} {
@@ -378,7 +389,7 @@ proc furrow::command_calibrate {arguments} {
         set fit [furrow::fit::load [dict get $options fits] $process]
         set ratios [furrow::calibrate::ratios $fit $design $furrow::calibrate::calibration_vdd]
         set control [furrow::calibrate::control $ratios $g [dict get $options target] \
-            $furrow::calibrate::calibration_vdd]
+            $furrow::calibrate::calibration_vdd 0 fail [dict get $options output]]
         set deck [furrow::calibrate::deck "furrow calibrate at $corner" [furrow::kit::header $kit $process $res] \
             $netlists [dict get $options bench] $control 0]
         set dir [file normalize [file join [dict get $options run] $corner]]

@@ -4,6 +4,7 @@ namespace eval furrow::kit {
             library {sky130A libs.tech combined sky130.lib.spice}
             corners {tt ss ff sf fs}
             prefix sky130_fd_pr__
+            legacy {corners/*}
             # An edge listed in above is fitted 0.01 um above it. ngspice models a width on an
             # edge by the bin below, and at ff the kit's pfet_01v8_lvt bin below 0.55 um has a
             # negative pclm from about W = 0.54 um, where ngspice stops.
@@ -81,31 +82,100 @@ proc furrow::kit::library {kit} {
 }
 
 # MODEL HEADER
-# The kit's combined models for one process and resistor corner, included file by file as signoff's runs
-# do, so that a run at res high or low needs no .lib section of its own. Capacitors follow the resistors.
-proc furrow::kit::header {kit process res} {
+# A corner's section of the kit's combined library, written out as .include lines with whole paths, for the
+# project's own ngspice runs. The includes under legacy (the kit's discrete RF, vpp, SONOS and SRAM models)
+# are left out, because no cell of ours uses them. Resistor corners take the process section and swap its
+# passive files as signoff does, since the kit pairs its passive corners with typical transistors only.
+# Capacitors follow the resistors. With mismatch the process's _mm section is read.
+proc furrow::kit::header {kit process res {mismatch 0}} {
     check_corner $kit $process
     if {$res ni {nom high low}} {
         error "furrow: resistor corner $res is not nom, high or low"
     }
-    set combined [file dirname [library $kit]]
-    set rescap [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_$res"}]
+    set library [library $kit]
+    set section [expr {$mismatch ? "${process}_mm" : $process}]
     set lines {}
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
-    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
-    foreach file [list \
-            continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-            continuous/parameters_cap_$res.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-        set path [file join $combined $file]
-        if {![file readable $path]} {
+    set dropped 0
+    foreach line [section_lines $library $section] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
+            set relative [string range $path [string length [file dirname $library]/] end]
+            set legacy 0
+            foreach pattern [dict get $kit legacy] {
+                incr legacy [string match $pattern $relative]
+            }
+            if {$legacy} {
+                incr dropped
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    if {$dropped == 0} {
+        error "furrow: section $section of $library has no legacy includes to leave out"
+    }
+    if {$res ne "nom"} {
+        set text [join $lines \n]
+        foreach {from to} [list res_nom res_$res cap_nom cap_$res res_typical__cap_typical res_${res}__cap_$res] {
+            if {[string first $from $text] < 0} {
+                error "furrow: section $section of $library names no $from to swap for resistor corner $res"
+            }
+        }
+        set lines [split [string map [list res_nom res_$res cap_nom cap_$res \
+            res_typical__cap_typical res_${res}__cap_$res] $text] \n]
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && ![file readable $path]} {
             error "furrow: model file $path is missing"
         }
-        lappend lines ".include $path"
     }
-    return "[join $lines \n]\n"
+    return "* furrow::kit::header from section $section of $library, resistor corner $res, legacy models left out\n[join $lines \n]\n"
+}
+
+# The .param and .include cards of one .lib section, include paths made whole, nested .lib calls written out
+proc furrow::kit::section_lines {library section} {
+    if {![file readable $library]} {
+        error "furrow: model library $library is missing"
+    }
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
+        set card [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$card eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                incr found
+            }
+            continue
+        }
+        switch -- $card {
+            .endl {
+                set inside 0
+            }
+            .lib {
+                lappend lines {*}[section_lines [file join [file dirname $library] [lindex $words 1]] [lindex $words 2]]
+            }
+            .include {
+                lappend lines ".include [file join [file dirname $library] [lindex $words 1]]"
+            }
+            default {
+                if {[string match .* $card]} {
+                    lappend lines [string trim $line]
+                }
+            }
+        }
+    }
+    if {!$found} {
+        error "furrow: $library has no section $section"
+    }
+    if {$inside} {
+        error "furrow: section $section of $library has no .endl"
+    }
+    return $lines
 }
 
 # WIDTH BINS

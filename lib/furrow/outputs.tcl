@@ -3,9 +3,10 @@ namespace eval furrow::outputs {
     variable sink_pin 0.5       ;# V below vdd at isnk0 and isnk1
     variable pins {isrc0 PS0 isrc1 PS1 isnk0 NS0 isnk1 NS1}
     variable tolerance 1e-12    ;# V, width of the bracket that ends a root
-    variable settled 1e-11      ;# V, largest move of any node that ends a relaxation
     variable steps 200
-    variable passes 200
+    variable balanced 1e-12     ;# largest ln ratio of two branch currents that ends a system's Newton steps
+    variable iterations 50
+    variable largest_step 0.1   ;# V or ln A, a Newton step is scaled down to this
     variable state {}
 }
 
@@ -142,190 +143,379 @@ proc furrow::outputs::log_ratio {a b} {
     return [expr {log(max($a, 1e-30)) - log(max($b, 1e-30))}]
 }
 
-# V_GS at which units carry a current at a fixed V_DS, or as a diode where
-# vds is empty. Held between 0 and high, so that a balance around it stays
-# continuous.
-proc furrow::outputs::gate {fit entry units target vds vsb high {guess ""}} {
-    set f [list furrow::outputs::gate_balance $fit $entry $units $target $vds $vsb]
-    set found [guess_root $f $guess 0.0 $high]
-    if {$found ne ""} {
-        return $found
+# SYSTEMS
+# A loop or a branch is a set of equations in named unknowns, solved together
+# by Newton steps with the devices' own slopes. An equation is
+# {constant linear terms}: linear is a list of unknown and coefficient, and
+# each term is {sign device units vgs vds vsb}. A voltage is
+# {constant linear exponential}, where exponential is a list of unknown and
+# scale, each adding scale e^unknown (M2's source at I_OUT R). An equation's
+# value is its constant plus its linear part plus sign ln(units I_D) of each
+# term, so every value is a log ratio of two currents.
+proc furrow::outputs::voltage {constant args} {
+    set linear {}
+    set exponential {}
+    foreach {name coefficient} $args {
+        if {[string match exp:* $name]} {
+            lappend exponential [string range $name 4 end] $coefficient
+        } else {
+            lappend linear $name $coefficient
+        }
     }
-    set f_high [{*}$f $high]
-    if {$f_high < 0.0} {
-        return $high
+    return [list $constant $linear $exponential]
+}
+
+# A group of units carrying the current e^carried. A stack of two gets the
+# unknown middle node name_m and the balance of its two units.
+proc furrow::outputs::group {name device entry units vgs vds vsb carried} {
+    set log_units [expr {log($units)}]
+    if {[dict exists $entry series] && [dict get $entry series] == 2} {
+        set middle ${name}_m
+        lassign $vgs g0 g_linear g_exp
+        lassign $vds d0 d_linear d_exp
+        lassign $vsb s0 s_linear s_exp
+        set bottom [list $vgs [list 0.0 [list $middle 1.0] {}] $vsb]
+        set top [list [list $g0 [concat $g_linear [list $middle -1.0]] $g_exp] \
+            [list $d0 [concat $d_linear [list $middle -1.0]] $d_exp] [list $s0 [concat $s_linear [list $middle 1.0]] $s_exp]]
+        return [list [list $middle] [list \
+            [list 0.0 [list $carried -1.0] [list [list 1.0 $device $log_units {*}$bottom]]] \
+            [list 0.0 {} [list [list 1.0 $device 0.0 {*}$bottom] [list -1.0 $device 0.0 {*}$top]]]]]
     }
-    set f_low [{*}$f 0.0]
-    if {$f_low > 0.0} {
+    return [list {} [list [list 0.0 [list $carried -1.0] [list [list 1.0 $device $log_units $vgs $vds $vsb]]]]]
+}
+
+# Equations with unknowns by name turned into indices
+proc furrow::outputs::compile {names equations} {
+    set index [dict create]
+    foreach name $names {
+        dict set index $name [dict size $index]
+    }
+    set compiled {}
+    foreach equation $equations {
+        lassign $equation constant linear terms
+        set linear [lmap {name coefficient} $linear {list [dict get $index $name] $coefficient}]
+        set terms [lmap term $terms {
+            lassign $term sign device log_units vgs vds vsb
+            list $sign $device $log_units [lmap form [list $vgs $vds $vsb] {
+                lassign $form form_constant form_linear form_exp
+                list $form_constant [concat {*}[lmap {name c} $form_linear {list [dict get $index $name] $c}]] \
+                    [concat {*}[lmap {name c} $form_exp {list [dict get $index $name] $c}]]
+            }]
+        }]
+        lappend compiled [list $constant [concat {*}$linear] $terms]
+    }
+    return $compiled
+}
+
+# Values and Jacobian of compiled equations at the unknowns u
+proc furrow::outputs::evaluate {compiled u} {
+    set count [llength $u]
+    set values {}
+    set rows {}
+    foreach equation $compiled {
+        lassign $equation value linear terms
+        set row [lrepeat $count 0.0]
+        foreach {i coefficient} $linear {
+            set value [expr {$value + $coefficient * [lindex $u $i]}]
+            lset row $i [expr {[lindex $row $i] + $coefficient}]
+        }
+        foreach term $terms {
+            lassign $term sign device log_units forms
+            set volts {}
+            foreach form $forms {
+                lassign $form v form_linear form_exp
+                foreach {i c} $form_linear {
+                    set v [expr {$v + $c * [lindex $u $i]}]
+                }
+                foreach {i c} $form_exp {
+                    set v [expr {$v + $c * exp([lindex $u $i])}]
+                }
+                lappend volts $v
+            }
+            lassign [furrow::solve::current $device {*}$volts] current d_vgs d_vds d_vsb
+            set value [expr {$value + $sign * (log(max($current, 1e-300)) + $log_units)}]
+            foreach form $forms slope [list $d_vgs $d_vds $d_vsb] {
+                lassign $form v form_linear form_exp
+                foreach {i c} $form_linear {
+                    lset row $i [expr {[lindex $row $i] + $sign * $slope * $c}]
+                }
+                foreach {i c} $form_exp {
+                    lset row $i [expr {[lindex $row $i] + $sign * $slope * $c * exp([lindex $u $i])}]
+                }
+            }
+        }
+        lappend values $value
+        lappend rows $row
+    }
+    return [list $values $rows]
+}
+
+# x of rows x = right by Gaussian elimination with partial pivoting
+proc furrow::outputs::linear_solve {rows right} {
+    set count [llength $right]
+    for {set k 0} {$k < $count} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $rows $pivot $k] == 0.0} {
+            error "furrow: the Jacobian of a branch is singular"
+        }
+        if {$pivot != $k} {
+            set swap [lindex $rows $k]
+            lset rows $k [lindex $rows $pivot]
+            lset rows $pivot $swap
+            set swap [lindex $right $k]
+            lset right $k [lindex $right $pivot]
+            lset right $pivot $swap
+        }
+        set top [lindex $rows $k]
+        set diagonal [lindex $top $k]
+        set top_right [lindex $right $k]
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            set factor [expr {[lindex $rows $i $k] / $diagonal}]
+            if {$factor != 0.0} {
+                lset rows $i [lmap a [lindex $rows $i] b $top {expr {$a - $factor * $b}}]
+                lset right $i [expr {[lindex $right $i] - $factor * $top_right}]
+            }
+        }
+    }
+    set x [lrepeat $count 0.0]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $right $k]
+        for {set j [expr {$k + 1}]} {$j < $count} {incr j} {
+            set sum [expr {$sum - [lindex $rows $k $j] * [lindex $x $j]}]
+        }
+        lset x $k [expr {$sum / [lindex $rows $k $k]}]
+    }
+    return $x
+}
+
+# Newton steps on compiled equations from u until every value is below
+# balanced. Returns {u values} at the last evaluation, or fails with what.
+proc furrow::outputs::settle {compiled u what} {
+    variable balanced
+    variable iterations
+    variable largest_step
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        lassign [evaluate $compiled $u] values rows
+        set worst [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+        if {$worst < $balanced} {
+            return [list $u $values]
+        }
+        if {[catch {linear_solve $rows [lmap value $values {expr {-$value}}]} step]} {
+            break
+        }
+        set biggest [tcl::mathfunc::max {*}[lmap value $step {expr {abs($value)}}]]
+        set scale [expr {$biggest > $largest_step ? $largest_step / $biggest : 1.0}]
+        set u [lmap value $u change $step {expr {$value + $scale * $change}}]
+        # Values that stall just above balanced are rounding
+        if {$biggest < 1e-15 && $worst < 1e3 * $balanced} {
+            return [list $u $values]
+        }
+    }
+    return -code error -errorcode {FURROW NO_SETTLE} "furrow: $what does not settle"
+}
+
+# Solves equations from the last solution of the same name, carried to this
+# supply, else from start, a command prefix that gives a first guess as a
+# dict of unknowns. Unknowns named in follow hang from vdd.
+proc furrow::outputs::solve_system {key names equations vdd follow start} {
+    variable state
+    set compiled [compile $names $equations]
+    if {[dict exists $state $key] && [lindex [dict get $state $key] 2] eq $names} {
+        lassign [dict get $state $key] last_vdd last
+        set shift [expr {$vdd - $last_vdd}]
+        set u [lmap name $names value $last {expr {$name in $follow ? $value + $shift : $value}}]
+        if {![catch {settle $compiled $u $key} result]} {
+            dict set state $key [list $vdd [lindex $result 0] $names]
+            return $result
+        }
+    }
+    set first [{*}$start]
+    set u [lmap name $names {dict get $first $name}]
+    set result [settle $compiled $u "the $key of the outputs at V_DD = $vdd V"]
+    dict set state $key [list $vdd [lindex $result 0] $names]
+    return $result
+}
+
+# FIRST GUESSES
+# One pass of single solves, each with the nodes found before it
+proc furrow::outputs::node {f low high guess} {
+    return [lindex [furrow::solve::newton $f $low $high $guess] 0]
+}
+
+# ln I_D of units of a device against a target, as the node v moves each of
+# V_GS, V_DS and V_SB from its base by its sign. direction -1 turns a current
+# that falls with v into a rising value.
+proc furrow::outputs::branch_balance {device units target vgs vds vsb signs direction v} {
+    lassign $signs to_gs to_ds to_sb
+    lassign [furrow::solve::current $device [expr {$vgs + $to_gs * $v}] [expr {$vds + $to_ds * $v}] \
+        [expr {$vsb + $to_sb * $v}]] current d_vgs d_vds d_vsb
+    return [list [expr {$direction * (log(max($units * $current, 1e-300)) - $target)}] \
+        [expr {$direction * ($to_gs * $d_vgs + $to_ds * $d_vds + $to_sb * $d_vsb)}]]
+}
+
+# NPC, a copy of NB1, against the diode PB, rising with pc
+proc furrow::outputs::pc_balance {npc pb vdd v_nb1 v_pc} {
+    lassign [furrow::solve::current $npc $v_nb1 $v_pc 0.0] sink s_vgs s_vds
+    lassign [furrow::solve::current $pb [expr {$vdd - $v_pc}] [expr {$vdd - $v_pc}] 0.0] diode d_vgs d_vds
+    return [list [log_ratio $sink $diode] [expr {$s_vds + $d_vgs + $d_vds}]]
+}
+
+# The middle node of a stack of two units
+proc furrow::outputs::stack_node {device vgs vds vsb} {
+    if {$vds <= 0.0} {
         return 0.0
     }
-    return [root $f 0.0 $high $f_low $f_high]
+    return [node [list furrow::outputs::middle_balance $device $vgs $vds $vsb] 0.0 $vds [expr {min(0.05, $vds / 2.0)}]]
 }
 
-proc furrow::outputs::gate_balance {fit entry units target vds vsb vgs} {
-    set drain [expr {$vds eq "" ? $vgs : $vds}]
-    return [log_ratio [current $fit $entry $units $vgs $drain $vsb] $target]
+proc furrow::outputs::middle_balance {device vgs vds vsb v_m} {
+    lassign [furrow::solve::current $device $vgs $v_m $vsb] bottom b_vgs b_vds
+    lassign [furrow::solve::current $device [expr {$vgs - $v_m}] [expr {$vds - $v_m}] [expr {$vsb + $v_m}]] top t_vgs t_vds t_vsb
+    return [list [log_ratio $bottom $top] [expr {$b_vds + $t_vgs + $t_vds - $t_vsb}]]
 }
 
-# BRANCHES
-# A pfet group, gate v_sg below vdd, under a cascode with its gate at v_pc and
-# its drain at v_drain: the node between them and the current
-proc furrow::outputs::pfet_branch {fit unit units v_sg cascode v_pc v_drain vdd {guess ""}} {
-    set y [near_root [list furrow::outputs::pfet_balance $fit $unit $units $v_sg $cascode $v_pc $v_drain $vdd] \
-        $guess $v_drain $vdd]
-    return [list $y [current $fit $unit $units $v_sg [expr {$vdd - $y}] 0.0]]
-}
-
-proc furrow::outputs::pfet_balance {fit unit units v_sg cascode v_pc v_drain vdd y} {
-    set group [current $fit $unit $units $v_sg [expr {$vdd - $y}] 0.0]
-    set top [current $fit $cascode 1 [expr {$y - $v_pc}] [expr {$y - $v_drain}] [expr {$vdd - $y}]]
-    return [log_ratio $top $group]
-}
-
-# An nfet group, gate at v_g and source at v_source, under a cascode with its
-# gate at v_vc and its drain at v_drain
-proc furrow::outputs::nfet_branch {fit unit units v_g v_source vsb cascode v_vc v_drain {guess ""}} {
-    set x [near_root [list furrow::outputs::nfet_balance $fit $unit $units $v_g $v_source $vsb $cascode $v_vc $v_drain] \
-        $guess $v_source $v_drain]
-    return [list $x [current $fit $unit $units [expr {$v_g - $v_source}] [expr {$x - $v_source}] $vsb]]
-}
-
-proc furrow::outputs::nfet_balance {fit unit units v_g v_source vsb cascode v_vc v_drain x} {
-    set group [current $fit $unit $units [expr {$v_g - $v_source}] [expr {$x - $v_source}] $vsb]
-    set top [current $fit $cascode 1 [expr {$v_vc - $x}] [expr {$v_drain - $x}] $x]
-    return [log_ratio $group $top]
-}
-
-# A cascode alone carrying a given current, as a function of its source
-proc furrow::outputs::pfet_cascode {fit cascode target v_pc v_drain vdd y} {
-    return [log_ratio [current $fit $cascode 1 [expr {$y - $v_pc}] [expr {$y - $v_drain}] [expr {$vdd - $y}]] $target]
-}
-
-proc furrow::outputs::nfet_cascode {fit cascode target v_vc v_drain x} {
-    return [log_ratio $target [current $fit $cascode 1 [expr {$v_vc - $x}] [expr {$v_drain - $x}] $x]]
-}
-
-# NPC, a copy of NB1, into the diode PB, as a function of pc
-proc furrow::outputs::pc_balance {fit bias vdd v_nb1 v_pc} {
-    set sink [current $fit [dict get $bias npc] 1 $v_nb1 $v_pc 0.0]
-    set diode [current $fit [dict get $bias pb] 1 [expr {$vdd - $v_pc}] [expr {$vdd - $v_pc}] 0.0]
-    return [log_ratio $sink $diode]
+# DEVICES
+# Every device of the loop and the outputs, prepared once; a stack of two
+# is prepared as its unit
+proc furrow::outputs::devices {fit design} {
+    set entries [dict create p_unit [dict get $design pmos_unit] cascode_p [dict get $design cascode_p] \
+        cascode_n [dict get $design cascode_n] n_unit [dict get $design nmos_unit] sink_unit [dict get $design sink_unit] \
+        m1 [expr {[dict exists $design m1_unit] ? [dict get $design m1_unit] : [dict get $design nmos_unit]}]]
+    foreach name {pvc nb1 nb2 npc pb} {
+        dict set entries $name [dict get $design bias $name]
+    }
+    set devices [dict create]
+    dict for {name entry} $entries {
+        if {[dict exists $entry series] && [dict get $entry series] == 2} {
+            set entry [dict remove $entry series]
+        }
+        dict set devices $name [furrow::solve::prepare $fit $entry]
+    }
+    return $devices
 }
 
 # LOOP
 # The core loop of a design with outputs, every device at its own voltages:
 # P1 over P1C into pg, P2 over P2C into M1, M2 under M2C, and the bias (PVC
-# into NB2 over NB1 for vc, NPC into PB for pc). pc sets P1's V_SD, and pg the
-# bias, so the nodes are relaxed in turn, from the last point solved, until
-# none moves by more than settled. Each moves the others only through a
-# device's V_DS, so a pass gains about two decades.
-proc furrow::outputs::loop {fit design vdd i_out options} {
-    variable state
-    variable settled
-    variable passes
+# into NB2 over NB1 for vc, NPC into PB for pc). The unknowns are x = ln I_OUT,
+# the node voltages, the middle node of every stack of two, and ln of the bias
+# current (b), of I_REF (q) and of the pc branch (c). The nodes are voltages
+# to vss, but for V_SG of P1.
+proc furrow::outputs::loop_equations {devices design vdd options} {
+    set r [dict get $options resistance]
+    set at_source [expr {[dict get $options bulk] eq "source"}]
     set p_unit [dict get $design pmos_unit]
-    set cascode_p [dict get $design cascode_p]
-    set p1_units [dict get $design pmos_groups P1]
-    set p2_units [dict get $design pmos_groups P2]
-    set m1 [expr {[dict exists $design m1_unit] ? [dict get $design m1_unit] : [dict get $design nmos_unit]}]
     set bias [dict get $design bias]
-    set names {y1 y2 v_sg v_pc v_vc v_nb1 v_ng v_x}
-    if {[dict size $state] == 0} {
-        set state [dict create vdd $vdd y1 [expr {0.8 * $vdd}] y2 [expr {0.8 * $vdd}] v_sg [expr {0.5 * $vdd}] \
-            v_pc [expr {0.4 * $vdd}] v_vc [expr {0.5 * $vdd}] v_nb1 [expr {0.25 * $vdd}] v_ng [expr {0.4 * $vdd}] v_x ""]
-    }
-    foreach name $names {
-        set $name [dict get $state $name]
-    }
-    # Nodes that hang from vdd follow it
-    set shift [expr {$vdd - [dict get $state vdd]}]
-    foreach name {y1 y2 v_pc} {
-        set $name [expr {[set $name] + $shift}]
-    }
-
-    for {set pass 0} {1} {incr pass} {
-        set before [lmap name $names {set $name}]
-        set v_sg [gate $fit $p_unit $p1_units $i_out [expr {$vdd - $y1}] 0.0 $vdd $v_sg]
-        set v_pg [expr {$vdd - $v_sg}]
-
-        # Cascode bias
-        set i_bias [current $fit [dict get $bias pvc] 1 $v_sg [expr {$vdd - $v_vc}] 0.0]
-        set v_nb1 [gate $fit [dict get $bias nb1] 1 $i_bias "" 0.0 $vdd $v_nb1]
-        set v_vc [expr {$v_nb1 + [gate $fit [dict get $bias nb2] 1 $i_bias "" $v_nb1 $vdd [expr {$v_vc - $v_nb1}]]}]
-        set v_pc [near_root [list furrow::outputs::pc_balance $fit $bias $vdd $v_nb1] $v_pc 0.0 $vdd]
-
-        # P1C into pg, P2 over P2C into M1
-        set y1 [near_root [list furrow::outputs::pfet_cascode $fit $cascode_p $i_out $v_pc $v_pg $vdd] $y1 $v_pg $vdd]
-        set i_ref [current $fit $p_unit $p2_units $v_sg [expr {$vdd - $y2}] 0.0]
-        set v_ng [gate $fit $m1 1 $i_ref "" 0.0 $vdd $v_ng]
-        set y2 [near_root [list furrow::outputs::pfet_cascode $fit $cascode_p $i_ref $v_pc $v_ng $vdd] $y2 $v_ng $vdd]
-
-        set moved 0.0
-        foreach old $before name $names {
-            if {$old ne "" && $name ne "v_x"} {
-                set moved [expr {max($moved, abs([set $name] - $old))}]
-            }
+    set names {x v_sg y1 v_pc v_nb1 v_vc y2 v_ng v_x b q c}
+    set equations {}
+    set groups [list \
+        P1 p_unit $p_unit [dict get $design pmos_groups P1] [voltage 0.0 v_sg 1.0] [voltage $vdd y1 -1.0] [voltage 0.0] x \
+        P1C cascode_p [dict get $design cascode_p] 1 [voltage 0.0 y1 1.0 v_pc -1.0] [voltage [expr {-$vdd}] y1 1.0 v_sg 1.0] \
+            [voltage $vdd y1 -1.0] x \
+        PVC pvc [dict get $bias pvc] 1 [voltage 0.0 v_sg 1.0] [voltage $vdd v_vc -1.0] [voltage 0.0] b \
+        NB1 nb1 [dict get $bias nb1] 1 [voltage 0.0 v_nb1 1.0] [voltage 0.0 v_nb1 1.0] [voltage 0.0] b \
+        NB2 nb2 [dict get $bias nb2] 1 [voltage 0.0 v_vc 1.0 v_nb1 -1.0] [voltage 0.0 v_vc 1.0 v_nb1 -1.0] \
+            [voltage 0.0 v_nb1 1.0] b \
+        NPC npc [dict get $bias npc] 1 [voltage 0.0 v_nb1 1.0] [voltage 0.0 v_pc 1.0] [voltage 0.0] c \
+        PB pb [dict get $bias pb] 1 [voltage $vdd v_pc -1.0] [voltage $vdd v_pc -1.0] [voltage 0.0] c \
+        P2 p_unit $p_unit [dict get $design pmos_groups P2] [voltage 0.0 v_sg 1.0] [voltage $vdd y2 -1.0] [voltage 0.0] q \
+        P2C cascode_p [dict get $design cascode_p] 1 [voltage 0.0 y2 1.0 v_pc -1.0] [voltage 0.0 y2 1.0 v_ng -1.0] \
+            [voltage $vdd y2 -1.0] q \
+        M1 m1 [expr {[dict exists $design m1_unit] ? [dict get $design m1_unit] : [dict get $design nmos_unit]}] 1 \
+            [voltage 0.0 v_ng 1.0] [voltage 0.0 v_ng 1.0] [voltage 0.0] q \
+        M2 n_unit [dict get $design nmos_unit] [dict get $design m] [voltage 0.0 v_ng 1.0 exp:x [expr {-$r}]] \
+            [voltage 0.0 v_x 1.0 exp:x [expr {-$r}]] [expr {$at_source ? [voltage 0.0] : [voltage 0.0 exp:x $r]}] x \
+        M2C cascode_n [dict get $design cascode_n] 1 [voltage 0.0 v_vc 1.0 v_x -1.0] [voltage $vdd v_sg -1.0 v_x -1.0] \
+            [voltage 0.0 v_x 1.0] x]
+    set m2_equation ""
+    foreach {name device entry units vgs vds vsb carried} $groups {
+        lassign [group $name [dict get $devices $device] $entry $units $vgs $vds $vsb $carried] extra group_equations
+        lappend names {*}$extra
+        if {$name eq "M2"} {
+            set m2_equation [llength $equations]
         }
-        if {$moved < $settled} {
-            break
-        }
-        if {$pass >= $passes} {
-            error "furrow: the loop with outputs of [dict get $design cell] does not settle at V_DD = $vdd V"
-        }
+        lappend equations {*}$group_equations
     }
-    set i_ref [current $fit $p_unit $p2_units $v_sg [expr {$vdd - $y2}] 0.0]
+    return [list $names $equations $m2_equation]
+}
 
-    # M2 under M2C
+# A first guess of the loop at I_OUT from one pass of single solves. A stack
+# of two in saturation carries about half of what one unit does.
+proc furrow::outputs::loop_guess {devices design vdd options i_out} {
+    set p_unit [dict get $design pmos_unit]
+    set p1 [dict get $design pmos_groups P1]
+    set p2 [dict get $design pmos_groups P2]
+    set bias [dict get $design bias]
+    set x [expr {log($i_out)}]
+    set p [dict get $devices p_unit]
+    set diode {1 1 0}
+    set v_sg [node [list furrow::outputs::branch_balance $p $p1 [expr {$x + log(2.0)}] 0.0 0.0 0.0 $diode 1] 0.0 $vdd ""]
+    set v_pg [expr {$vdd - $v_sg}]
+    set log_bias [expr {log($i_out / $p1 * [dict get $bias pvc w] / [dict get $p_unit w])}]
+    set v_nb1 [node [list furrow::outputs::branch_balance [dict get $devices nb1] 1 $log_bias 0.0 0.0 0.0 $diode 1] 0.0 $vdd ""]
+    set v_nb2 [node [list furrow::outputs::branch_balance [dict get $devices nb2] 1 $log_bias 0.0 0.0 $v_nb1 $diode 1] \
+        0.0 $vdd ""]
+    set v_vc [expr {$v_nb1 + $v_nb2}]
+    set v_pc [node [list furrow::outputs::pc_balance [dict get $devices npc] [dict get $devices pb] $vdd $v_nb1] 0.0 $vdd ""]
+    set cascode {1 1 -1}
+    set y1 [node [list furrow::outputs::branch_balance [dict get $devices cascode_p] 1 $x [expr {-$v_pc}] [expr {-$v_pg}] \
+        $vdd $cascode 1] $v_pg $vdd ""]
+    set log_ref [expr {$x + log(double($p2) / $p1)}]
+    set v_ng [node [list furrow::outputs::branch_balance [dict get $devices m1] 1 $log_ref 0.0 0.0 0.0 $diode 1] 0.0 $vdd ""]
+    set y2 [node [list furrow::outputs::branch_balance [dict get $devices cascode_p] 1 $log_ref [expr {-$v_pc}] \
+        [expr {-$v_ng}] $vdd $cascode 1] $v_ng $vdd ""]
     set v_s [expr {$i_out * [dict get $options resistance]}]
-    if {$v_s >= $v_pg} {
-        return -code error -errorcode {FURROW CANNOT_CARRY} \
-            "furrow: at [format %.3g $i_out] A the resistor drop leaves M2 no drain voltage"
-    }
-    set vsb [expr {[dict get $options bulk] eq "source" ? 0.0 : $v_s}]
-    lassign [nfet_branch $fit [dict get $design nmos_unit] [dict get $design m] $v_ng $v_s $vsb \
-        [dict get $design cascode_n] $v_vc $v_pg $v_x] v_x i_m2
-    set state [dict create vdd $vdd]
-    foreach name $names {
-        dict set state $name [set $name]
-    }
-    return [dict create i_out $i_out i_ref $i_ref i_m2 $i_m2 i_bias $i_bias v_pg $v_pg v_ng $v_ng v_s $v_s \
-        v_x $v_x v_pc $v_pc v_vc $v_vc v_nb1 $v_nb1 y1 $y1 y2 $y2 residual [log_ratio $i_m2 $i_out]]
+    set v_x [node [list furrow::outputs::branch_balance [dict get $devices cascode_n] 1 $x $v_vc $v_pg 0.0 {-1 -1 1} -1] \
+        $v_s $v_pg ""]
+    set pb [dict get $devices pb]
+    return [dict create x $x v_sg $v_sg y1 $y1 v_pc $v_pc v_nb1 $v_nb1 v_vc $v_vc y2 $y2 v_ng $v_ng v_x $v_x \
+        b $log_bias q $log_ref c [expr {log(max([lindex [furrow::solve::current $pb [expr {$vdd - $v_pc}] \
+            [expr {$vdd - $v_pc}] 0.0] 0], 1e-300))}] \
+        P1_m [stack_node $p $v_sg [expr {$vdd - $y1}] 0.0] P2_m [stack_node $p $v_sg [expr {$vdd - $y2}] 0.0] \
+        PVC_m [stack_node [dict get $devices pvc] $v_sg [expr {$vdd - $v_vc}] 0.0]]
 }
 
-# The stable root of the loop next to a guess: the residual falls through zero
-proc furrow::outputs::loop_root {fit design vdd options guess} {
-    foreach spread {0.001 0.01 0.05 0.2 1.0} {
-        set low [expr {log($guess) - $spread}]
-        set high [expr {log($guess) + $spread}]
-        try {
-            set r_low [dict get [loop $fit $design $vdd [expr {exp($low)}] $options] residual]
-            set r_high [dict get [loop $fit $design $vdd [expr {exp($high)}] $options] residual]
-        } trap {FURROW CANNOT_CARRY} {} {
-            continue
-        }
-        if {$r_low > 0.0 && $r_high < 0.0} {
-            set x [root [list furrow::outputs::falling $fit $design $vdd $options] $low $high]
-            return [loop $fit $design $vdd [expr {exp($x)}] $options]
-        }
+# The stable root of the loop next to a guess of I_OUT, with every node
+proc furrow::outputs::loop_root {fit design vdd options guess {devices ""}} {
+    variable state
+    if {$devices eq ""} {
+        set devices [devices $fit $design]
     }
-    error [format "furrow: the loop with outputs has no stable root within a factor e of %.4g A at V_DD = %g V" $guess $vdd]
-}
-
-proc furrow::outputs::falling {fit design vdd options x} {
-    return [expr {-[dict get [loop $fit $design $vdd [expr {exp($x)}] $options] residual]}]
+    lassign [loop_equations $devices $design $vdd $options] names equations m2_equation
+    if {[dict exists $state loop]} {
+        # Start from the last loop at this guess
+        dict set state loop [lreplace [dict get $state loop] 1 1 [lreplace [lindex [dict get $state loop] 1] 0 0 [expr {log($guess)}]]]
+    }
+    lassign [solve_system loop $names $equations $vdd {y1 y2 v_pc} \
+        [list furrow::outputs::loop_guess $devices $design $vdd $options $guess]] u values
+    foreach name $names value $u {
+        set $name $value
+    }
+    set i_out [expr {exp($x)}]
+    set residual [lindex $values $m2_equation]
+    return [dict create i_out $i_out i_ref [expr {exp($q)}] i_m2 [expr {$i_out * exp($residual)}] i_bias [expr {exp($b)}] \
+        v_pg [expr {$vdd - $v_sg}] v_ng $v_ng v_s [expr {$i_out * [dict get $options resistance]}] v_x $v_x v_pc $v_pc \
+        v_vc $v_vc v_nb1 $v_nb1 y1 $y1 y2 $y2 residual $residual]
 }
 
 # OUTPUTS
 # Every output at one supply from the solved loop: the source copies into
 # their pins, and the sink chain, where PF over PFC feeds the diode ND under
-# NDC and nd drives the sink copies under their cascodes. The feed and the
-# diode are relaxed in turn as the loop is.
-proc furrow::outputs::currents {fit design vdd op} {
+# NDC and nd drives the sink copies under their cascodes. The chain is one
+# system (unknowns y_f, nd, x_d and f = ln I_feed), and each output one more
+# (its cascode's source and ln of its current).
+proc furrow::outputs::currents {fit design vdd op {devices ""}} {
     variable source_pin
     variable sink_pin
     variable pins
-    variable settled
-    variable passes
+    if {$devices eq ""} {
+        set devices [devices $fit $design]
+    }
     set p_unit [dict get $design pmos_unit]
     set sink_unit [dict get $design sink_unit]
     set cascode_p [dict get $design cascode_p]
@@ -333,39 +523,85 @@ proc furrow::outputs::currents {fit design vdd op} {
     set v_sg [expr {$vdd - [dict get $op v_pg]}]
     set v_pc [dict get $op v_pc]
     set v_vc [dict get $op v_vc]
+    set i_out [dict get $op i_out]
+    set p1 [dict get $design pmos_groups P1]
+
+    # Sink chain
+    set names {y_f v_nd x_d f}
+    set equations {}
+    foreach {name device entry units vgs vds vsb} [list \
+            PF p_unit $p_unit [dict get $design pmos_groups PF] [voltage $v_sg] [voltage $vdd y_f -1.0] [voltage 0.0] \
+            PFC cascode_p $cascode_p 1 [voltage [expr {-$v_pc}] y_f 1.0] [voltage 0.0 y_f 1.0 v_nd -1.0] [voltage $vdd y_f -1.0] \
+            ND sink_unit $sink_unit [dict get $design sink_groups ND] [voltage 0.0 v_nd 1.0] [voltage 0.0 x_d 1.0] [voltage 0.0] \
+            NDC cascode_n $cascode_n 1 [voltage $v_vc x_d -1.0] [voltage 0.0 v_nd 1.0 x_d -1.0] [voltage 0.0 x_d 1.0]] {
+        lassign [group $name [dict get $devices $device] $entry $units $vgs $vds $vsb f] extra group_equations
+        lappend names {*}$extra
+        lappend equations {*}$group_equations
+    }
+    lassign [solve_system chain $names $equations $vdd {y_f} \
+        [list furrow::outputs::chain_guess $devices $design $vdd $op]] u
+    foreach name $names value $u {
+        set $name $value
+    }
+    set result [dict create v_nd $v_nd i_feed [expr {exp($f)}]]
+
+    # Outputs into their pins
+    foreach {pin group} $pins {
+        set units_name [expr {[string match isrc* $pin] ? "pmos_groups" : "sink_groups"}]
+        set units [dict get $design $units_name $group]
+        if {[string match isrc* $pin]} {
+            set branch [list \
+                $group p_unit $p_unit $units [voltage $v_sg] [voltage $vdd node -1.0] [voltage 0.0] \
+                ${group}C cascode_p $cascode_p 1 [voltage [expr {-$v_pc}] node 1.0] [voltage [expr {-$source_pin}] node 1.0] \
+                    [voltage $vdd node -1.0]]
+            set follow {node}
+        } else {
+            set branch [list \
+                $group sink_unit $sink_unit $units [voltage $v_nd] [voltage 0.0 node 1.0] [voltage 0.0] \
+                ${group}C cascode_n $cascode_n 1 [voltage $v_vc node -1.0] [voltage [expr {$vdd - $sink_pin}] node -1.0] \
+                    [voltage 0.0 node 1.0]]
+            set follow {}
+        }
+        set names {node i}
+        set equations {}
+        foreach {name device entry units vgs vds vsb} $branch {
+            lassign [group $name [dict get $devices $device] $entry $units $vgs $vds $vsb i] extra group_equations
+            lappend names {*}$extra
+            lappend equations {*}$group_equations
+        }
+        lassign [solve_system $pin $names $equations $vdd $follow \
+            [list furrow::outputs::output_guess $devices $design $vdd $op $pin $group $v_nd $x_d]] u
+        dict set result $pin [expr {exp([lindex $u 1])}]
+    }
+    return $result
+}
+
+# First guesses of the sink chain and of an output, from the loop
+proc furrow::outputs::chain_guess {devices design vdd op} {
+    set v_sg [expr {$vdd - [dict get $op v_pg]}]
+    set p [dict get $devices p_unit]
+    set s [dict get $devices sink_unit]
     set y_f [dict get $op y1]
     set v_nd [dict get $op v_ng]
     set x_d [expr {$v_nd / 2.0}]
-    for {set pass 0} {1} {incr pass} {
-        set before [list $y_f $v_nd $x_d]
-        lassign [pfet_branch $fit $p_unit [dict get $design pmos_groups PF] $v_sg $cascode_p $v_pc $v_nd $vdd $y_f] \
-            y_f i_feed
-        set v_nd [gate $fit $sink_unit [dict get $design sink_groups ND] $i_feed $x_d 0.0 $vdd $v_nd]
-        set x_d [near_root [list furrow::outputs::nfet_cascode $fit $cascode_n $i_feed $v_vc $v_nd] $x_d 0.0 $v_nd]
-        set moved 0.0
-        foreach old $before new [list $y_f $v_nd $x_d] {
-            set moved [expr {max($moved, abs($new - $old))}]
-        }
-        if {$moved < $settled} {
-            break
-        }
-        if {$pass >= $passes} {
-            error "furrow: the sink chain of [dict get $design cell] does not settle at V_DD = $vdd V"
-        }
-    }
+    return [dict create y_f $y_f v_nd $v_nd x_d $x_d \
+        f [expr {log([dict get $op i_out] * [dict get $design pmos_groups PF] / [dict get $design pmos_groups P1])}] \
+        PF_m [stack_node $p $v_sg [expr {$vdd - $y_f}] 0.0] ND_m [stack_node $s $v_nd $x_d 0.0]]
+}
 
-    set result [dict create v_nd $v_nd i_feed $i_feed]
-    foreach {pin group} $pins {
-        if {[string match isrc* $pin]} {
-            lassign [pfet_branch $fit $p_unit [dict get $design pmos_groups $group] $v_sg $cascode_p $v_pc \
-                $source_pin $vdd $y_f] node current
-        } else {
-            lassign [nfet_branch $fit $sink_unit [dict get $design sink_groups $group] $v_nd 0.0 0.0 \
-                $cascode_n $v_vc [expr {$vdd - $sink_pin}] $x_d] node current
-        }
-        dict set result $pin $current
+proc furrow::outputs::output_guess {devices design vdd op pin group v_nd x_d} {
+    set v_sg [expr {$vdd - [dict get $op v_pg]}]
+    if {[string match isrc* $pin]} {
+        set node [dict get $op y1]
+        set units [dict get $design pmos_groups $group]
+        set middle [stack_node [dict get $devices p_unit] $v_sg [expr {$vdd - $node}] 0.0]
+    } else {
+        set node $x_d
+        set units [dict get $design sink_groups $group]
+        set middle [stack_node [dict get $devices sink_unit] $v_nd $node 0.0]
     }
-    return $result
+    set i [expr {log([dict get $op i_out] * $units / [dict get $design pmos_groups P1])}]
+    return [dict create node $node i $i ${group}_m $middle ${group}C_m 0.0]
 }
 
 # SUPPLY SWEEP
@@ -384,17 +620,20 @@ proc furrow::outputs::sweep {fit design from to step options {guess ""}} {
     if {$count < 1 || $count > 1000} {
         error "furrow: the supply range $from:$to:$step gives $count points"
     }
+    set devices [devices $fit $design]
     set points {}
     for {set i 0} {$i < $count} {incr i} {
         set vdd [expr {$from + $i * $step}]
         if {$guess eq ""} {
             set guess [dict get [furrow::solve::point $fit $design $vdd $options] i_out]
         }
-        set op [loop_root $fit $design $vdd $options $guess]
+        set op [loop_root $fit $design $vdd $options $guess $devices]
         set guess [dict get $op i_out]
-        set here [currents $fit $design $vdd $op]
-        set up [currents $fit $design [expr {$vdd + 0.005}] [loop_root $fit $design [expr {$vdd + 0.005}] $options $guess]]
-        set down [currents $fit $design [expr {$vdd - 0.005}] [loop_root $fit $design [expr {$vdd - 0.005}] $options $guess]]
+        set here [currents $fit $design $vdd $op $devices]
+        set up [currents $fit $design [expr {$vdd + 0.005}] \
+            [loop_root $fit $design [expr {$vdd + 0.005}] $options $guess $devices] $devices]
+        set down [currents $fit $design [expr {$vdd - 0.005}] \
+            [loop_root $fit $design [expr {$vdd - 0.005}] $options $guess $devices] $devices]
         set point [dict create vdd [format %.4g $vdd] core $op v_nd [dict get $here v_nd]]
         foreach {pin group} $pins {
             set current [dict get $here $pin]

@@ -73,12 +73,13 @@ proc furrow::size::fit_resistor {fit design spec} {
     for {set step 0} {$step < $r_steps} {incr step} {
         set options [furrow::solve::options $fit $design]
         if {$guess eq ""} {
-            set op [furrow::solve::point $fit $design $vdd $options]
+            set i_out [dict get [furrow::solve::point $fit $design $vdd $options top] i_out]
         } else {
-            set op [furrow::solve::point_near $fit $design $vdd $options $guess]
+            set i_out [furrow::solve::current_near $fit $design $vdd $options $guess]
         }
-        set guess [dict get $op i_out]
-        set ratio [expr {$guess / $target}]
+        set ratio [expr {$i_out / $target}]
+        # I_OUT goes about as 1/R, so the next length starts from the target
+        set guess $target
         if {[dict exists $design trim]} {
             # The trim unit is drawn on a 0.01 um grid, so the search can swing
             # between two lengths: it then keeps the nearer of them.
@@ -163,7 +164,7 @@ proc furrow::size::area {design} {
 proc furrow::size::corner_rows {fit design spec} {
     lassign [dict get $spec vdd] from to step
     set options [furrow::solve::options $fit $design]
-    set points [furrow::solve::sweep $fit $design $from $to $step $options near]
+    set points [furrow::solve::sweep $fit $design $from $to $step $options top]
     set currents [lmap point $points {dict get $point i_out}]
     set sensitivities [lmap point $points {dict get $point s}]
     set first [lindex $points 0]
@@ -235,7 +236,7 @@ proc furrow::size::search {spec fits_dir} {
             continue
         }
         set options [furrow::solve::options $fit $sized]
-        set op [furrow::solve::point $fit $sized [dict get $spec nominal vdd] $options]
+        set op [furrow::solve::point_near $fit $sized [dict get $spec nominal vdd] $options [dict get $spec target]]
         set estimate [sigma $fit $sized $op]
         if {$estimate > [dict get $targets sigma]} {
             lappend log [format "%s: sigma %.4f over the target" $label $estimate]

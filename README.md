@@ -6,7 +6,7 @@ The first block, `wmf_ref`, is a 100 nA multiplicity-factor reference with start
 
 ## State
 
-The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_ref` is laid out whole on a shared layout library (see `doc/layout.rst`): the top level places `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`), `wmf_trim` (the trim resistor and its switches) and `wmf_sink` (the sink bank), and signoff runs every bench on the extracted block. Magic writes its LEF, committed as `lef/wmf_ref.lef`. `tools/layout_check` checks the centroids, dummies and guard rings of the block's matched arrays on the GDS (see `doc/layout.rst`). Everything not met or not built is listed, with its reason, in `signoff/pending`.
+The first parts of the tool are built. `furrow fit` fits device parameters from the kit at every corner into `fits/sky130/CORNER.tcl` (see `doc/fitter.rst`), `furrow solve` solves the reference loop on them (see `doc/solver.rst`), and `furrow size` sizes plain cores and the core and trim units of `wmf_ref` (see `doc/sizer.rst`). `cells/wmf_ref/design.tcl` is written by `furrow size` from `cells/wmf_ref/spec.tcl`, and `furrow netlist` and the layout script both read it. `furrow calibrate` picks the trim code from one simulated current per corner (see `doc/calibration.rst`), and the sign-off benches run it before they measure. `wmf_ref` is laid out whole on a shared layout library (see `doc/layout.rst`): the top level places `wmf_core` (core, cascode bias and start-up, see `doc/startup.rst`), `wmf_trim` (the trim resistor and its switches) and `wmf_sink` (the sink bank), and signoff runs every bench on the extracted block. Magic writes its LEF, committed as `lef/wmf_ref.lef`. `tools/layout_check` checks the centroids, dummies and guard rings of the block's matched arrays on the GDS (see `doc/layout.rst`). `make datasheet` writes the datasheet of `wmf_ref`, `doc/wmf_ref_datasheet.rst` with its plots in `doc/datasheet/`, from the figures of a sign-off run and from simulations of its extracted netlist, and the datasheet names the run that it comes from. `cells/wmf_ref/wmf_ref.sym` is the block's xschem symbol, and `cells/wmf_ref/wmf_ref_tb.sch` a testbench that places it with its loads. Everything not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -20,8 +20,12 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `make test-solver` | runs the solver's own tests |
 | `bin/furrow size SPEC` | sizes a core from a spec file and writes `cells/NAME/design.tcl` (or `--out DIR`) with a report of each row's margin at each corner |
 | `tclsh tools/size_benchmark.tcl` | times a sizing run against ngspice sweeps of the same predictions (a benchmark, not a test) |
+| `make datasheet [RUN=FOLDER] [CONFIG=TOML] [JOBS=N]` | writes `doc/wmf_ref_datasheet.rst` and its plots from the sign-off run in `build/signoff/wmf_ref` (or FOLDER, read with the configuration that it used), simulating the curves on that run's extracted netlist |
+| `make crossings` | runs the dc, startup and startup_long benches on the extracted block at the crossings of `signoff/crossings.toml` and the tempco bench at the binding corners, one run folder each under `build/crossings/`, outside CI, and writes their table (see `doc/crossings.rst`) |
+| `make budget` or `tclsh tools/ci_budget.tcl` | prints the time of each stage of the last `make test` and of each check of the last sign-off against the CI budget on two cores (a benchmark, not a test) |
 | `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
 | `bin/furrow calibrate DESIGN [--corner C ...]` | simulates the reference at code 16 and 1.5 V at each corner (also `tt_res_high` and the like), picks the trim code by the trim law and prints it with the predicted and simulated current |
+| `bin/furrow calibrate DESIGN --signoff BENCH [--measure off]` | the same as a signoff command bench at one corner; with `--measure off` the calibration alone (the `calibration` bench) |
 | `$PYTHON_EXE tools/layout_check GDS DESIGN NETLISTS` | checks the arrays of a design file on a GDS: centroids of matched groups within 0.01 um, a dummy at each end of the rows (and columns, where the array has a ring of dummies), a closed tap ring; prints PASS or FAIL per cell |
 | `bin/furrow help` | lists the tool's commands and options |
 
@@ -41,6 +45,8 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | ngspice 45 | benches and tests |
 | Magic 8.3 with the sky130A tech files | layout, DRC and extraction |
 | Netgen 1.5 | LVS, called by signoff |
+| xschem 3.4 | the symbol of wmf_ref and its testbench |
+| matplotlib (in `$PYTHON_EXE`) | the plots of the datasheet |
 | KLayout 0.30 | the kit's DRC deck, called by signoff; its Python module (in `$PYTHON_EXE`) reads the GDS for `tools/layout_check` |
 | tclsh 8.6 | the tool `furrow` and the tests |
 | sky130A under `$PDK_ROOT` | models, device generators and rules |
