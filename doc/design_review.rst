@@ -129,11 +129,11 @@ Second review
      - already handled
      - ``design.tcl`` puts the feed copy PF in the ``mirror_p`` common-centroid array with P1, P2, PS0 and
        PS1, and the sink diode ND with NS0 and NS1 in the common-centroid ``sink_n`` array. ``mirror_p`` is
-       drawn in ``wmf_core`` inside a ring of dummies. ``sink_n`` is drawn in ``wmf_sink`` with a dummy at
-       each end of both rows (``D ND NS0 NS1 D`` over ``D NS1 NS0 ND D``) in place of a full ring of long
-       dummies, to keep the block small. ``tools/layout_check`` reads these groups from the GDS and holds
-       their centroids together within 0.01 um (see ``doc/layout.rst``); the missing dummies at the ends
-       of ``sink_n``'s columns are listed in ``signoff/pending`` as ``furrow:layout:column_dummies``.
+       drawn in ``wmf_core`` inside a ring of dummies. ``sink_n`` is drawn in ``wmf_sink`` with a row of
+       dummies above and below its two rows and a dummy at each end of every row (``D ND NS0 NS1 D`` over
+       ``D NS1 NS0 ND D``). ``tools/layout_check`` reads these groups from the GDS, holds their centroids
+       together within 0.01 um and requires a dummy at both ends of every row and column (see
+       ``doc/layout.rst``).
 
 Review of the built block
 -------------------------
@@ -182,8 +182,8 @@ Review of the built block
      - ``cells/wmf_trim/layout.tcl`` draws every unit with the kit's generator at the design length
        (4.69 um). signoff's LVS holds sizes to 1% after it merges series resistors, so a unit drawn 0.5%
        long, which moves R(16) by about 0.5%, would pass it. ``tools/trim_lengths.tcl`` reads the extracted
-       ``wmf_trim`` in the ``trim_lengths`` stage of ``make test`` and fails unless every one of the 84 units
-       of ``trim_r`` is there at the design length within 1 nm.
+       ``wmf_trim`` in the ``trim_lengths`` stage of ``make test`` and fails unless a unit is there for each
+       of the 164 slots of ``trim_r``, each at the design length within 1 nm.
      - ``tools/trim_lengths.tcl`` with its cases in ``tests/tools.test`` (a unit 1.1 nm long or short, a
        missing unit, a unit of another width, a garbled length). The fault ``trim_segment_shorted`` (met1
        across the 16-unit segment) fails signoff's LVS of ``wmf_trim``, which sees the merged chain
@@ -197,3 +197,25 @@ Review of the built block
        ``core_n`` on a copy of the cells; ``tests/layout_check_test.py`` rebuilds ``wmf_core`` from it with
        Magic and requires the check to fail. Its own cases include a ring with a gap and a ring closed in
        li1 over a break in its tap.
+   * - DR16
+     - No row held a trimmed part with its mismatch: the current rows run without mismatch and the
+       mismatch rows hold sigma/mean at a fixed code.
+     - major
+     - The ``trimmed`` command bench runs ``furrow calibrate`` on each Monte Carlo sample, reading isrc0
+       alone as a tester trims a part on one pin, then sweeps the four outputs from 1.2 to 1.8 V at the
+       picked code.
+     - Own rows ``trimmed_low`` and ``trimmed_high`` hold every one of the 40 samples at tt to 96 to
+       104 nA. ``tests/calibrate.test`` runs the bench on the stand-in: outputs 2% apart pass, one output
+       4.1% above or below the trimmed one reads 104.1 or 95.9 nA, parts that need a code past either end
+       read outside the rows, and a calibration that prints a code that is no number fails.
+   * - DR18
+     - The dc bench settled on false points at -40 C: one point near 1.3 V read 4.2 uA with ``s`` at
+       -0.62 V between points of 99 nA.
+     - major
+     - The dc and dc_diode benches check every sweep: no step of 10 mV may move the mean of the outputs by
+       2% of the sweep's largest, and ``s`` may not fall below -1 mV. An unsettled sweep is run again at the
+       default gmin and then at the lower gmin with more Newton steps; if none settles, the run stops with
+       an error and prints no figure. At ss and sf at -40 C on the schematic the second setting settled.
+     - Bench tests on ``tests/cases/dc_unsettled.sp``: a point 4% or 2.1% above its neighbours at every
+       setting fails the run, 1.9% passes and is measured, ``s`` at -2 mV fails and at -0.5 mV passes.
+       ``make crossings`` runs the bench at ten crossings (``doc/crossings.rst``).

@@ -8,6 +8,182 @@ metal2 lanes and metal3 trunks, taps and closed rings, pins and labels. ``cells/
 procedures. A cell's script holds only its own placement. ``make layout`` draws ``wmf_core``,
 ``wmf_trim`` and ``wmf_sink`` and then the top level ``wmf_ref``, which places the three, into ``build/``.
 
+Floorplan
+---------
+
+The block is three cells side by side: ``wmf_core`` at the left, ``wmf_trim`` at the lower right and
+``wmf_sink`` above the trim, 1.5 um apart. The outlines below are Magic's cell boxes in um, as the top
+cell places them with the dummies at the column ends of ``sink_n`` and ``trim_r``. The GDS adds 0.12 um of
+implant on each side, which signoff's area figures include.
+
+::
+
+      y
+    137.8 +-------------------+---------------+
+          | PU band: PU       | empty field   |
+          | (42.4 wide)       | 37.2 x 21.3   |  +----------------------------+ 133.1
+    115.4 +-------------------+---------------+  | wmf_sink 50.3 x 92.8       |
+          |                   | P side        |  | cascodes in a row on top,  |
+          | mirror_p          | 24.5 x 27.5   |  | sink_n 4 x 5 slots         |
+     87.9 | 4 x 7 slots       +---------------+  |                            |
+          | 56.7 x 86.8       | N side        |  |                            |
+          |                   | 23.3 x 59.4   |  +----------------------------+ 40.4
+     28.7 +-------------------+---------------+  +---------------------------------+ 38.9
+          | core_n 5 x 9 slots, 81.3 x 27.5   |  | wmf_trim 55.5 x 38.9            |
+      0.0 +-----------------------------------+  +---------------------------------+
+          0                 56.7            81.3 82.8                       133.2 138.3   x
+
+The P side holds the long P devices of the bias and start-up (PVC, PJ, PB, PINV) and the five P cascodes,
+and the N side the N cascodes, the bias and the n devices of the start-up. The channels between the cells
+carry the ``vss`` return only (the star strap on metal1 and the sink's strap on metal2), and every signal
+between the cells runs on metal4 over them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - before this change, um and um2
+     - this change
+     - architecture's estimate, um2
+   * - ``core_n`` with its ring
+     - 81.3 x 27.5 = 2237
+     - same
+     - 2500
+   * - ``mirror_p`` with its ring
+     - 56.7 x 86.8 = 4914
+     - same
+     - 1500
+   * - P side
+     - 24.5 x 27.5 = 673
+     - same
+     - in the 40% below
+   * - N side
+     - 23.3 x 59.4 = 1384
+     - same
+     - in the 40% below
+   * - PU band
+     - 81.0 x 22.3 = 1807
+     - same
+     - 500 (start-up)
+   * - ``wmf_core``
+     - 81.6 x 137.9 = 11250
+     - same
+     - 4500 without rings and routing
+   * - ``wmf_trim``
+     - 32.4 x 39.1 = 1266
+     - 55.8 x 39.1 = 2181
+     - 1500 (resistor and trim)
+   * - ``wmf_sink``
+     - 26.2 x 91.7 = 2405
+     - 50.6 x 93.0 = 4705
+     - 3000 (bank)
+   * - channels and the strips beside the cells
+     - 964
+     - 976
+     - 40% for rings and routing
+   * - ``wmf_ref``
+     - 115.2 x 137.9 = 15885
+     - 138.6 x 137.9 = 19112
+     - 12600
+
+The cell outlines are read from the GDS of ``make layout`` and the parts of ``wmf_core`` from its tap
+rings. The mirror takes 3.3 times the architecture's estimate: its 28 slots are each two pfets of W 3 and L 20
+in series. The sizer's area estimate in ``cells/wmf_ref/size_report.txt``, 4201 um2, counts twice the
+gate area of the core and mirror units and 2 um per um of trim length. It ranks candidates only and reads
+22% of the drawn block.
+
+Empty fields
+~~~~~~~~~~~~
+
+The empty fields are the rectangles of 4 um or more on both sides that hold no diffusion, tap or poly,
+measured from the GDS with KLayout's Python (a raster of those layers on a 0.1 um grid, the largest empty
+rectangle taken out in turn; the script is not in the repository). Metal may run over them. In the block
+of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - from (x, y) to (x, y), um
+     - size, um
+     - area, um2
+   * - PU band, right of PU
+     - (43.4, 115.8) to (80.6, 137.1)
+     - 37.2 x 21.3
+     - 792
+   * - right of the sink, where the trim is wider
+     - (133.2, 38.9) to (138.5, 137.8)
+     - 5.3 x 98.9
+     - 524
+   * - N side, top
+     - (58.6, 71.8) to (80.8, 86.2)
+     - 22.2 x 14.4
+     - 320
+   * - P side, right of the long devices
+     - (67.4, 94.2) to (80.6, 115.3)
+     - 13.2 x 21.1
+     - 279
+   * - above the sink
+     - (81.2, 133.2) to (133.2, 137.8)
+     - 52.0 x 4.6
+     - 239
+   * - sink, beside its cascodes
+     - (98.4, 127.5) to (132.7, 132.6)
+     - 34.3 x 5.1
+     - 175
+   * - N side, three more fields
+     - within (58.6, 34.6) to (80.8, 71.8)
+     - 10.7 x 15.8, 7.3 x 20.9, 9.2 x 8.0
+     - 396
+   * - trim, above its switches
+     - (83.4, 9.4) to (88.9, 38.4)
+     - 5.5 x 29.0
+     - 160
+   * - P side, beside the cascodes
+     - (72.1, 88.5) to (80.6, 93.6)
+     - 8.5 x 5.1
+     - 43
+
+They add up to 2927 um2, of which 1829 um2 lie in ``wmf_core``. Before this change the block held
+2885 um2 of such fields, the same 1829 um2 in the core.
+
+Packing
+~~~~~~~
+
+Diffusion, tap and poly alone cover 12982 um2 of the block of this change (10490 um2 before it), merged,
+so no packing of the present devices reaches 12000 um2. The dummies fill much of it. At the slot pitches
+of the scripts they take about 8280 um2: 28 slots of 8.90 by 5.00 um in ``core_n``, 18 of 7.93 by 21.65
+um in ``mirror_p``, 14 of 9.84 by 21.65 um in ``sink_n`` and 88 of 1.17 by 9.37 um in ``trim_r``.
+
+The packing we propose next, not drawn, with our estimates:
+
+- ``wmf_core`` folds its PU band into a wider right column. PU is split into two stacks of 16 in two rows
+  of 21.65 um, with the long P devices beside the first and the P cascodes, in two rows, beside the second,
+  in one n-well and ring (about 33.5 by 44 um). The N side below it takes two rows, NB1, NPC, NS and CJB side
+  by side over the row of M2C, its dummies and NB2 (about 33.5 by 29 um), 1.2 um from the well. The column
+  fits the mirror's height of 86.8 um, and the core becomes about 90.5 by 115.3 um (10430 um2). The empty
+  field of the PU band and those of the N and P sides go with it.
+- ``wmf_sink`` puts its three cascodes in a column beside the array instead of a row above it: about 55.7
+  by 87.1 um (4850 um2), as wide as the trim.
+- ``wmf_trim`` stays at 55.8 by 39.1 um (2181 um2) below the sink.
+- The cells keep 0.8 um apart. With the present top-level wiring, Magic's full DRC (``drc style
+  drc(full)``) found nothing with the cells 0.8 um apart and metal1 and metal2 spacing errors of the ``vss``
+  straps in the channel at 0.5 and 0.3 um, in trials on copies (2026-12-26). No well, tap or latch-up rule
+  failed at any of them. Each cell keeps its own closed rings, so LU.2 and LU.3 hold inside each cell as
+  now, and nothing between the cells needs more.
+
+The block would then be about 147.1 by 127.0 um, 18700 um2, set by the sink over the trim. 12000 um2 needs
+more than packing. The two largest levers, neither taken here:
+
+- A dummy of one device instead of a two-device stack at the column ends of ``sink_n``, drawn in columns as
+  before this change: about 26.2 by 135.6 um (3550 um2) for the sink. The netlist writer and
+  ``tools/layout_check`` would have to take a dummy of part of a unit there.
+- Mirror and sink units of L 10 in place of L 20: about half their arrays (some 2300 and 2000 um2), with
+  sigma/mean rising by about 1.4 times, from 1.65 to 1.81% to some 2.3 to 2.6% against the 3% of the
+  mismatch rows. This needs a re-sizing, and the trimmed rows to be run again.
+
+With both and the fold, our rough estimate is still near 15000 um2, because the rings of dummies stay.
+
 wmf_core
 --------
 
@@ -19,40 +195,57 @@ wmf_trim
 --------
 
 The trim resistor: 45 fixed units and the five binary segments of 1, 2, 4, 8 and 16 units, each unit a
-res_xhigh_po_0p69 of 4.69 um (4.68 um before the re-sizing on the fits over several widths) drawn by the kit's generator at exactly that length, since the model has no
-head resistance and one unit is 1.55% of R(16) (DR13 in ``doc/design_review.rst``).
+res_xhigh_po_0p69 of 4.69 um (4.68 um before the re-sizing on the fits over several widths) drawn by the
+kit's generator at exactly that length, since the model has no head resistance and one unit is 1.55% of
+R(16) (DR13 in ``doc/design_review.rst``).
 
-- One array, ``trim_r`` in the design file: four rows of 19 units with a dummy at each end of every row,
-  84 slots. The units run as one chain from ``s`` along the top row from the left, back along the next row
-  and so on down to ``vss``: the fixed units first, then the segments of 16, 8, 4, 2 and 1 units. Each row
-  holds an odd number of units, so a row ends on the contact right above the first one of the row below.
-  The script checks that the chain of ``trim_r`` runs in this order and fails otherwise; the netlist writer
-  checks that ``trim_r`` holds the fixed count and 2^B units of each segment.
+- One array, ``trim_r`` in the design file, with ``ring 0``: four rows of 41 slots, 164 in all. The top and
+  bottom rows are dummies, so every column ends in a dummy at both ends, and every row has a dummy at both
+  ends. The first inner row holds 39 fixed units, the second the last 6 fixed units and the segments of 16,
+  8, 4, 2 and 1 units, then two spare dummies. The units run as one chain from ``s`` along the first inner
+  row from the left and back along the second. A full row holds an odd number of units, so it ends on the
+  contact right above the first one of the row below. The script checks the dummy rows and row ends, that
+  spare dummies only follow the chain's end, and that the chain runs through the fixed units and then the
+  segments from 16 down, and fails otherwise. The netlist writer checks that ``trim_r`` holds the fixed
+  count and 2^B units of each segment.
 - Units sit 0.48 um apart across and 0.52 um along, the spacings of the generator's own arrays, inside a
-  closed p+ tap ring 0.48 um from the units. The dummies have both ends on the ring.
-- The five nfet_01v8 switches (W 8, L 0.15) stand upright in a row at the left in a closed ring of their
-  own, which shares its right side with the array's ring. Each drain joins the next switch's source, so the
-  switches sit in series at the ``vss`` end as the schematic has them, and each is across its segment.
-- The tap of each segment's top node reaches its switch strip on a metal2 lane of its own height, with
-  via1 at both ends; the links between units are metal1.
+  closed p+ tap ring 0.48 um from the units. Every dummy has both ends on the ring: a metal1 bar runs along
+  each contact row of the two dummy rows from one side of the ring to the other, and in the inner rows a
+  bar joins the end dummies to the nearest side.
+- The chain's last unit has its bottom contact joined to the spare dummy beside it, whose contact bar
+  carries ``vss`` to the ring.
+- The five nfet_01v8 switches (W 8, L 0.15) stand upright in a row at the bottom left, in a closed ring of
+  their own that runs the array's height and shares its right side with the array's ring. Each drain joins
+  the next switch's source, so the switches sit in series at the ``vss`` end as the schematic has them, and
+  each is across its segment. The switch gates stay below 10 um, under the ``s`` run of the level above.
+- The top node of each segment reaches its switch strip on a metal2 lane of its own height inside the
+  strips, with via1 at both ends. All five top nodes lie on the top contacts of the second inner row, so
+  each lane climbs to its node on a metal2 jog at the node's x. The lane of the rightmost node runs lowest,
+  so no lane crosses another one's jog. The script checks this and fails on a crossing. The links between
+  units are metal1.
 - Ports ``s``, ``vss`` and ``trim4`` to ``trim0`` are labelled on metal1.
-- The cell is 32.36 by 39.07 um (1264 um2), read from the GDS drawn by ``make layout``.
-
-``signoff run --only drc,lvs,pex`` on the layouts of this change passed DRC, LVS (device sizes included)
-and extraction for both cells. ``wmf_trim`` is extracted with wire resistance (``parasitics = "rc"``).
+- The cell is 55.76 by 39.11 um (2181 um2, 1266 um2 before the column dummies), read from the GDS drawn
+  by ``make layout``. The spare slots, the second dummy row and the switch column cost the difference.
 
 Checks on the trim layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 signoff's LVS merges series resistors and holds sizes to 1%, so it would pass a unit drawn 0.5% long,
 which moves R(16) by about 0.5%. ``tools/trim_lengths.tcl`` reads the extracted ``wmf_trim`` in the
-``trim_lengths`` stage of ``make test`` and fails unless all 84 units of ``trim_r`` are there, each at the
-design length within 1 nm. Its cases are in ``tests/tools.test``.
+``trim_lengths`` stage of ``make test`` and fails unless a unit of ``trim_r`` is there for each of its
+slots (164), each at the design length within 1 nm. Its cases are in ``tests/tools.test`` and take the slot
+count from the design file. ``signoff extract signoff/wmf_ref.toml wmf_trim`` and then
+``tclsh tools/trim_lengths.tcl build/extracted/wmf_trim.spice cells/wmf_ref/design.tcl`` on the layout of
+this change printed "164 units of sky130_fd_pr__res_xhigh_po_0p69, each at l=4.69".
 
-The fault ``trim_segment_shorted`` draws metal1 from the top tap of the 16-unit segment to its bottom tap,
-through the gap between the rows. DRC passes with it, and signoff's LVS of ``wmf_trim`` fails: a run of
-``signoff run --only lvs,drc`` on a copy with the patch applied printed "res_xhigh_po: 5 in the layout, 6
-in the schematic (parallel ones as one)" with the nets ``r44`` and ``r60`` unmatched.
+The fault ``trim_segment_shorted`` draws metal1 from the top tap of the 16-unit segment to its bottom tap.
+Both taps are on the top contacts of the second inner row, so the strip rises from each into the gap above
+that row and runs along it, 0.14 um from the contacts on either side. On a copy with the patch applied,
+Magic's full DRC of the redrawn ``wmf_trim`` found nothing, and netgen (the kit's setup) on Magic's
+extraction against the schematic printed "Netlists do not match" with net ``r44`` unmatched. These two
+runs were made by hand, not by signoff. Before this change, ``signoff run --only lvs,drc`` on a copy with
+the patch applied printed "res_xhigh_po: 5 in the layout, 6 in the schematic (parallel ones as one)" with
+the nets ``r44`` and ``r60`` unmatched.
 
 Extracted trim in the block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -93,18 +286,18 @@ The sink bank: the diode ND, its copies NS0 and NS1 and their cascodes NDC, NS0C
 ND, NS0 and NS1 is one ``sink_unit`` (nfet_01v8_lvt, W 4, L 20, two in series), and the cascodes are
 ``cascode_n`` (W 4, L 4) with their gates on ``vc``.
 
-- One array, ``sink_n`` in the design file, with ``ring 0``: two rows of five slots, ``D ND NS0 NS1 D``
-  over ``D NS1 NS0 ND D``. Each group's two slots are centred on the array's centre, and the script fails
-  otherwise. The four dummy slots are the stacks ``SD_0`` to ``SD_3`` of the netlist.
-- The side-by-side stacks of the core's mirror would make a row of five slots 50 um wide, so a slot here
-  is one column: both devices turned, one above the other, 0.4 um apart. The upper strip of the lower
-  device joins the lower strip of the upper one, and the two gate strips are joined along the column.
-  Slots sit 0.4 um apart across.
-- The lower row stands on the ring and the upper row on a tap row between the rows. Each slot's lowest
-  strip reaches its tap on metal1. No n-diffusion is more than 13 um from the side taps, so the rows need
-  no other taps to meet LU.2.
-- Each dummy has its lowest strip on its tap and its highest strip on its gates, all on ``vss``. Its inner
-  node stays a net of its own, as in the schematic.
+- One array, ``sink_n`` in the design file, with ``ring 0``: four rows of five slots, a row of dummies,
+  ``D ND NS0 NS1 D``, ``D NS1 NS0 ND D`` and another row of dummies, so every row and every column has a
+  dummy at both ends. Each group's two slots are centred on the array's centre, and the script fails
+  otherwise. The 14 dummy slots are the stacks ``SD_0`` to ``SD_13`` of the netlist.
+- A slot is a stack of the two devices turned and side by side, as in the core's mirror, 0.3 um apart and
+  joined on the side away from the rail. Slots sit 0.4 um apart across. A column slot, one device above
+  the other, would make the four rows 178 um tall, higher than the core.
+- The upper two rows keep their rail strips on top, the lower two at the bottom. A slot is 20.6 um tall, so
+  a p-tap row runs between every two rows (and under the cascodes): with a tap on one side only,
+  n-diffusion would lie 15 um or more from a p-tap (LU.2). Each slot's rail strip reaches its tap on metal1.
+- Each dummy has its rail-side strips and its gates under one metal1 bar on its tap, all on ``vss``. Its
+  inner node stays a net of its own, as in the schematic.
 - The whole cell sits in one closed p+ tap ring. The three cascodes stand upright in a row above the
   array, between a tap row and the ring's top side.
 - Gates, the stacks' top nodes ``xd``, ``x0`` and ``x1``, and the cascode strips run on metal2 lanes to
@@ -133,12 +326,12 @@ ND, NS0 and NS1 is one ``sink_unit`` (nfet_01v8_lvt, W 4, L 20, two in series), 
      - middle of its trunk, drawn 1.2 um long
 
 The level above reaches the metal3 ports with via3 from metal4. The cell draws no metal4 or above.
-``xd``, ``x0`` and ``x1`` are labelled on their trunks as probes.
+``xd``, ``x0`` and ``x1`` are labelled on their trunks as probes. Magic splits the ``nd`` trunk into
+rects at its vias, so the level above reads the whole trunk with ``paint_run`` when it checks that the
+trunk reaches the core's ``nd`` height.
 
-The cell is 26.24 by 91.66 um (2405 um2), read from the GDS drawn by ``make layout``. A run of
-``signoff run signoff/wmf_ref.toml --only drc,lvs,pex`` on the layouts of this change passed DRC, LVS
-(device sizes included) and extraction for ``wmf_core``, ``wmf_trim`` and ``wmf_sink``, and printed
-``wmf_sink.area_um2=2405.2``.
+The cell is 50.59 by 93.00 um (4705 um2, 2405 um2 before the column dummies), read from the GDS drawn by
+``make layout``. The 10 dummy slots of the two new rows take 2130 um2 of it (slots of 9.84 by 21.65 um).
 
 wmf_ref
 -------
@@ -149,7 +342,7 @@ with it.
 
 - ``wmf_core`` stands at the left. ``wmf_trim`` sits at its lower right, with its switch ring facing the
   point where M1's source meets the core's ring, and ``wmf_sink`` sits above the trim. The cells keep
-  1.5 um apart, so that their rings stay separate.
+  1.5 um apart, so that their rings stay separate. The floorplan above gives their outlines.
 - The ``vss`` return is a star at M1's source. The core's ``vss`` pin marks the via where M1's source lane
   meets the core's ring. A metal1 strap joins the trim's ring to that point, and the sink's ring reaches it
   on its own metal2 strap through the gap between the core and the trim. The trim's return then carries
@@ -286,6 +479,45 @@ new probe labels (``ys0``, ``ys1``, ``yf``) and the ``dc`` sweep run down from 1
 (``wmf_trim`` 1265.6 um2). All six faults were caught; ``m_equals_m_prime`` read 1.53 to 3.02 nA. The
 clean-clone CI run of the same commit on two cores ended in SIGNOFF PASS with the same worst figures.
 
+With the dummies at the column ends of ``sink_n`` and ``trim_r`` (2026-12-26, on 8938989 with this change
+in the working tree, taskset -c 1-3), ``signoff run signoff/wmf_ref.toml --only drc,lvs,pex --out
+build/signoff_area`` passed DRC, LVS and extraction for all four cells and printed
+``wmf_trim.area_um2=2180.8 wmf_sink.area_um2=4704.9 wmf_core.area_um2=11250 wmf_ref.area_um2=19112``. The
+block is 138.58 by 137.91 um, within the specification's 20000 um2. ``signoff sim signoff/wmf_ref.toml mc``
+(40 samples at tt, on the extracted block) ran before and after the change, on the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before (sigma/mean)
+     - after (sigma/mean)
+     - change
+   * - ``mismatch_snk0``
+     - 0.01645
+     - 0.01777
+     - +8.0%
+   * - ``mismatch_snk1``
+     - 0.01809
+     - 0.01811
+     - +0.1%
+   * - ``mismatch_src0``
+     - 0.01691
+     - 0.01772
+     - +4.8%
+   * - ``mismatch_src1``
+     - 0.01684
+     - 0.01669
+     - -0.9%
+
+No row rose by more than a tenth. The kit's mismatch model has no gradient, so the placement of the
+units does not enter these figures. The sources moved as much as the sinks although ``wmf_core`` was not
+redrawn (its GDS is the same shape for shape), which shows the draw of new samples when the extracted
+devices are numbered anew. ``signoff sim signoff/wmf_ref.toml trimmed`` (40 parts, each trimmed on
+``isrc0``) gave 97.05 to 103.95 nA before the change and 96.57 to 102.66 nA after it, both within the 96
+to 104 nA of the trimmed rows. The runs before the change used the GDS of 8938989 in a copy of that
+commit.
+
 Layout check
 ------------
 
@@ -302,8 +534,8 @@ the drains of the output copies, ``ys0``, ``ys1`` and ``yf``, as it does its oth
 labels PS0, PS1 and PF touch the same nets and cannot be told apart.
 
 It fails where the centroids of the matched groups of an array differ by more than 0.01 um in x or y,
-where a row of an array, or a column of an array with a ring of dummies, lacks a dummy at either end,
-where the units do not lie on the design's grid of rows and columns, where no merged tap shape of the
+where a row or a column of an array lacks a dummy at either end (whether the design adds a ring of
+dummies or, with ``ring 0``, gives them in its rows), where the units do not lie on the design's grid of rows and columns, where no merged tap shape of the
 array's kind (tap and p+ implant for nfets and resistors, tap and n+ implant for pfets) holds the whole
 array inside its outline and every unit in one of its holes, where a group's unit count differs from the
 schematic's, and where an input is missing or cannot be read. ``make test`` runs it on the GDS of each cell
@@ -312,15 +544,21 @@ as the stages ``layout_check_wmf_core``, ``layout_check_wmf_trim``, ``layout_che
 each. Its tests, ``tests/layout_check_test.py`` (stage ``layout_check_tests``), draw a small array of
 nfet_01v8 units of their own (``tests/cases/layout_check/draw.py``) and hold: an offset just past 0.01 um
 (0.011) and just inside (0.009), unequal offsets in x and y in both orders, a missing dummy at a row end
-and at a column end, a ring with a gap, a ring whose li1 and implant are closed over a break in its tap, a
+and at a column end, the same array described with ``ring 0`` and its dummies in its rows
+(``design_ring0.tcl``), which passes and fails on a missing dummy at the bottom or top end of a column or
+at a row end, an array of ``ring 0`` drawn and netlisted with dummies at its row ends only
+(``design_row_ends.tcl``), which fails on its three inner columns, a ring with a gap, a ring whose li1 and implant are closed over a break in its tap, a
 missing and a garbled GDS, design file and netlist, and a group that the layout lacks. One figure is held
 to a hand calculation: the centroid of a three-unit group at known coordinates, moved by (0.3, -0.6) um,
 is (18.1, 25.8) um. The fault ``tests/faults/core_ring_side_removed.patch`` (DR14) leaves out the right side
 of the p+ ring around ``core_n`` on a copy of the cells; the check must then fail, and did in the clean-clone
-CI run of 9c2a441, where all 18 of these tests passed.
+CI run of 9c2a441, where all 18 tests of that time passed. With this change there are 23, and
+``$PYTHON_EXE tests/layout_check_test.py`` passed all of them (2026-12-26). The case of dummies at the row
+ends only passed the check as it was before this change, which marked such column ends ``not required``.
 
-The arrays as placed, read by the check from the GDS of ``make layout`` in the clean-clone CI run of 9c2a441
-on 2026-12-26 (top row first, D a dummy):
+The arrays as placed, read by the check from the GDS of ``make layout`` with this change (2026-12-26, run
+as ``$PYTHON_EXE tools/layout_check build/CELL/CELL.gds cells/wmf_ref/design.tcl cells`` for each of the
+four cells; top row first, D a dummy):
 
 .. list-table::
    :header-rows: 1
@@ -343,28 +581,26 @@ on 2026-12-26 (top row first, D a dummy):
      - n+, closed
    * - ``sink_n`` (``wmf_sink``)
      - nfet_01v8_lvt W 4 L 20, two in series
-     - ``D ND NS0 NS1 D`` / ``D NS1 NS0 ND D``
+     - ``D D D D D`` / ``D ND NS0 NS1 D`` / ``D NS1 NS0 ND D`` / ``D D D D D``
      - 0.0000 um (ND, NS0, NS1)
      - p+, closed
    * - ``trim_r`` (``wmf_trim``)
      - res_xhigh_po_0p69 L 4.69
-     - ``D F x19 D`` / ``D F x19 D`` / ``D F x7 T4 x12 D`` / ``D T0 T1 T1 T2 x4 T3 x8 T4 x4 D``
-     - not held (groups of 1 to 45 units; their centroids lie up to 21.24 um apart)
+     - ``D x41`` / ``D F x39 D`` / ``D D D T0 T1 T1 T2 x4 T3 x8 T4 x16 F x6 D`` / ``D x41``
+     - not held (groups of 1 to 45 units; their centroids lie up to 26.33 um apart)
      - p+, closed
 
-Every cell passed. Offsets print to 0.1 nm; the three matched arrays read 0.0000 um in both x and y.
+Every cell passed, and every row and column of the four arrays has a dummy at both ends (``core_n`` 5
+rows and 9 columns, ``mirror_p`` 4 and 7, ``sink_n`` 4 and 5, ``trim_r`` 4 and 41). Offsets print to 0.1
+nm; the three matched arrays read 0.0000 um in both x and y. The dummies number 28 (``core_n``), 18
+(``mirror_p``), 14 (``sink_n``) and 88 (``trim_r``).
 
 What the check does not hold, or does not see:
 
-- ``sink_n`` and ``trim_r`` are arrays of ``ring 0`` in the design: one dummy at each end of every row and
-  no dummy row, to keep the block small (issue 12). Their columns end in active units (``sink_n``: NS1, NS0
-  and ND at both ends of its three inner columns; ``trim_r``: every inner column). The plan asks for a dummy
-  at both ends of every column too, so this is listed in ``signoff/pending`` as
-  ``furrow:layout:column_dummies``. The check prints the column ends of these arrays and marks them
-  ``not required``.
 - The trim segments are not held to a common centroid (``matched {}`` on ``trim_r``): they are of 1, 2, 4,
   8 and 16 units, laid in order along the chain, and the trim code is calibrated per part. A gradient of
-  sheet resistance across the array therefore changes the step sizes, which the check does not measure.
+  sheet resistance across the array changes the step sizes, which the check does not measure. The next
+  section gives what a gradient of 1% does to them.
 - Only the centroid is held, not the order of the units around it: a gradient of second order, or one
   across cells (the sink bank and the core's mirror sit in different cells), is not seen.
 - Metal over the devices, wells and implants other than those that type a device, the spacing of dummies,
@@ -373,3 +609,82 @@ What the check does not hold, or does not see:
 - A ring is one merged tap shape with holes; a ring made of tap that is closed only by metal counts as open.
   Nothing checks that the ring is contacted or tied to its supply (LVS does that for the tap nets).
 - The other devices of the cells (cascodes, bias, start-up, switches) are in no array and not checked.
+
+Trim segments under a gradient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We do not draw the trim segments on a common centroid. Each part is trimmed by its own calibration, which
+measures the part's current and picks the code (``doc/calibration.rst``), so a gradient of sheet
+resistance only has to leave every step positive and above the 0.5% of ``trim_step_min``. A common
+centroid of T0 to T4 and F would put T0's single unit at the array's centre and spread every other
+segment around it. The chain would then leave its rows, and most links between units would need a metal
+run of their own between the rows, which the present pitch of 0.52 um between rows does not hold.
+
+The figures below come from ``$PYTHON_EXE cells/wmf_trim/gradient.py build/wmf_trim/wmf_trim.gds
+cells/wmf_ref/design.tcl`` (2026-12-26, on the GDS of this change). It reads the unit bodies from the GDS,
+puts them on the grid of ``trim_r``, gives each unit 14.76 kOhm times 1 plus 1% of its place along the
+gradient (0 at one outer unit centre of the array and 1 at the other, 46.8 um apart across and 28.1 um
+along), and applies the trim law I(c) = I(16) (R(16) / R(c)) ^ g with g = 1.0884 and 113 Ohm for each closed
+switch (``doc/calibration.rst``, tt). A step is I(c + 1) / I(c) - 1. A gradient named +x rises to the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gradient of 1%
+     - smallest step
+     - largest step
+     - step 15 to 16
+     - step moved most, of itself
+   * - none
+     - 1.4408% (0 to 1)
+     - 2.4004% (30 to 31)
+     - 1.8568%
+     - 0
+   * - +x
+     - 1.4344%
+     - 2.3890%
+     - 1.9646%
+     - +5.80% (15 to 16)
+   * - -x
+     - 1.4472%
+     - 2.4121%
+     - 1.7487%
+     - -5.82% (15 to 16)
+   * - +y
+     - 1.4383%
+     - 2.3936%
+     - 1.8527%
+     - -0.28% (30 to 31)
+   * - -y
+     - 1.4433%
+     - 2.4075%
+     - 1.8605%
+     - +0.29% (30 to 31)
+   * - +x+y
+     - 1.4359%
+     - 2.3907%
+     - 1.9226%
+     - +3.54% (15 to 16)
+   * - -x-y
+     - 1.4458%
+     - 2.4104%
+     - 1.7907%
+     - -3.56% (15 to 16)
+   * - +x-y
+     - 1.4378%
+     - 2.3959%
+     - 1.9255%
+     - +3.70% (15 to 16)
+   * - -x+y
+     - 1.4439%
+     - 2.4051%
+     - 1.7877%
+     - -3.72% (15 to 16)
+
+The smallest step stays at codes 0 to 1 in every case and falls to 1.434% at worst, nearly three times
+the 0.5% of ``trim_step_min``. The step that moves most is the major carry, by 5.8% of itself for a
+gradient along the rows, because the centroid of T4 lies 18.1 um to the right of that of T3 to T0 together.
+Along the columns all five segments share a row, so their steps move by 0.3% at most. Without a gradient
+the law gives 1.441% for the smallest step, against 1.430% simulated at tt on the schematic (table above).
+The trim of 84 slots before this change gave 1.433% at worst and moved the major carry by 5.0% at most, from
+the same script run on its GDS.

@@ -15,6 +15,8 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "layout_check")
 DESIGN = os.path.join(CASES, "design.tcl")
+DESIGN_RING0 = os.path.join(CASES, "design_ring0.tcl")
+DESIGN_ROW_ENDS = os.path.join(CASES, "design_row_ends.tcl")
 CHECK = os.path.join(ROOT, "tools", "layout_check")
 RUNS = os.path.join(ROOT, "build", "tests", "layout_check")
 sys.dont_write_bytecode = True  # no __pycache__ in tests/cases
@@ -105,6 +107,42 @@ class Dummies(unittest.TestCase):
         code, output = run_check(case("column_end", skip=[(2, 0)]))
         self.assertEqual(code, 1, output)
         self.assertRegex(output, r"column 2 of lc_n ends in [ABC] and D")
+
+
+class DummiesInRows(unittest.TestCase):
+    # The same array described with ring 0 and its ring given as rows and columns of D, as sink_n and
+    # trim_r give theirs: column ends are held all the same.
+    def test_ring0_clean_passes(self):
+        code, output = run_check(case("ring0_clean"), design=DESIGN_RING0)
+        self.assertEqual(code, 0, output)
+        self.assertIn("columns: 5 of 5 with a dummy at both ends", output)
+        self.assertNotIn("not required", output)
+
+    def test_ring0_missing_dummy_at_bottom_column_end_fails(self):
+        code, output = run_check(case("ring0_column_bottom", skip=[(2, 0)]), design=DESIGN_RING0)
+        self.assertEqual(code, 1, output)
+        self.assertRegex(output, r"column 2 of lc_n ends in [ABC] and D")
+
+    def test_ring0_missing_dummy_at_top_column_end_fails(self):
+        code, output = run_check(case("ring0_column_top", skip=[(3, 4)]), design=DESIGN_RING0)
+        self.assertEqual(code, 1, output)
+        self.assertRegex(output, r"column 3 of lc_n ends in D and [ABC]")
+
+    def test_ring0_missing_dummy_at_row_end_fails(self):
+        code, output = run_check(case("ring0_row_end", skip=[(4, 1)]), design=DESIGN_RING0)
+        self.assertEqual(code, 1, output)
+        self.assertRegex(output, r"row 1 of lc_n ends in D and [ABC]")
+
+    def test_ring0_dummies_at_row_ends_only_fails(self):
+        # Drawn and netlisted as designed, with six dummies, so only the column ends fail
+        skip = [(column, row) for column in range(5) for row in (0, 4)]
+        code, output = run_check(case("ring0_row_ends_only", skip=skip, dummies=6), design=DESIGN_ROW_ENDS)
+        self.assertEqual(code, 1, output)
+        self.assertIn("rows: 3 of 3 with a dummy at both ends", output)
+        self.assertIn("columns: 2 of 5 with a dummy at both ends", output)
+        for column in (1, 2, 3):
+            self.assertRegex(output, rf"column {column} of lc_n ends in [ABC] and [ABC]")
+        self.assertNotRegex(output, r"group D has")
 
 
 class Rings(unittest.TestCase):

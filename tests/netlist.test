@@ -67,7 +67,7 @@ test netlist-wmf-ref-slots {a core array that does not hold m M2 units is refuse
 test netlist-trim-slots {a trim array with one fixed unit too few is refused} -body {
     set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
     set rows [dict get $design arrays trim_r rows]
-    lset rows 0 1 D
+    lset rows 1 1 D
     dict set design arrays trim_r rows $rows
     catch {furrow::netlist::reference $design test [file join $scratch bad]} message
     string match "*trim_r holds 44 fixed units, trim says 45*" $message
@@ -76,7 +76,7 @@ test netlist-trim-slots {a trim array with one fixed unit too few is refused} -b
 test netlist-trim-segment-slots {a trim array with a unit moved from one segment to another is refused} -body {
     set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
     set rows [dict get $design arrays trim_r rows]
-    lset rows 3 8 T2
+    lset rows 2 10 T2
     dict set design arrays trim_r rows $rows
     catch {furrow::netlist::reference $design test [file join $scratch bad]} message
     string match "*trim_r holds 5 T2 units, the segment has 4*" $message
@@ -90,9 +90,9 @@ test netlist-trim-dummies {the trim netlist has one dummy unit for each D slot o
     }
     set text [read_text [file join $root cells wmf_trim wmf_trim.spice]]
     list $slots [llength [regexp -all -inline -line {^XRD_\d+ vss vss vss } $text]]
-} -result {8 8}
+} -result {88 88}
 
-test netlist-sink-dummies {the sink netlist has one dummy stack for each D slot of sink_n, which has no ring} -body {
+test netlist-sink-dummies {the sink netlist has one dummy stack for each D slot of sink_n, which gives its ring as rows and columns of D} -body {
     set design [furrow::solve::load_design [file join $root cells wmf_ref design.tcl]]
     set array [dict get $design arrays sink_n]
     set slots 0
@@ -101,7 +101,7 @@ test netlist-sink-dummies {the sink netlist has one dummy stack for each D slot 
     }
     set text [read_text [file join $root cells wmf_sink wmf_sink.spice]]
     list [dict get $array ring] $slots [llength [regexp -all -inline -line {^XSD_\d+_0 \S+ vss vss vss } $text]]
-} -result {0 4 4}
+} -result {0 14 14}
 
 test netlist-dummy-ring {an array without ring 0 counts a ring of dummies around it, one with ring 0 does not} -body {
     list [furrow::netlist::dummy_count {rows {{D F D} {D F D}}}] \

@@ -9,8 +9,9 @@ file mkdir $scratch
 # TRIM LENGTHS
 set lengths_tool [file join $root tools trim_lengths.tcl]
 set design [file join $root cells wmf_ref design.tcl]
-# The cases take the unit length of the committed design, so that they follow a re-sizing
+# The cases take the unit length and slot count of the committed design, so that they follow a re-sizing
 set unit_l [apply {{path} { source $path; dict get $design trim unit l }} $design]
+set slots [apply {{path} { source $path; llength [concat {*}[dict get $design arrays trim_r rows]] }} $design]
 proc unit_length {delta} { format %.4f [expr {$::unit_l + $delta}] }
 
 proc trim_lengths {args} {
@@ -23,10 +24,11 @@ proc trim_lengths {args} {
     list $status $output
 }
 
-# An extracted trim with the 84 units of trim_r at the design length, except the changes given as index and line tail
+# An extracted trim with a unit in every slot of trim_r at the design length, except the changes given as index
+# and line tail
 proc trim_netlist {name changes} {
     set lines [list "* stand-in" ".subckt wmf_trim s vss trim4 trim3 trim2 trim1 trim0"]
-    for {set i 0} {$i < 84} {incr i} {
+    for {set i 0} {$i < $::slots} {incr i} {
         set tail "l=$::unit_l"
         if {[dict exists $changes $i]} {
             set tail [dict get $changes $i]
@@ -35,7 +37,7 @@ proc trim_netlist {name changes} {
             lappend lines "X$i a$i b$i VSUBS sky130_fd_pr__res_xhigh_po_0p69 $tail"
         }
     }
-    lappend lines "X84 r44 trim4 r60 VSUBS sky130_fd_pr__nfet_01v8 w=8 l=0.15" ".ends"
+    lappend lines "X$::slots r44 trim4 r60 VSUBS sky130_fd_pr__nfet_01v8 w=8 l=0.15" ".ends"
     set path [file join $::scratch $name.spice]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -43,9 +45,9 @@ proc trim_netlist {name changes} {
     return $path
 }
 
-test trim-lengths-exact {84 units at the design length pass} -body {
+test trim-lengths-exact {a unit in every slot at the design length passes} -body {
     lassign [trim_lengths [trim_netlist exact {}] $design] status output
-    list $status [string match "*84 units*l=$unit_l*" $output]
+    list $status [string match "*$slots units*l=$unit_l*" $output]
 } -result {0 1}
 
 test trim-lengths-inside {a unit 0.9 nm long passes} -body {
@@ -62,9 +64,21 @@ test trim-lengths-short {a unit 1.1 nm short fails, named} -body {
     list $status [string match "*X70 has l=[unit_length -0.0011]*" $output]
 } -result {1 1}
 
-test trim-lengths-missing-unit {83 units fail} -body {
+test trim-lengths-missing-unit {one unit fewer than the slots fails} -body {
     lassign [trim_lengths [trim_netlist missing {12 drop}] $design] status output
-    list $status [string match {*83 units*84 slots*} $output]
+    list $status [string match "*[expr {$slots - 1}] units*$slots slots*" $output]
+} -result {1 1}
+
+test trim-lengths-extra-unit {one unit more than the slots fails} -body {
+    set path [trim_netlist extra {}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts $channel [string map [list ".ends" "Xextra a b VSUBS sky130_fd_pr__res_xhigh_po_0p69 l=$unit_l\n.ends"] $text]
+    close $channel
+    lassign [trim_lengths $path $design] status output
+    list $status [string match "*[expr {$slots + 1}] units*$slots slots*" $output]
 } -result {1 1}
 
 test trim-lengths-other-width {a unit of another width is not a unit, so the count fails} -body {
@@ -76,7 +90,7 @@ test trim-lengths-other-width {a unit of another width is not a unit, so the cou
     puts $channel [regsub {X3 (\S+ \S+ \S+) sky130_fd_pr__res_xhigh_po_0p69} $text {X3 \1 sky130_fd_pr__res_xhigh_po_0p35}]
     close $channel
     lassign [trim_lengths $path $design] status output
-    list $status [string match {*83 units*} $output]
+    list $status [string match "*[expr {$slots - 1}] units*" $output]
 } -result {1 1}
 
 test trim-lengths-garbled {a unit without a length fails} -body {

@@ -699,6 +699,32 @@ proc paint_span {inst layer x y} {
     error "$inst has no $layer at $x $y"
 }
 
+# Height range of the paint at a point together with the paint that continues it up and down at that x.
+# Magic splits a trunk into rects at its vias, so one rect may hold only part of it.
+proc paint_run {inst layer x y} {
+    lassign [paint_span $inst $layer $x $y] low high
+    set spans {}
+    foreach rect [lindex [cell_shapes $inst] 0] {
+        lassign $rect on x1 y1 x2 y2
+        if {$on in [dict get {metal1 {metal1 viali via1} metal3 {metal3 via2 via3}} $layer] && $x >= $x1 && $x <= $x2} {
+            lappend spans [list $y1 $y2]
+        }
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach span $spans {
+            lassign $span y1 y2
+            if {$y1 <= $high && $y2 >= $low && ($y1 < $low || $y2 > $high)} {
+                set low [expr {min($low, $y1)}]
+                set high [expr {max($high, $y2)}]
+                set grown 1
+            }
+        }
+    }
+    return [list $low $high]
+}
+
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]

@@ -44,8 +44,10 @@ dict set design arrays {
         unit sink_unit
         ring 0
         rows {
-            {D ND  NS0 NS1 D}
-            {D NS1 NS0 ND  D}
+            {D   D   D   D   D}
+            {D   ND  NS0 NS1 D}
+            {D   NS1 NS0 ND  D}
+            {D   D   D   D   D}
         }
     }
     trim_r {
@@ -53,10 +55,10 @@ dict set design arrays {
         ring 0
         matched {}
         rows {
-            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
-            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
-            {D F  F  F  F  F  F  F  T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 D}
-            {D T0 T1 T1 T2 T2 T2 T2 T3 T3 T3 T3 T3 T3 T3 T3 T4 T4 T4 T4 D}
+            {D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D}
+            {D  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
+            {D  D  D  T0 T1 T1 T2 T2 T2 T2 T3 T3 T3 T3 T3 T3 T3 T3 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 F  F  F  F  F  F  D}
+            {D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D}
         }
     }
 }

@@ -50,7 +50,7 @@ rect metal4 [expr {$trim_s_x - 0.2}] [expr {$core_s_y - 0.2}] [expr {$trim_s_x +
 
 lassign [pin_at $core nd] - core_nd_x core_nd_y
 lassign [pin_at $sink nd] - sink_nd_x sink_nd_y
-lassign [paint_span xsink metal3 $sink_nd_x $sink_nd_y] low high
+lassign [paint_run xsink metal3 $sink_nd_x $sink_nd_y] low high
 if {$core_nd_y < $low + 0.2 || $core_nd_y > $high - 0.2} {error "the sink's nd trunk misses the core's nd at $core_nd_y"}
 stack_up $core_nd_x $core_nd_y
 via3 $sink_nd_x $core_nd_y

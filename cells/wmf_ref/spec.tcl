@@ -57,12 +57,13 @@ dict set spec template trim {
 
 # ARRAYS
 # Slot names are groups, D is a dummy. A ring of dummies is added around each array
-# that does not say ring 0. The units of trim_r form one chain from s down to vss,
-# along the top row from the left, back along the next row, and so on. F is a fixed
-# unit and TB a unit of the segment of bit B. `matched` lists the groups whose
-# centroids tools/layout_check holds together (every group but D if it is not
-# given). trim_r holds none: its segments are of 1 to 16 units and are trimmed
-# per part, so only its row-end dummies are held (see doc/layout.rst).
+# that does not say ring 0, and sink_n and trim_r give theirs as rows and columns of D.
+# The units of trim_r form one chain from s down to vss, along the first inner row
+# from the left, back along the next row, and so on. Spare D slots may follow the
+# chain's end. F is a fixed unit and TB a unit of the segment of bit B. `matched`
+# lists the groups whose centroids tools/layout_check holds together (every group
+# but D if it is not given). trim_r holds none: its segments are of 1 to 16 units
+# and are trimmed per part, so only its end dummies are held (see doc/layout.rst).
 dict set spec template arrays {
     core_n {
         unit nmos_unit
@@ -83,8 +84,10 @@ dict set spec template arrays {
         unit sink_unit
         ring 0
         rows {
-            {D ND  NS0 NS1 D}
-            {D NS1 NS0 ND  D}
+            {D   D   D   D   D}
+            {D   ND  NS0 NS1 D}
+            {D   NS1 NS0 ND  D}
+            {D   D   D   D   D}
         }
     }
     trim_r {
@@ -92,10 +95,10 @@ dict set spec template arrays {
         ring 0
         matched {}
         rows {
-            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
-            {D F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
-            {D F  F  F  F  F  F  F  T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 D}
-            {D T0 T1 T1 T2 T2 T2 T2 T3 T3 T3 T3 T3 T3 T3 T3 T4 T4 T4 T4 D}
+            {D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D}
+            {D  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  F  D}
+            {D  D  D  T0 T1 T1 T2 T2 T2 T2 T3 T3 T3 T3 T3 T3 T3 T3 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 T4 F  F  F  F  F  F  D}
+            {D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D}
         }
     }
 }

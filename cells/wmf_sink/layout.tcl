@@ -10,13 +10,18 @@ set rows [llength $grid]
 set cols [llength [lindex $grid 0]]
 
 # SLOTS
-# A dummy at each end of every row, and each group centred on the array's centre.
+# The first and last rows are dummies, and so are both ends of every row. Each group is centred on the
+# array's centre.
 
+foreach r [list 0 [expr {$rows - 1}]] {
+    if {[lsort -unique [lindex $grid $r]] ne "D"} {error "sink_n: row $r lacks the dummies at the column ends"}
+}
 set places {}
 for {set r 0} {$r < $rows} {incr r} {
     set row [lindex $grid $r]
     if {[llength $row] != $cols} {error "sink_n: row $r has [llength $row] slots, not $cols"}
     if {[lindex $row 0] ne "D" || [lindex $row end] ne "D"} {error "sink_n: row $r lacks a dummy at an end"}
+    if {$r == 0 || $r == $rows - 1} continue
     if {"D" in [lrange $row 1 end-1]} {error "sink_n: row $r has a dummy between units"}
     for {set c 1} {$c < $cols - 1} {incr c} {
         dict lappend places [lindex $row $c] [list $r $c]
@@ -39,29 +44,28 @@ foreach {group count} [dict get $design sink_groups] {
 }
 
 # ARRAY
-# Each slot is one column of turned devices, rail strip at the bottom. The lower row sits on the
-# ring, the upper row on a tap row between the rows. Across the array no n-diffusion is 15 um from
-# the side taps (LU.2), so the rows need no more taps.
+# Each slot is a stack of turned devices side by side, as in the core's mirror. Upper rows keep their
+# rail strips on top, lower rows at the bottom. A slot is 20.6 um tall, so p-taps run between all rows:
+# with a tap on one side only, n-diffusion would lie 15 um or more from a p-tap (LU.2).
 
-set column_gap 0.4
-lassign [outline_of $unit 270] unit_left - unit_right -
-set slot_width [expr {$unit_right - $unit_left}]
-set slot_pitch [expr {$slot_width + 0.4}]
-set slot_height [column_height $unit $column_gap]
+lassign [outline_of $unit 270] - slot_bottom - slot_top
+set slot_pitch [expr {[stack_width $unit 0.3] + 0.4}]
+set pitch_y [expr {$slot_top - $slot_bottom + 1.07}]
 set array_x0 0.77
 set cell_right [expr {$array_x0 + $cols * $slot_pitch - 0.4 + 0.77}]
-if {($cell_right - 0.94) / 2.0 >= 15} {error "sink_n: the middle slots lie 15 um or more from the side taps (LU.2)"}
-set row_y([expr {$rows - 1}]) 0.77
-for {set r [expr {$rows - 2}]} {$r >= 0} {incr r -1} {
-    set row_y($r) [expr {$row_y([expr {$r + 1}]) + $slot_height + 1.07}]
-}
 for {set r 0} {$r < $rows} {incr r} {
-    set rail_y($r) [expr {$row_y($r) - 0.535}]
+    set row_y($r) [expr {0.77 - $slot_bottom + ($rows - 1 - $r) * $pitch_y}]
 }
-set array_top [expr {$row_y(0) + $slot_height}]
+set array_top [expr {$row_y(0) + $slot_top}]
+
+# Tap beside a row's rail strips
+proc rail_tap {r rail} {
+    global row_y slot_bottom slot_top
+    if {$rail eq "top"} {return [expr {$row_y($r) + $slot_top + 0.535}]}
+    return [expr {$row_y($r) + $slot_bottom - 0.535}]
+}
 
 # Cascodes upright in a row above the array, between its top taps and the ring's top side
-set cascode_tap [expr {$array_top + 0.535}]
 set cascode_y [expr {$array_top + 1.07}]
 set x [upright_row $array_x0 $cascode_y 0.5 NDC $cascode NS0C $cascode NS1C $cascode]
 if {$x - 0.5 > $cell_right - 0.77 + 1e-6} {error "cascodes overrun the cell"}
@@ -69,30 +73,31 @@ set cell_top [expr {[row_top NDC - NS0C - NS1C -] + 0.77}]
 
 # Ring and taps
 ring p 0 0 $cell_right $cell_top
-for {set r 0} {$r < $rows - 1} {incr r} {
-    tap p 0 [expr {$rail_y($r) - 0.235}] $cell_right [expr {$rail_y($r) + 0.235}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y [rail_tap $r top]
+    tap p 0 [expr {$y - 0.235}] $cell_right [expr {$y + 0.235}]
 }
-tap p 0 [expr {$cascode_tap - 0.235}] $cell_right [expr {$cascode_tap + 0.235}]
 
 # Slots, rails and dummies
 set slots {}
 set counts {}
 set dummy 0
 for {set r 0} {$r < $rows} {incr r} {
+    set rail [expr {2 * $r < $rows ? "top" : "bottom"}]
     for {set c 0} {$c < $cols} {incr c} {
         set group [lindex $grid $r $c]
         set x [expr {$array_x0 + $c * $slot_pitch}]
         if {$group eq "D"} {
-            set insts [column_stack SD_$dummy $unit $x $row_y($r) $column_gap]
+            set insts [stack SD_$dummy $unit $x $row_y($r) $rail]
             incr dummy
-            cover_column $insts $rail_y($r)
+            cover_stack $insts $rail [rail_tap $r $rail]
             continue
         }
         set index [expr {[dict exists $counts $group] ? [dict get $counts $group] : 0}]
         dict incr counts $group
-        set insts [column_stack ${group}_$index $unit $x $row_y($r) $column_gap]
-        jog [lindex $insts 0] D $rail_y($r)
-        lappend slots [list $insts $group $r]
+        set insts [stack ${group}_$index $unit $x $row_y($r) $rail]
+        jog [lindex $insts 0] [rail_key $rail] [rail_tap $r $rail]
+        lappend slots [list $insts $group $rail $r]
     }
 }
 
@@ -103,13 +108,16 @@ foreach inst {NDC NS0C NS1C} {
     wire vc $inst G
 }
 set outputs {ND xd NS0 x0 NS1 x1}
+set groups [dict keys $outputs]
 foreach slot $slots {
-    lassign $slot insts group r
-    lassign [terminal [lindex $insts end] S] - y1 - y2
-    wire [dict get $outputs $group] [lindex $insts end] S [expr {[mid $y1 $y2] - 1.0 - 0.6 * [lsearch {ND NS0 NS1} $group]}]
+    lassign $slot insts group rail r
+    set key [output_key $insts $rail]
+    set inward [expr {$key eq "S" ? -1 : 1}]
+    lassign [terminal [lindex $insts end] $key] - y1 - y2
+    set want [expr {[mid $y1 $y2] + $inward * (2.0 + 0.6 * [lsearch $groups $group])}]
+    wire [dict get $outputs $group] [lindex $insts end] $key $want
     foreach inst $insts {
-        lassign [terminal $inst G] - y1 - y2
-        wire nd $inst G [mid $y1 $y2]
+        wire nd $inst G [expr {$row_y($r) - $inward * 3.0}]
     }
 }
 foreach {inst net} {NDC xd NS0C x0 NS1C x1} {

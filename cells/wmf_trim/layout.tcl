@@ -12,23 +12,37 @@ set rows [llength $grid]
 set cols [llength [lindex $grid 0]]
 
 # CHAIN
-# The units run from s along the top row from the left, back along the next row, and so on down to vss.
-# Each row holds an odd number of units, so it ends on a bottom contact right above the first top
-# contact of the row below.
+# The first and last rows are dummies, and so are both ends of every row. The units run from s along the
+# first inner row from the left, back along the next row, and so on down to vss. Spare dummies may follow
+# the last unit in its row. Each full row holds an odd number of units, so it ends on a bottom contact
+# right above the first top contact of the row below.
 
 set expected [lrepeat [dict get $trim fixed] F]
 for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
     lappend expected {*}[lrepeat [expr {1 << $bit}] T$bit]
 }
+if {$rows < 3} {error "trim_r: $rows rows leave no row between the dummy rows"}
 if {$cols % 2 == 0} {error "trim_r: rows of $cols slots hold an even number of units"}
+foreach r [list 0 [expr {$rows - 1}]] {
+    if {[lsort -unique [lindex $grid $r]] ne "D"} {error "trim_r: row $r lacks the dummies at the column ends"}
+}
 set chain {}
-for {set r 0} {$r < $rows} {incr r} {
+set spare {}
+for {set r 1} {$r < $rows - 1} {incr r} {
     set row [lindex $grid $r]
     if {[llength $row] != $cols} {error "trim_r: row $r has [llength $row] slots, not $cols"}
     if {[lindex $row 0] ne "D" || [lindex $row end] ne "D"} {error "trim_r: row $r lacks a dummy at an end"}
-    if {"D" in [lrange $row 1 end-1]} {error "trim_r: row $r has a dummy between units"}
+    if {[llength $spare] > 0} {error "trim_r: row $r follows the spare dummies that end the chain"}
+    set position 0
     for {set i 1} {$i < $cols - 1} {incr i} {
-        lappend chain [list $r [expr {$r % 2 ? $cols - 1 - $i : $i}] [expr {$i - 1}]]
+        set c [expr {$r % 2 ? $i : $cols - 1 - $i}]
+        if {[lindex $row $c] eq "D"} {
+            lappend spare [list $r $c]
+            continue
+        }
+        if {[llength $spare] > 0} {error "trim_r: row $r has a dummy between units"}
+        lappend chain [list $r $c $position]
+        incr position
     }
 }
 set slots [lmap place $chain {lindex $grid [lindex $place 0] [lindex $place 1]}]
@@ -42,8 +56,8 @@ for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
 }
 
 # SWITCHES
-# Upright, NSW0 at the left, each one's drain joined to the next one's source. Their ring shares
-# its right side with the array's ring.
+# Upright at the bottom left, NSW0 at the left, each one's drain joined to the next one's source. Their
+# ring runs the array's height and shares its right side with the array's ring.
 
 set names {}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -51,6 +65,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 }
 set switch_right [expr {0.77 + [row_width 0.35 {*}[lrepeat $bits $switch]]}]
 set array_ring_left [expr {$switch_right + 0.3}]
+upright_row 0.77 0.77 0.35 {*}$names
 
 # ARRAY
 # Units 0.48 um apart across and 0.52 um along, the spacings of the generator's own arrays, and
@@ -65,11 +80,19 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 set array_right [expr {$array_x0 + ($cols - 1) * $pitch_x + $unit_right + 0.95}]
 set array_top [expr {$row_y(0) + $unit_top + 0.95}]
+if {[row_top {*}$names] + 0.77 > $array_top} {error "switches overrun the array's height"}
 ring p $array_ring_left 0 $array_right $array_top
+ring p 0 0 [expr {$array_ring_left + 0.47}] $array_top
+for {set bit 0} {$bit < $bits - 1} {incr bit} {
+    lassign [terminal NSW$bit D] x1 y1
+    lassign [terminal NSW[expr {$bit + 1}] S] - - x2 y2
+    rect metal1 $x1 $y1 $x2 $y2
+}
+jog NSW0 S 0.235
 
 # Units, named as in the schematic
 set counts {}
-set dummy 0
+set units {}
 foreach place $chain {
     lassign $place r c
     set group [lindex $grid $r $c]
@@ -80,17 +103,36 @@ foreach place $chain {
     lappend units $name
 }
 
-# Dummies, both ends on the ring
+# DUMMIES
+# Both ends of every dummy on the ring: a bar along each contact row of a dummy row, and in the other
+# rows a bar from the dummies at each end to the ring's side.
+
+set dummy 0
+set ring_left [expr {$array_ring_left + 0.235}]
+set ring_right [expr {$array_right - 0.235}]
 for {set r 0} {$r < $rows} {incr r} {
-    foreach c [list 0 [expr {$cols - 1}]] {
+    set dummies {}
+    for {set c 0} {$c < $cols} {incr c} {
+        if {[lindex $grid $r $c] ne "D"} continue
         set name RD_$dummy
         incr dummy
         place $name $unit 0 [expr {$array_x0 + $c * $pitch_x}] $row_y($r)
-        set ring_x [expr {$c == 0 ? $array_ring_left + 0.235 : $array_right - 0.235}]
-        foreach end {bottom top} {
-            lassign [terminal $name $end] x1 y1 x2 y2
-            rect metal1 [expr {min($x1, $ring_x)}] $y1 [expr {max($x2, $ring_x)}] $y2
+        dict set dummies $c $name
+    }
+    foreach end {bottom top} {
+        if {[dict size $dummies] == $cols} {
+            lassign [terminal [dict get $dummies 0] $end] - y1 - y2
+            rect metal1 $ring_left $y1 $ring_right $y2
+            continue
         }
+        set c 0
+        while {[dict exists $dummies [expr {$c + 1}]]} {incr c}
+        lassign [terminal [dict get $dummies $c] $end] - y1 x2 y2
+        rect metal1 $ring_left $y1 $x2 $y2
+        set c [expr {$cols - 1}]
+        while {[dict exists $dummies [expr {$c - 1}]]} {incr c -1}
+        lassign [terminal [dict get $dummies $c] $end] x1 y1 - y2
+        rect metal1 $x1 $y1 $ring_right $y2
     }
 }
 
@@ -118,63 +160,65 @@ for {set k 0} {$k < $last} {incr k} {
     }
 }
 
-# Chain end on the ring
-lassign [lindex $chain $last] - - position
+# Chain end on the dummy beside it, whose bottom contact is on the ring
+lassign [lindex $chain $last] r c position
 if {$position % 2} {error "trim_r: the chain ends on a top contact"}
-lassign [terminal [lindex $units $last] bottom] x1 - x2 y2
-rect metal1 $x1 0.235 $x2 $y2
+set beside [expr {$r % 2 ? $c + 1 : $c - 1}]
+if {[lindex $grid $r $beside] ne "D"} {error "trim_r: no dummy beside the chain's end"}
+lassign [terminal [lindex $units $last] bottom] x1 y1 x2 y2
+set beside_x [expr {$array_x0 + $beside * $pitch_x}]
+rect metal1 [expr {min($x1, $beside_x)}] $y1 [expr {max($x2, $beside_x)}] $y2
 
 # TAP LANES
-# One metal2 lane from the top node of each segment to the switch strips, each at its own height.
+# One metal2 lane from the top node of each segment to the switch strips, each at its own height inside
+# the strips. A node outside that window is reached by a metal2 jog at its own x. The lane of the
+# rightmost node is drawn lowest, so no lane crosses another one's jog when the nodes lie above the
+# window, as they do here; the crossings are checked all the same.
 
-set lanes {}
-for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend lanes [list $bit {*}$node([expr {$segment_start($bit) - 1}])]
-}
-set height -1e9
-foreach lane [lsort -real -index 3 $lanes] {
-    lassign $lane bit x low high
-    set height [expr {max($low, $height + 0.58)}]
-    if {$height > $high + 1e-6} {error "no room for the tap lane of segment $bit"}
-    set lane_y($bit) [expr {round($height * 200.0) / 200.0}]
-    set lane_x($bit) $x
-}
-set lane_low [tcl::mathfunc::min {*}[lmap bit [array names lane_y] {set lane_y($bit)}]]
-set lane_high [tcl::mathfunc::max {*}[lmap bit [array names lane_y] {set lane_y($bit)}]]
-
-# Switches centred on the lanes
-set cell [device_cell $switch]
-lassign [dict get $cells $cell left] - strip_low - strip_high
-lassign [dict get $cells $cell outline] - outline_low - -
-set switch_y [expr {round(([mid $lane_low $lane_high] - [mid $strip_low $strip_high] + $outline_low) * 200.0) / 200.0}]
-upright_row 0.77 $switch_y 0.35 {*}$names
-
-# Drain to the next source, the first source to the ring
-set switch_bottom [expr {$switch_y - 0.77}]
-set switch_top [expr {[row_top {*}$names] + 0.77}]
-if {$switch_bottom < 0 || $switch_top > $array_top} {error "switches overrun the array's height"}
-ring p 0 $switch_bottom [expr {$array_ring_left + 0.47}] $switch_top
-for {set bit 0} {$bit < $bits - 1} {incr bit} {
-    lassign [terminal NSW$bit D] x1 y1
-    lassign [terminal NSW[expr {$bit + 1}] S] - - x2 y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-jog NSW0 S [expr {$switch_bottom + 0.235}]
-
-# Lanes onto the strip nearest the array
+set strips {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     if {$bit < $bits - 1} {
-        set strip [terminal NSW[expr {$bit + 1}] S]
+        dict set strips $bit [terminal NSW[expr {$bit + 1}] S]
     } else {
-        set strip [terminal NSW$bit D]
+        dict set strips $bit [terminal NSW$bit D]
     }
-    lassign $strip x1 y1 x2 y2
-    set y $lane_y($bit)
-    if {$y < $y1 + 0.16 - 1e-6 || $y > $y2 - 0.16 + 1e-6} {error "the lane of segment $bit misses its switch strip"}
-    set x [mid $x1 $x2]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$lane_x($bit) + 0.16}] [expr {$y + 0.16}]
-    via1 $x $y
-    via1 $lane_x($bit) $y
+}
+lassign [dict get $strips 0] - window_low - window_high
+set window_low [expr {$window_low + 0.16}]
+set window_high [expr {$window_high - 0.16}]
+set order [lsort -real -decreasing -index 1 [lmap bit [lsort -integer [dict keys $strips]] {
+    list $bit [lindex $node([expr {$segment_start($bit) - 1}]) 0]
+}]]
+set height $window_low
+set drawn {}
+foreach entry $order {
+    lassign $entry bit
+    lassign $node([expr {$segment_start($bit) - 1}]) x low high
+    if {$height > $window_high + 1e-6} {error "no room for the tap lane of segment $bit"}
+    set y [expr {round($height * 200.0) / 200.0}]
+    set via_y [expr {min(max($y, $low), $high)}]
+    lassign [dict get $strips $bit] sx1 - sx2 -
+    set strip_x [mid $sx1 $sx2]
+    lappend drawn [list $bit $strip_x $x $y $via_y]
+    set height [expr {$height + 0.58}]
+}
+foreach lane $drawn {
+    lassign $lane bit strip_x x y via_y
+    foreach other $drawn {
+        lassign $other other_bit - other_x other_y other_via
+        if {$other_bit == $bit || $other_via == $other_y} continue
+        if {$other_x > $strip_x - 0.46 && $other_x < $x + 0.46 \
+                && $y > min($other_y, $other_via) - 0.46 && $y < max($other_y, $other_via) + 0.46} {
+            error "the tap lane of segment $bit crosses the jog of segment $other_bit"
+        }
+    }
+}
+foreach lane $drawn {
+    lassign $lane bit strip_x x y via_y
+    rect metal2 [expr {$strip_x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {min($y, $via_y) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $via_y) + 0.16}]
+    via1 $strip_x $y
+    via1 $x $via_y
 }
 
 # PORTS

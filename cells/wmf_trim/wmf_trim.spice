@@ -89,4 +89,84 @@ XRD_4 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
 XRD_5 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
 XRD_6 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
 XRD_7 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_8 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_9 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_10 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_11 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_12 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_13 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_14 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_15 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_16 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_17 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_18 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_19 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_20 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_21 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_22 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_23 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_24 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_25 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_26 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_27 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_28 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_29 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_30 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_31 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_32 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_33 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_34 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_35 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_36 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_37 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_38 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_39 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_40 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_41 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_42 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_43 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_44 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_45 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_46 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_47 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_48 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_49 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_50 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_51 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_52 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_53 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_54 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_55 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_56 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_57 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_58 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_59 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_60 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_61 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_62 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_63 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_64 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_65 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_66 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_67 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_68 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_69 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_70 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_71 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_72 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_73 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_74 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_75 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_76 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_77 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_78 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_79 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_80 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_81 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_82 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_83 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_84 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_85 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_86 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
+XRD_87 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=4.69
 .ends

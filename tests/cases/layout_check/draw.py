@@ -15,6 +15,7 @@ Variants (keyword arguments of draw):
   skip_group=G     leaves out every unit of group G
   ring="gap"       cuts the ring (tap, p+ implant and li1) on its right side
   ring="tap_break" cuts only the tap diffusion of the ring on its right side
+  dummies=N        writes N dummies into the schematic in place of 16
 """
 
 import os
@@ -31,7 +32,7 @@ def group_at(column, row):
     return SQUARE[row - 1][column - 1]
 
 
-def draw(folder, shift=(0.0, 0.0), skip=(), skip_group=None, ring=None):
+def draw(folder, shift=(0.0, 0.0), skip=(), skip_group=None, ring=None, dummies=16):
     import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
@@ -88,17 +89,17 @@ def draw(folder, shift=(0.0, 0.0), skip=(), skip_group=None, ring=None):
     os.makedirs(os.path.join(folder, "lc_cell"), exist_ok=True)
     gds = os.path.join(folder, "lc_cell.gds")
     layout.write(gds)
-    write_schematic(os.path.join(folder, "lc_cell", "lc_cell.spice"))
+    write_schematic(os.path.join(folder, "lc_cell", "lc_cell.spice"), dummies)
     return gds
 
 
-def write_schematic(path):
+def write_schematic(path, dummies=16):
     lines = ["* Schematic of the layout check's test cell, typed out by tests/cases/layout_check/draw.py",
              ".subckt lc_cell g s da db dc vss"]
     for group in "ABC":
         for index in range(3):
             lines.append(f"X{group}_{index} d{group.lower()} g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5")
-    for index in range(16):
+    for index in range(dummies):
         lines.append(f"XD_{index} s s s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5")
     lines.append(".ends")
     with open(path, "w") as channel:

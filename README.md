@@ -26,7 +26,7 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
 | `bin/furrow calibrate DESIGN [--corner C ...]` | simulates the reference at code 16 and 1.5 V at each corner (also `tt_res_high` and the like), picks the trim code by the trim law and prints it with the predicted and simulated current |
 | `bin/furrow calibrate DESIGN --signoff BENCH [--measure off]` | the same as a signoff command bench at one corner; with `--measure off` the calibration alone (the `calibration` bench) |
-| `$PYTHON_EXE tools/layout_check GDS DESIGN NETLISTS` | checks the arrays of a design file on a GDS: centroids of matched groups within 0.01 um, a dummy at each end of the rows (and columns, where the array has a ring of dummies), a closed tap ring; prints PASS or FAIL per cell |
+| `$PYTHON_EXE tools/layout_check GDS DESIGN NETLISTS` | checks the arrays of a design file on a GDS: centroids of matched groups within 0.01 um, a dummy at each end of every row and column, a closed tap ring; prints PASS or FAIL per cell |
 | `bin/furrow help` | lists the tool's commands and options |
 
 `bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of 9c2a441 on two cores (taskset -c 0,1), the stages took 783 s (bench tests, of which the fit's reproduction of one corner, the re-sizing of `wmf_ref` and the tracking runs take most), 2 s (trim lengths), 7 s (layout check on the four GDS and its tests) and 2300 s (signoff: 733 s for the rows on the extracted block at eleven corners, 1566 s for the six faults, most of it the eleven dc runs of `m_equals_m_prime`, whose dead core needs gmin stepping at nearly every point), about 52 minutes in all with the netlists and layouts. That leaves about 8 minutes of the 60 that CI may take; a slower two-core machine could pass the limit. In the run of 73876ca the same stages took 178 s, 2 s and 1815 s.

@@ -55,6 +55,7 @@ Coordinates are in um and are snapped to the 5 nm grid. Every device is drawn by
 | `cell_pins inst` | the labels of a placed cell, as name to layer, x and y |
 | `pin_at pins name` | one pin of such a list, or an error |
 | `paint_span inst layer x y` | the height range of a placed cell's metal1 or metal3 at a point (contacts included), or an error |
+| `paint_run inst layer x y` | the same range grown by the paint that continues it up and down at that x, for a trunk that Magic split at its vias |
 | `via3 x y` | via3 with metal3 and metal4 pads |
 | `stack_up x y` | vias from metal1 up to metal4, with a metal3 pad of minimum area |
 
