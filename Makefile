@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := wmf_core wmf_trim wmf_sink wmf_ref
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all size schematic rebuilt layout lef fits test test-solver budget crossings datasheet clean
+.PHONY: all size schematic rebuilt layout lef fits model characterise test test-solver budget crossings datasheet clean
 
 all: size schematic layout
 
@@ -50,6 +50,17 @@ build/wmf_ref/wmf_ref.gds: $(CELL_GDS) cells/wmf_ref/layout.tcl cells/lib/layout
 lef: build/wmf_ref/wmf_ref.gds
 	mkdir -p lef
 	cp build/wmf_ref/wmf_ref.lef lef/wmf_ref.lef
+
+# The Verilog-A model of wmf_ref, compiled for ngspice; the model bench loads it
+model: build/models/wmf_ref.osdi
+
+build/models/wmf_ref.osdi: models/wmf_ref.va
+	mkdir -p build/models
+	openvaf models/wmf_ref.va -o $@
+
+# The model's parameters from the extracted block (signoff extract, one ngspice launch per corner)
+characterise:
+	tclsh tools/characterise.tcl
 
 # Device fits from the kit, one ngspice run per corner
 fits:

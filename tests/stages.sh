@@ -34,7 +34,7 @@ add_counts() {
 }
 
 # NETLISTS AND LAYOUTS
-if stage build make schematic rebuilt layout; then
+if stage build make schematic rebuilt layout model; then
     passed=$(( passed + 1 ))
 else
     failed=$(( failed + 1 ))

@@ -4,7 +4,7 @@ namespace eval furrow {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {ekv lm kit fit run solve outputs netlist size track calibrate} {
+foreach part {ekv lm kit fit run solve outputs netlist size track calibrate model} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

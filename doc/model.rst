@@ -1,0 +1,388 @@
+Verilog-A model of wmf_ref
+==========================
+
+``models/wmf_ref.va`` is a behavioural view of ``wmf_ref`` for system simulation. It gives the current of each
+output against supply, temperature, trim code and corner, the compliance of each output, the supply current,
+the start-up delay and the dead state at low supply, and runs a few hundred times faster than the extracted
+block. OpenVAF compiles it to OSDI for ngspice. Its parameters are never typed in: ``tools/characterise.tcl``
+runs the extracted block at every corner of ``signoff/wmf_ref.toml`` and writes one model card per corner to
+``models/wmf_ref_params.spice``. The ``model`` bench holds the model to the block on the same deck at every
+corner.
+
+Use
+---
+
+``make model`` compiles the model to ``build/models/wmf_ref.osdi``. A deck loads it and the cards, and places
+the model with the card of its corner:
+
+::
+
+    .include models/wmf_ref_params.spice
+    N1 vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref_tt
+    .control
+    pre_osdi build/models/wmf_ref.osdi
+    ...
+
+The ports are those of the block, in the netlist's order. The process corner is chosen by the card
+(``wmf_ref_tt``, ``wmf_ref_ss_res_low`` and so on), and temperature by the simulator's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - model
+   * - vdd, vss
+     - supply; the supply current flows from vdd to vss and through the isrc outputs
+   * - trim4 to trim0
+     - each reads high above half of V(vdd, vss); no current flows into them
+   * - isrc0, isrc1
+     - current from vdd into the pin
+   * - isnk0, isnk1
+     - current from the pin into vss
+
+Equations
+---------
+
+Each output is an intrinsic current times its compliance, the start-up state ``x`` and its mismatch:
+
+::
+
+    I_src = i_src L(c) (1 + s1_src dV + s2_src dV^2) T(t) K_src(h) x (1 + sigma dev_src0)
+    dV    = V(vdd, vss) - v_ref
+    L(c)  = ((r_fixed + 15 + r_on) / R(c)) ^ g_trim
+    R(c)  = r_fixed + sum over bits i of (1 - b_i) 2^i + b_i r_on
+    T(t)  = (t / t_ref) ^ xt exp(tc2 (t - t_ref)^2)              (t in kelvin)
+    K(h)  = (1 + go h) (1 - exp(-(h / v) ^ n)),  0 for h <= 0
+
+The sink outputs use the ``_snk`` parameters. ``h`` is V(vdd, isrc) for a source output and V(isnk, vss) for a
+sink output. L(c) is the trim law of ``doc/calibration.rst``, with g from the solver at the design point and
+R(c) in trim units from the corner's fits at 1.5 V, as ``furrow calibrate`` takes them. ``b_i`` is the reading
+of trim pin i (below). The supply current is the two source outputs plus an internal part:
+
+::
+
+    I_vdd = I_src0 + I_src1 + x (k_q (i_src' + i_snk') / 2 + T(t) (i_q + q1 dV + q2 dV^2))
+
+where ``i_src'`` and ``i_snk'`` are the intrinsic currents, before compliance and mismatch. The start-up state
+follows a start factor S with the time constant tau, so an operating point is either running or dead, and a
+supply ramp gives a delay:
+
+::
+
+    tau dx/dt = S(V(vdd, vss)) - x
+    S = 0 below v_start, 1 above v_start + v_span, and the smoothstep 3u^2 - 2u^3 between
+
+Parameters
+----------
+
+The values are those of the tt card in the committed ``models/wmf_ref_params.spice`` (its first line names the
+run). A card that leaves a parameter out stops the simulation, because every characterised parameter
+defaults outside its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - meaning
+     - tt
+   * - i_src, i_snk
+     - A
+     - intrinsic output current at code 16, v_ref and t_ref
+     - 99.84 n, 100.09 n
+   * - v_ref
+     - V
+     - supply of the current law
+     - 1.5
+   * - s1_src, s1_snk
+     - 1/V
+     - first-order supply term
+     - 6.4e-4, 3.2e-3
+   * - s2_src, s2_snk
+     - 1/V^2
+     - second-order supply term
+     - -1.9e-3, -1.9e-3
+   * - g_trim
+     -
+     - trim law exponent g
+     - 1.0869
+   * - r_fixed
+     - trim units
+     - fixed part of the trim chain
+     - 45
+   * - r_on
+     - trim units
+     - on-resistance of one closed switch
+     - 0.0076
+   * - t_ref
+     - C
+     - temperature of the characterisation
+     - 27
+   * - xt
+     -
+     - temperature exponent
+     - 0.658
+   * - tc2
+     - 1/K^2
+     - second-order temperature term
+     - 4.4e-6
+   * - v_src, v_snk
+     - V
+     - compliance knee
+     - 0.0742, 0.0410
+   * - n_src, n_snk
+     -
+     - compliance knee exponent
+     - 1.259, 0.932
+   * - go_src, go_snk
+     - 1/V
+     - relative output conductance
+     - 2.7e-3, 6.5e-4
+   * - k_q
+     -
+     - internal supply current per ampere of output current
+     - 3.558
+   * - i_q
+     - A
+     - rest of the internal supply current at v_ref
+     - 21.8 n
+   * - q1, q2
+     - A/V, A/V^2
+     - supply terms of that rest
+     - 49.4 n, 27.4 n
+   * - v_start
+     - V
+     - supply below which no current flows
+     - 0.622
+   * - v_span
+     - V
+     - supply from v_start to the full current
+     - 0.125
+   * - tau
+     - s
+     - start-up time constant
+     - 2.06 u
+   * - sigma
+     -
+     - relative 1-sigma of one output's mismatch
+     - 0.0175
+   * - dev_src0 to dev_snk1
+     - sigma
+     - instance parameters: each output's deviation, 0 by default
+     -
+
+A Monte Carlo run draws ``dev_src0`` to ``dev_snk1`` per instance, for example with ``agauss(0, 1, 1)``.
+
+Trim pins between the levels
+----------------------------
+
+A trim pin reads as ``b = (1 + tanh((V(trim, vss) - V(vdd, vss) / 2) / 10 mV)) / 2``. It is high above half
+the supply and low below it, and a pin 50 mV or more from the threshold reads within 1e-4 of its level. A
+pin held at exactly half the supply counts as half a bit: half of the segment's units and half of a switch
+stay in the chain, which gives a current between the two codes. The transition is smooth so that a sweep
+through the threshold converges. The block's nfet_01v8 switches have their own threshold, which was not
+characterised, so a part should drive its trim pins to the rails.
+
+Characterisation
+----------------
+
+``tclsh tools/characterise.tcl`` (or ``make characterise``) extracts the block with ``signoff extract`` into
+``build/characterise``, then runs ``benches/wmf_ref/model.sp`` with its characterisation steps, one ngspice
+launch per corner and one mismatch launch at tt, as many at once as there are cores. Each launch loads the
+project's lean header of the corner and runs in signoff's compatibility mode (``ngbehavior=hsa``).
+``--netlist`` takes a netlist that is already extracted.
+
+- The supply law comes from a DC sweep of vdd from 1.8 to 1.2 V at code 16, after the compliance is divided
+  out, and the supply current from the same sweep at codes 0, 16 and 31.
+- The knee of each output kind comes from a sweep of its pins to the rail at 1.8 V. go is the slope of the
+  points 0.45 V or more from the rail, and v and n put the model's 50% and 99% points on the block's.
+- xt and tc2 come from a DC sweep of temperature from -41 to 125 C at 1.5 V and code 16, up and down from
+  27 C.
+- v_start and v_span put the smoothstep's 10% and 90% points on those of isnk0 on a 1 ms ramp of vdd.
+- tau is the time constant at which the model's t90 errors on the 10 us ramps to 1.8 and 1.2 V are equal
+  and opposite, found by integrating the model's equations in Tcl.
+- sigma is the rms of the four outputs' 1-sigma over mean in 40 fixed-seed samples of the kit's mismatch at
+  tt, 1.5 V and code 16. ``mc_source`` reloads the circuit with new draws, after a ``setseed`` of the
+  sample's number.
+
+A step of more than 10% in any current between neighbouring points of a sweep fails the run, because it is an
+operating point off the running state. The extracted block at sf landed on one at 1.2 V and code 31 (3.3 uA
+out) when that sweep came down from 1.8 V, so the code 31 sweep runs up from 1.2 V.
+
+The committed file was written by ``tclsh tools/characterise.tcl --jobs 1`` under ``taskset -c 7`` on
+2026-12-26 on the block extracted then. The twelve launches took 361 s of CPU in all, 23 to 41 s per corner
+and 10 s for the mismatch launch, and the whole command, extraction included, took 6 minutes on that one
+core. Each card's comment
+gives its fit errors. The outputs fit within 0.34% and the supply current within 0.24% at codes 0, 16 and 31
+from 1.2 to 1.8 V, the temperature law within 0.32% from -41 to 125 C, and sigma came out at 0.0175.
+
+Model bench
+-----------
+
+The ``model`` bench is a command bench, ``tclsh tools/model_bench.tcl``. At each corner it runs
+``benches/wmf_ref/model.sp`` on the extracted block (signoff's header and netlist) and then on the model
+with the corner's card, one launch each, one after the other. The deck holds:
+
+- DC sweeps of vdd from 1.8 to 1.2 V in 50 mV steps at codes 16, 31 and 0, with each output and the supply
+  current;
+- a sweep of each output pair's pins from 0.5 to 0.1 V off their rail in 20 mV steps at 1.8 V and code 16,
+  for the compliance voltage, the pin voltage at 99% of the output's current at its load;
+- 10 us ramps of vdd to 1.8 and 1.2 V at code 0, for t90, the last time isnk0 crosses 90% of its current at
+  that supply.
+
+The bench prints the largest difference of each figure and where it sits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared
+     - row limit
+   * - model_i_out_err_pct
+     - every output, codes 0, 16 and 31, 13 supplies, in % of the block's
+     - 2
+   * - model_i_vdd_err_pct
+     - supply current, codes 0, 16 and 31, 13 supplies, in %
+     - 5
+   * - model_t90_err_pct
+     - t90 of both ramps, in %
+     - 20
+   * - model_compliance_err_mv
+     - compliance voltage of every output at 1.8 V, in mV
+     - 50
+   * - model_speed_ratio
+     - CPU time of the block's launch over the model's
+     - stretch, 10
+   * - block_cpu_s, model_cpu_s, block_wall_s
+     - the launches' CPU times and the block's wall time
+     -
+
+Compliance is held at 1.8 V alone. At 1.2 V the extracted block at sf needed gmin stepping at every point
+of the sweep in signoff's compatibility mode, which took 27 of the 39 s of CPU of that corner. In the one
+run with the 1.2 V sweeps, on the block extracted earlier on 2026-12-26 and its own cards, the model's
+compliance at 1.2 V was within 5.0 mV of the block's (ff, isrc0) at all eleven corners.
+
+Figures
+-------
+
+Made by ``signoff sim`` of the ``model`` bench at all eleven corners, on a copy of ``signoff/wmf_ref.toml``
+with the bench and rows added, with ``-j 1`` under ``taskset -c 7`` on 2026-12-26, on an 8-core machine
+shared with other jobs. The cards are the committed ones and the block the same extraction.
+
+The worst current is 0.34% at ss with res low (isrc0, code 31, 1.8 V), the worst supply current 0.24% at the
+same corner (code 31, 1.8 V), the worst t90 7.6% at ss (the ramp to 1.8 V, where the model is slow), and the
+worst compliance voltage 0.67 mV at sf with res high (isnk0). The speed ratio runs from 429 (tt) to 963 (ss):
+the model's launch takes 16 to 26 ms of CPU. The block's launch took 9.6 to 16.4 s of CPU per corner, 135 s
+for all eleven, so ss and sf miss the 15 s aimed at. Their sweep at code 31 alone takes about 5 s, with
+Newton steps failing near 1.2 V, and the CPU time of one corner moved by up to 20% between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current, %
+     - supply current, %
+     - t90, %
+     - compliance, mV
+     - speed ratio
+     - block CPU, s
+   * - tt
+     - 0.144
+     - 0.179
+     - 6.53
+     - 0.56
+     - 429
+     - 11.2
+   * - ss
+     - 0.170
+     - 0.185
+     - 7.62
+     - 0.65
+     - 963
+     - 16.4
+   * - ff
+     - 0.114
+     - 0.171
+     - 6.42
+     - 0.17
+     - 688
+     - 11.7
+   * - sf
+     - 0.145
+     - 0.188
+     - 6.80
+     - 0.58
+     - 944
+     - 16.1
+   * - fs
+     - 0.142
+     - 0.172
+     - 6.31
+     - 0.32
+     - 597
+     - 11.3
+   * - tt_res_high
+     - 0.175
+     - 0.187
+     - 6.63
+     - 0.65
+     - 608
+     - 9.7
+   * - tt_res_low
+     - 0.311
+     - 0.218
+     - 6.40
+     - 0.43
+     - 568
+     - 10.2
+   * - ss_res_low
+     - 0.339
+     - 0.236
+     - 7.48
+     - 0.65
+     - 903
+     - 14.4
+   * - ff_res_high
+     - 0.194
+     - 0.178
+     - 6.45
+     - 0.28
+     - 567
+     - 9.6
+   * - sf_res_high
+     - 0.170
+     - 0.197
+     - 6.95
+     - 0.67
+     - 832
+     - 13.3
+   * - fs_res_low
+     - 0.311
+     - 0.223
+     - 6.28
+     - 0.20
+     - 537
+     - 10.7
+
+Limits
+------
+
+- The current, supply current, compliance and t90 are compared at the conditions that they were fitted at.
+  Codes 0 and 31 are the exception: their law comes from the solver and the fits, and the outputs at all
+  three codes fit the block within 0.34%. The bench therefore shows that the compiled model and its cards
+  agree with the block where it was characterised, not that the model extrapolates.
+- t90 is matched by one time constant on both ramps, so the model's t90 is 6 to 8% long on the ramp to
+  1.8 V and as much short on the ramp to 1.2 V.
+- The block's outputs overshoot on start-up: on the 10 us ramp to 1.8 V at tt and code 0, isnk0 reaches
+  1.67 uA, about 21 times its current, and is still 7% above it 30 us after the ramp ends. The model rises
+  without overshoot.
+- Mismatch is the same sigma on every output and at every corner, taken at tt. In the block the core's
+  mismatch moves all four outputs together and only the bank's part is per output, so the model's outputs
+  are less correlated than the block's.
+- Temperature is characterised on the current at 1.5 V and code 16. The knee, the start-up and the supply
+  law do not move with temperature in the model, and the internal supply current follows the outputs' law.
+- The knee is fitted at 1.8 V and serves every supply. A pin beyond its rail gives no current, where the
+  block's junctions conduct: with vdd at 0 and isrc0 at 0.5 V the block's pin carries -107 nA at tt, in an
+  operating point of the same extraction on 2026-12-26.
+- Below 1.2 V the current law is the quadratic of the 1.2 to 1.8 V fit, times the start factor.
+- Noise, pin capacitance and the AC behaviour of the outputs are left out.

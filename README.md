@@ -22,6 +22,8 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `tclsh tools/size_benchmark.tcl` | times a sizing run against ngspice sweeps of the same predictions (a benchmark, not a test) |
 | `make datasheet [RUN=FOLDER] [CONFIG=TOML] [JOBS=N]` | writes `doc/wmf_ref_datasheet.rst` and its plots from the sign-off run in `build/signoff/wmf_ref` (or FOLDER, read with the configuration that it used), simulating the curves on that run's extracted netlist |
 | `make crossings` | runs the dc, startup and startup_long benches on the extracted block at the crossings of `signoff/crossings.toml` and the tempco bench at the binding corners, one run folder each under `build/crossings/`, outside CI, and writes their table (see `doc/crossings.rst`) |
+| `make model` | compiles the Verilog-A model `models/wmf_ref.va` to `build/models/wmf_ref.osdi` |
+| `make characterise` or `tclsh tools/characterise.tcl` | extracts `wmf_ref`, runs it at every corner of `signoff/wmf_ref.toml` (one ngspice launch per corner, in parallel, and one mismatch launch) and writes the model's cards to `models/wmf_ref_params.spice` (see `doc/model.rst`) |
 | `make budget` or `tclsh tools/ci_budget.tcl` | prints the time of each stage of the last `make test` and of each check of the last sign-off against the CI budget on two cores (a benchmark, not a test) |
 | `bin/furrow netlist DESIGN` | writes the netlists of a design file (the four cells of `wmf_ref`, or a plain core) with repeated unit instances |
 | `bin/furrow calibrate DESIGN [--corner C ...]` | simulates the reference at code 16 and 1.5 V at each corner (also `tt_res_high` and the like), picks the trim code by the trim law and prints it with the predicted and simulated current |
@@ -46,6 +48,7 @@ The limits files `signoff/wmf_ref.limits.toml` and `signoff/wtv_ref.limits.toml`
 | Magic 8.3 with the sky130A tech files | layout, DRC and extraction |
 | Netgen 1.5 | LVS, called by signoff |
 | xschem 3.4 | the symbol of wmf_ref and its testbench |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | matplotlib (in `$PYTHON_EXE`) | the plots of the datasheet |
 | KLayout 0.30 | the kit's DRC deck, called by signoff; its Python module (in `$PYTHON_EXE`) reads the GDS for `tools/layout_check` |
 | tclsh 8.6 | the tool `furrow` and the tests |
