@@ -33,7 +33,7 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 * Voltage tolerance of 100 uV. With the default 1 uV the extracted core's nodes near 0 V hold slow ramps to
 * steps of tens of ns, and one launch took over 12 minutes (36 s with 100 uV). The ratios and t90 moved by
-* less than 0.01% and 0.01 us.
+* less than 0.01% and 0.01 us. The largest step is 0.5 us; t90 is interpolated between steps.
 .option method=gear vntol=1e-4
 
 .control
@@ -50,7 +50,7 @@ print i_op_na
 * ZERO STATE, SUPPLY UP
 alterparam guess=0
 reset
-tran 0.2u 200u uic
+tran 0.5u 200u uic
 let uic_ratio = i(Vsnk0)[length(i(Vsnk0)) - 1] / $i_op
 set zero_ratio_min = "$&uic_ratio"
 print uic_ratio
@@ -59,7 +59,7 @@ print uic_ratio
 * A core that never reaches the threshold here prints no t90_us, so that its row fails.
 alterparam up=0
 reset
-tran 0.2u 210u
+tran 0.5u 210u
 let ramp_10u_ratio = i(Vsnk0)[length(i(Vsnk0)) - 1] / $i_op
 print ramp_10u_ratio
 let zero_ratio_min = min($zero_ratio_min, ramp_10u_ratio)

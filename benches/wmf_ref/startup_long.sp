@@ -103,7 +103,7 @@ alterparam held=0
 alterparam guess=0
 alterparam v_ng0=0.3
 reset
-tran 0.2u 80u uic
+tran 0.5u 80u uic
 meas tran half_end find i(Vsnk0) at=80u
 meas tran half_50u find i(Vsnk0) at=50u
 let half_ratio = half_50u / $i_op
@@ -131,7 +131,9 @@ end
 alterparam v_ng0=0
 
 * SLOW RAMPS
-* Each read 200 us after the ramp ends.
+* Each read 200 us after the ramp ends. The largest steps are 1 us on the 1 ms ramp and 2 us on the 10 ms
+* ramp: with 5 us on the 10 ms ramp the stand-in whose kick stops 1 us after it starts stayed parked (bench test
+* long-once), so these were not made coarser.
 alterparam up=0
 alterparam ramp=1m
 reset
