@@ -183,23 +183,15 @@ proc furrow::kit::section_lines {library section} {
 # corner's _mm section of the combined library that holds the device's subcircuit.
 proc furrow::kit::model_file {kit corner device} {
     set library [library $kit]
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
     set section ${corner}_mm
-    set inside 0
     set files {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
-            set inside [expr {$name eq $section}]
-        } elseif {[regexp -nocase {^\s*\.endl} $line]} {
-            set inside 0
-        } elseif {$inside && [regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend files [file join [file dirname $library] $name]
+    foreach line [section_lines $library $section] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
+            lappend files $path
         }
     }
     if {[llength $files] == 0} {
-        error "furrow: $library has no section $section"
+        error "furrow: section $section of $library includes no model file"
     }
     set subckt [dict get $kit prefix]$device
     foreach path $files {

@@ -1,6 +1,7 @@
 namespace eval furrow::lm {}
 
-# Solve a x = b by Gauss elimination with partial pivoting
+# Solve a x = b by Gauss elimination with partial pivoting. A row is updated whole by lmap, which is faster
+# in Tcl than an inner loop; the entries left of the pivot are never read again.
 proc furrow::lm::solve {a b} {
     set size [llength $b]
     for {set col 0} {$col < $size} {incr col} {
@@ -21,12 +22,15 @@ proc furrow::lm::solve {a b} {
             lset b $col [lindex $b $pivot]
             lset b $pivot $swap
         }
+        set top [lindex $a $col]
+        set diagonal [lindex $top $col]
+        set top_right [lindex $b $col]
         for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $a $row $col] / [lindex $a $col $col]}]
-            for {set k $col} {$k < $size} {incr k} {
-                lset a $row $k [expr {[lindex $a $row $k] - $factor * [lindex $a $col $k]}]
+            set factor [expr {[lindex $a $row $col] / $diagonal}]
+            if {$factor != 0.0} {
+                lset a $row [lmap x [lindex $a $row] y $top {expr {$x - $factor * $y}}]
+                lset b $row [expr {[lindex $b $row] - $factor * $top_right}]
             }
-            lset b $row [expr {[lindex $b $row] - $factor * [lindex $b $col]}]
         }
     }
     set x [lrepeat $size 0.0]

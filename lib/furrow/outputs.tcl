@@ -250,49 +250,6 @@ proc furrow::outputs::evaluate {compiled u} {
     return [list $values $rows]
 }
 
-# x of rows x = right by Gaussian elimination with partial pivoting
-proc furrow::outputs::linear_solve {rows right} {
-    set count [llength $right]
-    for {set k 0} {$k < $count} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
-            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {[lindex $rows $pivot $k] == 0.0} {
-            error "furrow: the Jacobian of a branch is singular"
-        }
-        if {$pivot != $k} {
-            set swap [lindex $rows $k]
-            lset rows $k [lindex $rows $pivot]
-            lset rows $pivot $swap
-            set swap [lindex $right $k]
-            lset right $k [lindex $right $pivot]
-            lset right $pivot $swap
-        }
-        set top [lindex $rows $k]
-        set diagonal [lindex $top $k]
-        set top_right [lindex $right $k]
-        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
-            set factor [expr {[lindex $rows $i $k] / $diagonal}]
-            if {$factor != 0.0} {
-                lset rows $i [lmap a [lindex $rows $i] b $top {expr {$a - $factor * $b}}]
-                lset right $i [expr {[lindex $right $i] - $factor * $top_right}]
-            }
-        }
-    }
-    set x [lrepeat $count 0.0]
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $right $k]
-        for {set j [expr {$k + 1}]} {$j < $count} {incr j} {
-            set sum [expr {$sum - [lindex $rows $k $j] * [lindex $x $j]}]
-        }
-        lset x $k [expr {$sum / [lindex $rows $k $k]}]
-    }
-    return $x
-}
-
 # Newton steps on compiled equations from u until every value is below
 # balanced. Returns {u values} at the last evaluation, or fails with what.
 proc furrow::outputs::settle {compiled u what} {
@@ -305,7 +262,7 @@ proc furrow::outputs::settle {compiled u what} {
         if {$worst < $balanced} {
             return [list $u $values]
         }
-        if {[catch {linear_solve $rows [lmap value $values {expr {-$value}}]} step]} {
+        if {[catch {furrow::lm::solve $rows [lmap value $values {expr {-$value}}]} step]} {
             break
         }
         set biggest [tcl::mathfunc::max {*}[lmap value $step {expr {abs($value)}}]]
