@@ -104,6 +104,53 @@ test size-trim-range-rule-met {64 units at code 16 meet the rule} -body {
     expr {[dict get $sized trim unit l] > 0.0}
 } -result 1
 
+# AREA
+# Slots worked by hand from the library's spacings
+test size-slot-stack {a stack of two pfets 3/20 takes 2 x 3 + 1.9 by 20 + 1.65 um} -body {
+    format %.4f [furrow::size::slot_area {type pfet_01v8_lvt w 3 l 20 series 2}]
+} -result [format %.4f [expr {7.9 * 21.65}]]
+
+test size-slot-single {a single nfet 4/8 takes 4 + 1 by 8 + 0.9 um} -body {
+    format %.4f [furrow::size::slot_area {type nfet_01v8_lvt w 4 l 8}]
+} -result [format %.4f [expr {5.0 * 8.9}]]
+
+test size-slot-resistor {a res_xhigh_po_0p69 unit of 4.69 um takes 0.69 + 0.48 by 4.69 + 4.68 um} -body {
+    format %.4f [furrow::size::slot_area {type res_xhigh_po_0p69 l 4.69}]
+} -result [format %.4f [expr {1.17 * 9.37}]]
+
+# One array of 2 x 3 single nfets 4/8 with a ring of dummies (4 x 5 slots), nothing else but one cascode of
+# each kind and a one-bit trim switch. The array is 5 slots of 44.5 um2 across and 4 down, each slot drawn
+# as a square of the same area: sqrt(44.5 * 5 / 4) = 7.458 um by 5.966 um.
+set small_design {
+    nmos_unit {type nfet_01v8_lvt w 4 l 8}
+    cascode_n {type nfet_01v8_lvt w 4 l 8}
+    cascode_p {type nfet_01v8_lvt w 4 l 8}
+    pmos_groups {P1 1 P2 1}
+    sink_groups {ND 1 NS0 1}
+    trim {bits 1 switch {type nfet_01v8_lvt w 4 l 8}}
+    arrays {core_n {unit nmos_unit rows {{M1 M2 M2} {M2 M2 M2}}}}
+}
+test size-drawn-area-hand {the drawn estimate of one ringed array and its loose devices against a hand sum} -body {
+    set side [expr {sqrt(44.5 * 5 / 4)}]
+    set array [expr {(5 * 44.5 / $side + 2 * 1.54) * (4 * $side + 2 * 1.54)}]
+    # Loose: two pfet cascodes, two sink cascodes and M2C, and one switch, 6 slots of 44.5 um2
+    set expected [expr {1.05 * ($array + 3.0 * 6 * 44.5)}]
+    expr {abs([furrow::size::area $small_design] / $expected - 1) < 1e-9}
+} -result 1
+
+test size-drawn-area-ring0 {an array with ring 0 counts its slots alone, smaller than with the ring} -body {
+    set ringed [furrow::size::area $small_design]
+    dict set small_design arrays core_n ring 0
+    expr {[furrow::size::area $small_design] < $ringed}
+} -result 1
+
+test size-plain-area {a plain core keeps the gate estimate: twice the gates and twice the resistor length} -body {
+    set plain {m 8 m_prime 2 nmos_unit {type nfet_01v8_lvt w 4 l 4} pmos_unit {type pfet_01v8_lvt w 1 l 8}
+        resistor {type res_xhigh_po w 0.69 l 100}}
+    # (8 + 1) x 16 + (2 + 1) x 8 gate um2
+    format %.1f [furrow::size::area $plain]
+} -result [format %.1f [expr {2.0 * (9 * 16 + 3 * 8) + 2.0 * 100}]]
+
 # THE COMMITTED DESIGN
 test size-wmf-ref-committed {furrow size on cells/wmf_ref/spec.tcl writes the committed design file} -body {
     set out [file join $scratch wmf_ref]

@@ -1,5 +1,9 @@
 namespace eval furrow::size {
     variable r_steps 25
+    variable slot_margins {stack {1.9 1.65} single {1.0 0.9} resistor {0.48 4.68}}
+    variable ring_width 1.54        ;# um, a tap ring and its spacing on each side of an array
+    variable loose_share 3.0        ;# devices outside the arrays, drawn in rows with rings and lanes
+    variable channel_share 1.05     ;# the gaps between the cells
 }
 
 proc furrow::size::load_spec {path} {
@@ -139,9 +143,73 @@ proc furrow::size::sigma {fit design op} {
     return [expr {$loop / [dict get $op v_s]}]
 }
 
+# AREA
+# A design with arrays (wmf_ref) is estimated as the layout scripts draw it: every slot of every array with
+# its dummies at the pitch that cells/lib/layout.tcl gives a slot, a tap ring around each array, and the
+# devices outside the arrays at their own pitch with a share for their rows, rings and lanes. The pitches are
+# read off the library's spacings: a stack of turned devices takes its widths plus 1.9 um across and its
+# length plus 1.65 um along, a single upright device its length plus 0.9 um and its width plus 1 um, and a
+# res_xhigh_po unit its width plus 0.48 um and its length plus 4.68 um (heads and contacts). doc/sizer.rst
+# gives the error against the drawn block. A plain core keeps the gate estimate below.
+proc furrow::size::slot_area {spec} {
+    variable slot_margins
+    if {[string match res_* [dict get $spec type]]} {
+        regexp {_(\d+)p(\d+)$} [dict get $spec type] -> whole part
+        lassign [dict get $slot_margins resistor] across along
+        return [expr {("$whole.$part" + $across) * ([dict get $spec l] + $along)}]
+    }
+    set series [expr {[dict exists $spec series] ? [dict get $spec series] : 1}]
+    if {$series > 1} {
+        lassign [dict get $slot_margins stack] across along
+        return [expr {($series * [dict get $spec w] + $across) * ([dict get $spec l] + $along)}]
+    }
+    lassign [dict get $slot_margins single] across along
+    return [expr {([dict get $spec w] + $across) * ([dict get $spec l] + $along)}]
+}
+
+proc furrow::size::drawn_area {design} {
+    variable ring_width
+    variable loose_share
+    variable channel_share
+    set total 0.0
+    dict for {name array} [dict get $design arrays] {
+        set unit [dict get $design [dict get $array unit]]
+        if {[dict get $array unit] eq "trim"} {
+            set unit [dict get $design trim unit]
+        }
+        set rows [llength [dict get $array rows]]
+        set columns [llength [lindex [dict get $array rows] 0]]
+        if {![dict exists $array ring] || [dict get $array ring]} {
+            incr rows 2
+            incr columns 2
+        }
+        set slot [slot_area $unit]
+        set side [expr {sqrt($slot * $columns / $rows)}]
+        set width [expr {$columns * $slot / $side}]
+        set height [expr {$rows * $side}]
+        set total [expr {$total + ($width + 2 * $ring_width) * ($height + 2 * $ring_width)}]
+    }
+    # A pfet cascode on each pfet group, an nfet cascode on each sink group and M2C
+    set loose_area [expr {[dict size [dict get $design pmos_groups]] * [slot_area [dict get $design cascode_p]] \
+        + ([dict size [dict get $design sink_groups]] + 1) * [slot_area [dict get $design cascode_n]]}]
+    foreach group {bias startup} {
+        if {[dict exists $design $group]} {
+            foreach spec [dict values [dict get $design $group]] {
+                set loose_area [expr {$loose_area + [slot_area $spec]}]
+            }
+        }
+    }
+    set switches [dict get $design trim bits]
+    set loose_area [expr {$loose_area + $switches * [slot_area [dict get $design trim switch]]}]
+    return [expr {$channel_share * ($total + $loose_share * $loose_area)}]
+}
+
 # Gate area of the core and mirror units times two, and the resistor's
 # length times 2 um (all trim units, where the design has a trim)
 proc furrow::size::area {design} {
+    if {[dict exists $design arrays]} {
+        return [drawn_area $design]
+    }
     set n_unit [dict get $design nmos_unit]
     set p_unit [dict get $design pmos_unit]
     set series [expr {[dict exists $p_unit series] ? [dict get $p_unit series] : 1}]
