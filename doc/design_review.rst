@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 We keep here our own record of the findings of the design review of the plan, DR1 to DR9, of the cases
-from the second review, and of the review of the built block, DR10 to DR14. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
+from the second review, and of the review of the built block, DR10 to DR18. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
 run that covers it. Where that part is not built yet, the entry names the part that will cover it, and the item
 stands in ``signoff/pending``. Figures of ``wmf_ref`` in the first two tables come from ``signoff run
 signoff/wmf_ref.toml`` inside the clean-clone CI run of commit 59040fc on 2026-12-25, on the schematic.
@@ -60,8 +60,8 @@ First review
    * - DR5
      - A current-limited 60 nA kick gave t90 of 68 to 90 us at code 0 and 1.2 V.
      - blocker
-     - The start-up latch pulls pg down through NSU until the sense copy NS, a copy of M1, releases it, so
-       only leakage flows once the core runs.
+     - The start-up latch kicks ``ng``, ``vc`` and ``pg`` until a ratio of two copies of the core's currents
+       releases it (DR15), so only PU's few nA flow once the core runs.
      - Row ``startup_time`` at code 0, 1.2 and 1.8 V, every corner (design target 20 us).
    * - DR6
      - WTV headroom at sf and 1.2 V and its trim margin.
@@ -153,7 +153,8 @@ Review of the built block
      - blocker
      - The latch is armed by PU, a static pull-up of 5 to 52 nA on ``j`` (32 pfet_01v8_lvt 0.42/20 in
        series, gate at vss) that NS, now three times M1, overpowers once the core runs. CJB grew to 20/5 so
-       that the latch still wins on the 10 us ramp at 125 C. ``doc/startup.rst`` gives the sizing.
+       that the latch still wins on the 10 us ramp at 125 C. The latch of DR15 keeps PU and drops CJB and
+       the inverter. ``doc/startup.rst`` gives the sizing.
      - Row ``zero_state``: the ``startup`` bench takes the lowest ratio of ramps of 10 us, 1 ms and 10 ms, a
        ``uic`` run with the latch released and a brown-out to 0.2 V, at 1.2 and 1.8 V on every corner. The
        bench tests run stand-ins that park only on the slow ramps and only after the brown-out.
@@ -161,7 +162,8 @@ Review of the built block
      - The ``uic`` run started with ``jb`` at 0, that is with the latch armed, and without vdd in its
        initial conditions, so the run began with a supply step that kicked every node coupled to vdd.
      - major
-     - The ``uic`` run starts with ``j`` at 0, ``jb`` at vdd and vdd itself at its value. The former
+     - The ``uic`` run starts with ``j`` at 0, the sense node ``k`` at vdd (``jb`` at vdd before DR15) and
+       vdd itself at its value. The former
        ``startup_released`` bench and its known miss are folded into the ``startup`` bench.
      - Row ``zero_state``. The own row ``startup_release`` holds ``held_ratio``, an operating point started
        with the latch set, to 0.99 to 1.01, so that a second stable state fails. The bench test
@@ -197,6 +199,22 @@ Review of the built block
        ``core_n`` on a copy of the cells; ``tests/layout_check_test.py`` rebuilds ``wmf_core`` from it with
        Magic and requires the check to fail. Its own cases include a ring with a gap and a ring closed in
        li1 over a break in its tap.
+   * - DR15
+     - The start-up did not fire after a supply dip: back on a 10 us ramp from 0.2 V held for 100 us, the
+       output took 112 us to 90% at ss and 120 us at sf, 1.2 V. ``ng`` kept 0.3 V through the dip, NS copied
+       the creeping core into about PU's current, and the latch released at PU's current over three, which
+       spreads tenfold over supply and corner.
+     - blocker
+     - The latch releases on a ratio: MA, a copy of the M2 array on ``s``, against PK, a copy of P1, on the
+       sense node ``k``, so only once M2 carries less than about three times M1's current (near 60% of the
+       running current). PA arms ``j`` while ``k`` is low. The kick lifts ``ng`` and ``vc`` and pulls ``pg``
+       down through the diode NSD, so M2 keeps its drain voltage and no state with the kick on is stable
+       (``doc/startup.rst``).
+     - The ``startup_long`` bench times the start from ``ng`` and ``k`` at 0.3 V and nine chained dips, each
+       from the start of its return ramp, under the own rows ``startup_time_long`` (50 us) and
+       ``zero_state_long`` (read 50 us after each return), with ``startup_release`` on its held operating
+       point. Bench tests on stand-ins: back 60 us after a return fails, 45 us passes, back only after the
+       read-out fails ``zero_state``.
    * - DR16
      - No row held a trimmed part with its mismatch: the current rows run without mismatch and the
        mismatch rows hold sigma/mean at a fixed code.

@@ -12,85 +12,70 @@ Floorplan
 ---------
 
 The block is three cells side by side: ``wmf_core`` at the left, ``wmf_trim`` at the lower right and
-``wmf_sink`` above the trim, 1.5 um apart. The outlines below are Magic's cell boxes in um, as the top
-cell places them with the dummies at the column ends of ``sink_n`` and ``trim_r``. The GDS adds 0.12 um of
-implant on each side, which signoff's area figures include.
+``wmf_sink`` above the trim, 0.61 um apart. The outlines are read from the GDS of ``make layout`` (KLayout's
+bounding boxes, which include 0.12 um of implant on each side, as signoff's area figures do), in um:
 
 ::
 
       y
-    137.8 +-------------------+---------------+
-          | PU band: PU       | empty field   |
-          | (42.4 wide)       | 37.2 x 21.3   |  +----------------------------+ 133.1
-    115.4 +-------------------+---------------+  | wmf_sink 50.3 x 92.8       |
-          |                   | P side        |  | cascodes in a row on top,  |
-          | mirror_p          | 24.5 x 27.5   |  | sink_n 4 x 5 slots         |
-     87.9 | 4 x 7 slots       +---------------+  |                            |
-          | 56.7 x 86.8       | N side        |  |                            |
-          |                   | 23.3 x 59.4   |  +----------------------------+ 40.4
-     28.7 +-------------------+---------------+  +---------------------------------+ 38.9
-          | core_n 5 x 9 slots, 81.3 x 27.5   |  | wmf_trim 55.5 x 38.9            |
-      0.0 +-----------------------------------+  +---------------------------------+
-          0                 56.7            81.3 82.8                       133.2 138.3   x
+    126.7                               +-----------------------------+ 126.7
+    115.9 +------------------------+    | wmf_sink 55.5 x 87.3        |
+          | mirror_p     | P rows  |    | sink_n 4 x 5 slots, its     |
+          | 4 x 7 slots  |         |    | cascodes in a column beside |
+          |              +---------+    | the top row of dummies      |
+          |              | N side  |    +-----------------------------+ 39.3
+          +--------------+---------+    +-----------------------------+ 39.0
+          | core_n 5 x 9 slots     |    | wmf_trim 55.8 x 39.1        |
+     -0.1 +------------------------+    +-----------------------------+ -0.1
+          -0.1                  87.4    87.7                      143.5   x
 
-The P side holds the long P devices of the bias and start-up (PVC, PJ, PB, PINV) and the five P cascodes,
-and the N side the N cascodes, the bias and the n devices of the start-up. The channels between the cells
-carry the ``vss`` return only (the star strap on metal1 and the sink's strap on metal2), and every signal
-between the cells runs on metal4 over them.
+    wmf_core is 87.5 x 116.1, the block 143.6 x 126.8
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - before this change, um and um2
-     - this change
+     - before the array dummies, um2
+     - with them (fbcedb8), um2
+     - packed (this change), um2
      - architecture's estimate, um2
-   * - ``core_n`` with its ring
-     - 81.3 x 27.5 = 2237
-     - same
-     - 2500
-   * - ``mirror_p`` with its ring
-     - 56.7 x 86.8 = 4914
-     - same
-     - 1500
-   * - P side
-     - 24.5 x 27.5 = 673
-     - same
-     - in the 40% below
-   * - N side
-     - 23.3 x 59.4 = 1384
-     - same
-     - in the 40% below
-   * - PU band
-     - 81.0 x 22.3 = 1807
-     - same
-     - 500 (start-up)
    * - ``wmf_core``
      - 81.6 x 137.9 = 11250
      - same
+     - 87.5 x 116.1 = 10156
      - 4500 without rings and routing
    * - ``wmf_trim``
      - 32.4 x 39.1 = 1266
      - 55.8 x 39.1 = 2181
+     - same
      - 1500 (resistor and trim)
    * - ``wmf_sink``
      - 26.2 x 91.7 = 2405
      - 50.6 x 93.0 = 4705
+     - 55.5 x 87.3 = 4844
      - 3000 (bank)
    * - channels and the strips beside the cells
      - 964
      - 976
+     - 1030
      - 40% for rings and routing
    * - ``wmf_ref``
      - 115.2 x 137.9 = 15885
      - 138.6 x 137.9 = 19112
+     - 143.6 x 126.8 = 18210
      - 12600
 
-The cell outlines are read from the GDS of ``make layout`` and the parts of ``wmf_core`` from its tap
-rings. The mirror takes 3.3 times the architecture's estimate: its 28 slots are each two pfets of W 3 and L 20
-in series. The sizer's area estimate in ``cells/wmf_ref/size_report.txt``, 4201 um2, counts twice the
-gate area of the core and mirror units and 2 um per um of trim length. It ranks candidates only and reads
-22% of the drawn block.
+The mirror takes 3.3 times the architecture's estimate: its 28 slots are each two pfets of W 3 and L 20 in
+series. The cells alone add up to 17180 um2, so no placement of the three reaches the design target of
+12000 um2 (``signoff/pending``, ``furrow:target:area``).
+
+The sizer's estimate (``furrow::size::drawn_area``) counts the slots of each array with its dummies at the
+library's pitches, the rings and the loose devices. For the design of this change it gives 18821 um2 in
+``cells/wmf_ref/size_report.txt``, 3.4% above the drawn 18210 um2.
+
+.. image:: datasheet/layout.png
+
+The picture is drawn from the GDS by ``tools/datasheet.py`` (``make datasheet``).
 
 Empty fields
 ~~~~~~~~~~~~
@@ -98,7 +83,7 @@ Empty fields
 The empty fields are the rectangles of 4 um or more on both sides that hold no diffusion, tap or poly,
 measured from the GDS with KLayout's Python (a raster of those layers on a 0.1 um grid, the largest empty
 rectangle taken out in turn; the script is not in the repository). Metal may run over them. In the block
-of this change:
+before the packing attempts below (19112 um2):
 
 .. list-table::
    :header-rows: 1
@@ -147,49 +132,79 @@ of this change:
 They add up to 2927 um2, of which 1829 um2 lie in ``wmf_core``. Before this change the block held
 2885 um2 of such fields, the same 1829 um2 in the core.
 
-Packing
-~~~~~~~
+The start-up of DR15 (``doc/startup.rst``) and the packing attempts below were drawn after this table, and
+the fields were not measured again.
 
-Diffusion, tap and poly alone cover 12982 um2 of the block of this change (10490 um2 before it), merged,
-so no packing of the present devices reaches 12000 um2. The dummies fill much of it. At the slot pitches
-of the scripts they take about 8280 um2: 28 slots of 8.90 by 5.00 um in ``core_n``, 18 of 7.93 by 21.65
-um in ``mirror_p``, 14 of 9.84 by 21.65 um in ``sink_n`` and 88 of 1.17 by 9.37 um in ``trim_r``.
+Packing attempts
+~~~~~~~~~~~~~~~~
 
-The packing we propose next, not drawn, with our estimates:
+Diffusion, tap and poly alone cover 12982 um2 of the block before this change, merged, so no packing of the
+present devices reaches 12000 um2. The dummies fill much of it. At the slot pitches of the scripts they take
+about 8280 um2: 28 slots of 8.90 by 5.00 um in ``core_n``, 18 of 7.93 by 21.65 um in ``mirror_p``, 14 of
+9.84 by 21.65 um in ``sink_n`` and 88 of 1.17 by 9.37 um in ``trim_r``.
 
-- ``wmf_core`` folds its PU band into a wider right column. PU is split into two stacks of 16 in two rows
-  of 21.65 um, with the long P devices beside the first and the P cascodes, in two rows, beside the second,
-  in one n-well and ring (about 33.5 by 44 um). The N side below it takes two rows, NB1, NPC, NS and CJB side
-  by side over the row of M2C, its dummies and NB2 (about 33.5 by 29 um), 1.2 um from the well. The column
-  fits the mirror's height of 86.8 um, and the core becomes about 90.5 by 115.3 um (10430 um2). The empty
-  field of the PU band and those of the N and P sides go with it.
-- ``wmf_sink`` puts its three cascodes in a column beside the array instead of a row above it: about 55.7
-  by 87.1 um (4850 um2), as wide as the trim.
-- ``wmf_trim`` stays at 55.8 by 39.1 um (2181 um2) below the sink.
-- The cells keep 0.8 um apart. With the present top-level wiring, Magic's full DRC (``drc style
-  drc(full)``) found nothing with the cells 0.8 um apart and metal1 and metal2 spacing errors of the ``vss``
-  straps in the channel at 0.5 and 0.3 um, in trials on copies (2026-12-26). No well, tap or latch-up rule
-  failed at any of them. Each cell keeps its own closed rings, so LU.2 and LU.3 hold inside each cell as
-  now, and nothing between the cells needs more.
+Three packings were drawn on a copy of the tree on 2026-12-26, each on top of the one before, after the
+start-up of DR15. Every state passed signoff's DRC, LVS and extraction and ``tools/layout_check`` on all
+four cells. The areas are signoff's figures.
 
-The block would then be about 147.1 by 127.0 um, 18700 um2, set by the sink over the trim. 12000 um2 needs
-more than packing. The two largest levers, neither taken here:
+.. list-table::
+   :header-rows: 1
 
-- A dummy of one device instead of a two-device stack at the column ends of ``sink_n``, drawn in columns as
-  before this change: about 26.2 by 135.6 um (3550 um2) for the sink. The netlist writer and
-  ``tools/layout_check`` would have to take a dummy of part of a unit there.
+   * - attempt
+     - change
+     - ``wmf_core``, um2
+     - ``wmf_sink``, um2
+     - ``wmf_ref``, um2
+   * - before
+     - as drawn in fbcedb8 with the new start-up
+     - 11250
+     - 4704.9
+     - 19112
+   * - 1
+     - PU folded into two stacks of 16 in the right column, with PVC, PB and PINV beside the first half and
+       PK beside the second, the short switches and cascodes below, NS moved to the N side's third row
+     - 10156
+     - 4704.9
+     - 19272
+   * - 2
+     - cells 0.61 um apart instead of 1.5 um
+     - 10156
+     - 4704.9
+     - 19025
+   * - 3
+     - the sink's three cascodes in a column beside its array instead of a row above it
+     - 10156
+     - 4843.6
+     - 18210
+
+The first attempt alone made the block larger, because the trim and sink (133.4 um tall) still set its
+height while the core grew wider. The third pays only after the first. 0.6 um between the cells fails met2.2
+(the sink's metal2 ``vss`` strap in the channel against the ends of the core's metal2 lanes), and 0.5 and
+0.4 um also fail met1.2. All three are kept. The block is now 94% cells. Below 18210 um2 the cells must
+shrink, with the two levers that none of the attempts took:
+
+- A dummy of one device instead of a two-device stack at the column ends of ``sink_n``. The netlist writer
+  and ``tools/layout_check`` would have to take a dummy of part of a unit there.
 - Mirror and sink units of L 10 in place of L 20: about half their arrays (some 2300 and 2000 um2), with
-  sigma/mean rising by about 1.4 times, from 1.65 to 1.81% to some 2.3 to 2.6% against the 3% of the
-  mismatch rows. This needs a re-sizing, and the trimmed rows to be run again.
-
-With both and the fold, our rough estimate is still near 15000 um2, because the rings of dummies stay.
+  sigma/mean rising by about 1.4 times, from 1.5 to 1.8% to some 2.3 to 2.6% against the 3% of the mismatch
+  rows. This needs a re-sizing, and the trimmed rows to be run again.
 
 wmf_core
 --------
 
 The core, its cascode bias and the start-up, drawn from the arrays ``core_n`` and ``core_p`` of the design
-file. Moving the shared procedures into the library left its size unchanged: 81.57 by 137.92 um,
-11250 um2, read from the GDS drawn by ``make layout``.
+file: 87.50 by 116.07 um, 10156 um2, read from the GDS drawn by ``make layout`` (81.57 by 137.92 um before
+the fold of PU).
+
+- The mirror stands at the left over the core array, and a right column of three n-well rows beside it:
+  the first half of PU (16 pfets in series) with PVC and PB; the second half, turned back under the first
+  and joined to it across a break in the middle tap, with PK; then PA and the five P cascodes. ``j`` leaves
+  PU from the left end of its second half.
+- The N side below the right column holds three rows in a p-tap ring: the n cascode M2C with its dummies,
+  NB2 and CK; the turned two-device stack MA with NB1, NPC and the injectors NKC, NKG and NKV, each a step
+  above the one before so that its wires pass over the lower devices' contacts; and NSU, NSD and NS. NSU
+  sits left of NSD so that their ``nsd`` strips face each other under one metal1 bar. NKG and NKV take vdd
+  from a trunk on PA's source strip.
 
 wmf_trim
 --------
@@ -298,8 +313,8 @@ ND, NS0 and NS1 is one ``sink_unit`` (nfet_01v8_lvt, W 4, L 20, two in series), 
   n-diffusion would lie 15 um or more from a p-tap (LU.2). Each slot's rail strip reaches its tap on metal1.
 - Each dummy has its rail-side strips and its gates under one metal1 bar on its tap, all on ``vss``. Its
   inner node stays a net of its own, as in the schematic.
-- The whole cell sits in one closed p+ tap ring. The three cascodes stand upright in a row above the
-  array, between a tap row and the ring's top side.
+- The whole cell sits in one closed p+ tap ring. The three cascodes stand upright in a column beside the
+  top row of dummies, NDC lowest.
 - Gates, the stacks' top nodes ``xd``, ``x0`` and ``x1``, and the cascode strips run on metal2 lanes to
   metal3 trunks, placed on the cascode strips where they can be.
 
@@ -342,7 +357,8 @@ with it.
 
 - ``wmf_core`` stands at the left. ``wmf_trim`` sits at its lower right, with its switch ring facing the
   point where M1's source meets the core's ring, and ``wmf_sink`` sits above the trim. The cells keep
-  1.5 um apart, so that their rings stay separate. The floorplan above gives their outlines.
+  0.61 um apart, so that their rings stay separate. At 0.6 um the sink's metal2 ``vss`` strap in the
+  channel comes closer than met2.2 allows to the ends of the core's metal2 lanes. The floorplan above gives their outlines.
 - The ``vss`` return is a star at M1's source. The core's ``vss`` pin marks the via where M1's source lane
   meets the core's ring. A metal1 strap joins the trim's ring to that point, and the sink's ring reaches it
   on its own metal2 strap through the gap between the core and the trim. The trim's return then carries
@@ -352,7 +368,7 @@ with it.
   straight on metal4 from the core's cascode drain to the sink's ``nd`` trunk. The sink's ``vc`` pad sits at
   its top, above the core's ``vc`` trunk, so ``vc`` runs over the core at the pad's height and down onto the
   top of the trunk.
-- The inner nets that the benches set or probe (``pg``, ``ng``, ``pc``, ``x``, ``j``, ``jb`` and ``nb1``
+- The inner nets that the benches set or probe (``pg``, ``ng``, ``pc``, ``x``, ``j``, ``k`` and ``nb1``
   of the core) are labelled in the top cell. The extracted netlist names them ``xcore_pg`` and so on.
 
 .. list-table::

@@ -64,12 +64,12 @@ of trim pin i (below). The supply current is the two source outputs plus an inte
     I_vdd = I_src0 + I_src1 + x (k_q (i_src' + i_snk') / 2 + T(t) (i_q + q1 dV + q2 dV^2))
 
 where ``i_src'`` and ``i_snk'`` are the intrinsic currents, before compliance and mismatch. The start-up state
-follows a start factor S with the time constant tau, so an operating point is either running or dead, and a
-supply ramp gives a delay:
+follows a start factor S with a time constant that falls with the supply, so an operating point is either
+running or dead, and a supply ramp gives a delay:
 
 ::
 
-    tau dx/dt = S(V(vdd, vss)) - x
+    tau exp(-tau_slope (V(vdd, vss) - v_ref)) dx/dt = S(V(vdd, vss)) - x
     S = 0 below v_start, 1 above v_start + v_span, and the smoothstep 3u^2 - 2u^3 between
 
 Parameters
@@ -89,7 +89,7 @@ defaults outside its range.
    * - i_src, i_snk
      - A
      - intrinsic output current at code 16, v_ref and t_ref
-     - 99.84 n, 100.09 n
+     - 99.06 n, 99.31 n
    * - v_ref
      - V
      - supply of the current law
@@ -97,11 +97,11 @@ defaults outside its range.
    * - s1_src, s1_snk
      - 1/V
      - first-order supply term
-     - 6.4e-4, 3.2e-3
+     - -7.6e-5, 2.5e-3
    * - s2_src, s2_snk
      - 1/V^2
      - second-order supply term
-     - -1.9e-3, -1.9e-3
+     - -1.8e-3, -1.8e-3
    * - g_trim
      -
      - trim law exponent g
@@ -121,7 +121,7 @@ defaults outside its range.
    * - xt
      -
      - temperature exponent
-     - 0.658
+     - 0.656
    * - tc2
      - 1/K^2
      - second-order temperature term
@@ -129,11 +129,11 @@ defaults outside its range.
    * - v_src, v_snk
      - V
      - compliance knee
-     - 0.0742, 0.0410
+     - 0.0740, 0.0409
    * - n_src, n_snk
      -
      - compliance knee exponent
-     - 1.259, 0.932
+     - 1.258, 0.931
    * - go_src, go_snk
      - 1/V
      - relative output conductance
@@ -141,7 +141,7 @@ defaults outside its range.
    * - k_q
      -
      - internal supply current per ampere of output current
-     - 3.558
+     - 3.566
    * - i_q
      - A
      - rest of the internal supply current at v_ref
@@ -153,19 +153,23 @@ defaults outside its range.
    * - v_start
      - V
      - supply below which no current flows
-     - 0.622
+     - 0.775
    * - v_span
      - V
      - supply from v_start to the full current
-     - 0.125
+     - 0.0425
    * - tau
      - s
-     - start-up time constant
-     - 2.06 u
+     - start-up time constant at v_ref
+     - 4.36 u
+   * - tau_slope
+     - 1/V
+     - fall of the log of the time constant per volt of supply above v_ref
+     - 1.90
    * - sigma
      -
      - relative 1-sigma of one output's mismatch
-     - 0.0175
+     - 0.0140
    * - dev_src0 to dev_snk1
      - sigma
      - instance parameters: each output's deviation, 0 by default
@@ -199,8 +203,10 @@ project's lean header of the corner and runs in signoff's compatibility mode (``
 - xt and tc2 come from a DC sweep of temperature from -41 to 125 C at 1.5 V and code 16, up and down from
   27 C.
 - v_start and v_span put the smoothstep's 10% and 90% points on those of isnk0 on a 1 ms ramp of vdd.
-- tau is the time constant at which the model's t90 errors on the 10 us ramps to 1.8 and 1.2 V are equal
-  and opposite, found by integrating the model's equations in Tcl.
+- tau and tau_slope put the model's t90 on the block's on both 10 us ramps, to 1.8 and 1.2 V: for each
+  slope tau meets the ramp to 1.8 V, and the slope is bisected until the ramp to 1.2 V meets too, by
+  integrating the model's equations in Tcl. The start-up of DR15 takes about twice as long at 1.2 V as at
+  1.8 V, which one time constant could not meet within 25% on both ramps.
 - sigma is the rms of the four outputs' 1-sigma over mean in 40 fixed-seed samples of the kit's mismatch at
   tt, 1.5 V and code 16. ``mc_source`` reloads the circuit with new draws, after a ``setseed`` of the
   sample's number.
@@ -209,12 +215,12 @@ A step of more than 10% in any current between neighbouring points of a sweep fa
 operating point off the running state. The extracted block at sf landed on one at 1.2 V and code 31 (3.3 uA
 out) when that sweep came down from 1.8 V, so the code 31 sweep runs up from 1.2 V.
 
-The committed file was written by ``tclsh tools/characterise.tcl --jobs 1`` under ``taskset -c 7`` on
-2026-12-26 on the block extracted then. The twelve launches took 361 s of CPU in all, 23 to 41 s per corner
-and 10 s for the mismatch launch, and the whole command, extraction included, took 6 minutes on that one
-core. Each card's comment
-gives its fit errors. The outputs fit within 0.34% and the supply current within 0.24% at codes 0, 16 and 31
-from 1.2 to 1.8 V, the temperature law within 0.32% from -41 to 125 C, and sigma came out at 0.0175.
+The committed file was written by ``tclsh tools/characterise.tcl --jobs 8`` on 2026-12-26 at 16:30 on the
+block extracted then, on an 8-core machine with nothing else running. The whole command, extraction
+included, took 4 min 18 s and 15 min 17 s of CPU. Each card's comment gives its fit errors. The outputs fit
+within 0.34% and the supply current within 0.24% at codes 0, 16 and 31 from 1.2 to 1.8 V, the temperature
+law within 0.32% from -41 to 125 C, t90 within 0.05% on both ramps at every corner (the fit's own
+integration, which the model bench checks in ngspice below), and sigma came out at 0.0140.
 
 Model bench
 -----------
@@ -371,8 +377,8 @@ Limits
   Codes 0 and 31 are the exception: their law comes from the solver and the fits, and the outputs at all
   three codes fit the block within 0.34%. The bench therefore shows that the compiled model and its cards
   agree with the block where it was characterised, not that the model extrapolates.
-- t90 is matched by one time constant on both ramps, so the model's t90 is 6 to 8% long on the ramp to
-  1.8 V and as much short on the ramp to 1.2 V.
+- t90 is matched on the two ramps it was fitted on; between them the time constant follows the exponential
+  in the supply, which was not compared with the block.
 - The block's outputs overshoot on start-up: on the 10 us ramp to 1.8 V at tt and code 0, isnk0 reaches
   1.67 uA, about 21 times its current, and is still 7% above it 30 us after the ramp ends. The model rises
   without overshoot.

@@ -1,10 +1,11 @@
 Start-up of wmf_core
 ====================
 
-The self-biased core has a stable zero-current state, so ``wmf_core`` carries a start-up latch that pulls the
-P1 gate node ``pg`` down until the core runs. The latch is armed by a static condition, never by the slew of
-the supply, because a part on a soft-started supply or one whose core stopped with the supply up must still
-start.
+The self-biased core has a stable zero-current state, so ``wmf_core`` carries a start-up latch that lifts the
+diode node ``ng`` and the cascode bias ``vc``, pulls the pfet cascode bias ``pc`` and the P1 gate node ``pg``
+down, and lets go once the core runs. The latch is armed by a static condition, never by the slew of the
+supply, and it is released by a ratio of two copies of the core's own currents, so the release sits at a fixed
+fraction of the running current whatever the supply, corner or temperature.
 
 Circuit
 -------
@@ -18,141 +19,125 @@ Circuit
    * - PU
      - pfet_01v8_lvt 0.42/20, 32 in series, gate at vss
      - static arming of the latch node ``j``, 5.0 to 11.9 nA at 1.2 V and 24.6 to 51.8 nA at 1.8 V
+   * - PA
+     - pfet_01v8_lvt 1/1, gate ``k``
+     - arms ``j`` hard while the sense node ``k`` is low
    * - NS
-     - nfet_01v8_lvt 12/8, gate ``ng``
-     - sense copy of M1 (three times its W/L), pulls ``j`` down once the core runs
-   * - PJ
-     - pfet_01v8_lvt 0.42/20, 2 in series, gate ``jb``
-     - latch feedback, holds ``j`` high while the core comes up
-   * - PINV, NINV
-     - pfet_01v8_lvt 0.42/8, nfet_01v8_lvt 0.42/1
-     - inverter from ``j`` to ``jb``
-   * - CJB
-     - nfet_01v8_lvt 20/5 as a capacitor
-     - holds ``jb`` low on a fast supply ramp, so that PJ wins the race against PINV
-   * - NSU
-     - nfet_01v8 1/0.5, gate ``j``
-     - the kick, pulls ``pg`` down while ``j`` is high
+     - nfet_01v8_lvt 6/8, gate ``ng``
+     - copy of M1 (1.5 times its W/L), pulls ``j`` down once the core runs
+   * - PK
+     - pfet_01v8_lvt 0.42/20, 6 in series, gate ``pg``
+     - copy of P1 (1/43 of its W/L), pulls ``k`` up
+   * - MA
+     - nfet_01v8_lvt 1/8, 2 in series, gate ``ng``, source ``s``
+     - copy of the M2 array (1/128 of its W/L) on the same source, pulls ``k`` down
+   * - CK
+     - nfet_01v8_lvt 2/2 as a capacitor
+     - holds ``k`` low on a supply ramp
+   * - NKG, NKV
+     - nfet_01v8_lvt 1/0.5, drain at vdd, gate ``j``
+     - followers that lift ``ng`` and ``vc`` while ``j`` is high
+   * - NKC
+     - nfet_01v8_lvt 0.42/1, gate ``j``
+     - pulls ``pc`` down while ``j`` is high, so that the pfet cascodes conduct at once
+   * - NSD, NSU
+     - nfet_01v8_lvt 0.42/4 each, NSD a diode from ``pg``, NSU gated by ``j``
+     - the kick on ``pg``, which stops a threshold above vss
 
-While the core is dead, NS carries no more than its off current and PU takes ``j`` high. The inverter then sets
-``jb`` low, PJ joins PU, and NSU pulls ``pg`` down with its full gate drive. The core current rises, NS copies
-it, and once NS sinks more than PU and PJ together the latch flips back. After release only PU's current flows
-through NS, with ``j`` a few mV above vss and NSU off. That current is the static price of the arming and counts
-in the supply current.
+The sense node ``k`` compares the current of M2 with that of M1. MA carries 1/128 of the M2 array's current at
+the same gate and source voltages, and PK carries 1/43 of P1's, which in a core that moves slowly equals M1's.
+MA wins while M2 carries more than 128/43, about three, times M1's current. In a core with m = 16 that holds
+below about 60% of the running current in weak inversion, where M2's excess over M1 falls as exp(-V(s)/nUT).
+Above it PK takes ``k`` to vdd and PA turns off.
 
-The sizes were set in this order:
+While the core is dead or creeping, ``k`` is low, and PA and PU hold ``j`` high. NKG lifts ``ng``, NKV lifts
+``vc``, NKC pulls ``pc`` down and NSU pulls ``pg`` down through NSD. The followers weaken as their sources rise,
+so each kick is bounded by its own device. The core current rises. Once M2 carries less than three times M1's
+current, ``k`` rises, PA turns off, and NS pulls ``j`` down against PU, which turns every injector off. The core
+settles onto its running point from above. After the release only PU's current flows through NS, with ``j`` a
+few mV above vss. That is the static price of the arming and counts in the supply current, as it did in the
+earlier latch.
 
-- PU against NS's off current. The PU figures above and NS's off current at ``ng`` = 0 and 0.6 V on its drain
-  (at most 0.24 nA, sf and 125 C) come from a DC run of the two devices alone at every corner and at -40, 27
-  and 125 C, made once on 2026-12-25 outside CI. PU is at least 21 times NS's off current there.
-- NS against PU and PJ. With NS at 32 times M1 (the earlier 8/0.5), a dead core whose leakage lifts ``ng`` to
-  0.1 V at 125 C already pulls ``j`` down, and the 10 us ramp at ff, 125 C and 1.2 V took 73.5 us to 90%.
-  A smaller NS keeps that leakage copy below PU, but it must still beat PU and PJ once the core runs. With NS
-  at one to 1.5 times M1, an operating point started with the latch set (``held_ratio`` below) found a
-  second state with ``j`` near 0.5 V and the outputs at 1.3 to 7 times their current, at -40 C or 27 C on
-  several corners. Two, 2.5 and three times M1 found none at any corner, supply and temperature. Three times
-  is used.
-- CJB against the race on the 10 us ramp. PU loads ``j`` with part of its 2.2 pF of channel capacitance, so
-  with the earlier 5/5 CJB, PINV pulled ``jb`` up before ``j`` crossed the inverter threshold at 125 C. 20/5
-  restores the race at every corner and temperature that was run.
-- PJ stays at two devices in series. A third device weakens the latch and would give the release more margin,
-  but its two floating inner nodes made the ``dc`` bench's Newton steps fail between 1.25 and 1.30 V in the
-  compatibility mode that signoff runs ngspice in, where one sweep point landed on a false solution with
-  ``pg`` at -0.65 V.
-- A gate of PU on ``vc`` instead of vss would turn PU down once the core runs, but PU's gate capacitance on
-  ``vc`` kept ``vc`` near 0.5 V in a dead core at -40 C, and the core stayed parked at ss and sf.
+A supply dip leaves ``ng`` half charged and the core at a few nA. PK has its gate on ``pg``, which falls with
+the supply, so through the dip it conducts from ``k`` into vdd and takes ``k`` down to about the dip's level. On
+the return ``k`` is low, PA arms ``j``, and the kick fires. Should ``k`` be left high, PU alone arms ``j``
+whenever NS copies less than PU's current, that is below about 4 nA of core current at ss and 1.2 V (PU 6.0
+nA), and each short kick then moves MA far enough to take ``k`` down.
+
+No state with the kick on is stable. With ``ng`` lifted and ``pg`` held at NSD's threshold, M2 runs at its own
+degenerated current and P1 carries that plus the kick, so M2's current falls below M1's, ``k`` rises and the
+latch releases. An earlier trial that pulled ``pg`` to vss with a strong nfet starved M2's drain ``x``, left
+``s`` at 0 V and so MA far stronger than PK, and found that state stable at ss and tt (``held_ratio`` of 19 to
+88). NSD keeps ``pg`` above ``x``.
+
+Sizing
+------
+
+The sizes were set in this order. Every figure of this section comes from runs of the two start-up benches on
+the schematic with the project's lean kit header, outside CI, on 2026-12-26, at code 0.
+
+- The ratio of the comparison. 128/43 puts the release near 60% of the running current. MA stays at 1/128 of
+  M2 because its current flows into ``s`` as well, about 0.8% of the core current, which the solver does not
+  model (``tests/track.test`` holds the outputs within 2%).
+- NS against PU. Release needs NS to beat PU at the running current, 51.8 nA at ff, -40 C and 1.8 V against a
+  code-0 current of 66 nA at ff with res high. Re-arming needs NS to lose against PU at the 1.5 to 2 nA that a
+  dip leaves, 6.0 nA of PU at ss and 1.2 V. 1.5 times M1 meets both with about two times margin, where the
+  earlier three times M1 failed the second.
+- The injectors on ``ng`` and ``vc``. They were pfets gated by the inverted latch node at first. With 0.42/1
+  devices the 10 us ramp took 33 us at ss and 1.2 V, because ``pg`` then falls only with M2's current, which R
+  limits to ``V(s)/R``, about 170 nA. 1/0.5 devices were faster, but a return at tt with res high and 1.8 V
+  jumped in 1 us steps to a false solution with ``s`` above 10^5 V. With 0.42/0.5 devices every DC sweep of
+  the sink's compliance at fs in the ``model`` bench needed gmin stepping at each point (90 s for 21 points
+  on the schematic, 2.8 s with the earlier latch). Followers gated by ``j`` itself settle in 3 s, so the
+  inverter and its capacitor went with the pfets.
+- The kick on ``pg``. NSD and NSU at 0.42/1 brought the ramp at -40 C and 1.2 V from 39 to 44 us down to 30 to
+  31 us, and every return at 27 C under 17 us, but the start from the zero state stopped on a time step too
+  small at ss and 1.2 V and at tt with res low and 1.8 V. 0.42/4 keeps the gain without that failure.
+- The kick on ``pc``. Without NKC the pfet cascodes waited for NPC to pull ``pc`` down through the bias chain,
+  and ``pc`` stayed near vdd for the first 15 us of the ramp at ss and 1.2 V.
+- PA and CK. A smaller PA (0.42/0.5) with a smaller CK (1/1) let ``k`` follow vdd up on the return ramps, and
+  the 0 V dip for 10 us at fs and 1.2 V took 40 us instead of 19 us. 1/1 and 2/2 are used.
+- PU is unchanged. A gate on ``vc`` instead of vss, which would turn PU down once the core runs, kept ``vc``
+  near 0.5 V in a dead core at -40 C in an earlier design, and the core stayed parked at ss and sf.
+
+A follower on the sink's diode node ``nd`` would bring ``isnk0`` to 90% as the ramp ends, but only by
+overshooting to three times its current while the core is still kicked, so it was left out. The outputs
+reach 90% when the core does.
 
 Layout
 ------
 
-PU is far longer than the other long devices, so it sits in a band of its own across the top of ``wmf_core``,
-in a ring of n-taps that shares the mirror's top taps. Its gates are joined by one metal2 lane, which a vss trunk
-ties down to the source of NS. In a stack of more than two turned devices, neighbours joined on the rail side
-face each other with their gate strips, so that join runs on a metal1 bar 0.16 um beyond the outlines, and the
-stack keeps 0.5 um to its rail taps. NS and CJB form a third row of the n-side ring.
+PU is folded into two stacks of 16 in the right column of ``wmf_core``, the first half beside PVC and PB and
+the second beside PK, with PA at the head of the row of pfet cascodes below them. On the N side MA is a turned
+two-device stack beside NB1 and NPC, followed by NKC, NKG and NKV, each a step above the one before so that
+its wires pass over the lower devices' contacts. CK sits in the row of M2C, and NSU, NSD and NS share the top
+row (``doc/layout.rst``).
 
-Bench
------
+Benches
+-------
 
-The ``startup`` bench runs every way the part can come up, at code 0 (the slowest start), in one ngspice
-launch per corner and supply:
+The ``startup`` bench holds the 10 us ramp and the start from the zero state with the supply up, and the
+``startup_long`` bench every other way the part comes up, both at code 0, the slowest start.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - run
-   * - ``i_op_na``
-     - operating point from the running-state nodesets
-   * - ``held_ratio``
-     - operating point started with ``j`` at vdd and ``jb`` at 0, over ``i_op_na``
+     - bench, run
    * - ``uic_ratio``
-     - 200 us from the zero state with the supply up and the latch released (``j`` at 0, ``jb`` at vdd)
-   * - ``ramp_10u_ratio``, ``ramp_1m_ratio``, ``ramp_10m_ratio``
-     - supply ramps from 0, each followed by 200 us
+     - ``startup``: 200 us from the zero state with the supply up, ``j`` at 0 and ``k`` at vdd
    * - ``t90_us``
-     - on the 10 us ramp, last crossing of 90% of the operating current, from the start of the ramp
-   * - ``brownout_ratio``
-     - up on the 10 us ramp, 200 us later a dip to 0.2 V for 100 us, then 200 us
-   * - ``zero_ratio_min``
-     - lowest of the five transient ratios
+     - ``startup``: last crossing of 90% of the operating current on the 10 us ramp, from its start
+   * - ``held_ratio``
+     - ``startup_long``: operating point started with ``j`` at vdd and ``k`` and ``pg`` at 0, over the operating current
+   * - ``half_ratio``, ``half_t90_us``
+     - ``startup_long``: start with the supply up from ``ng`` at 0.3 V and ``k`` at 0.3 V, read at 50 us
+   * - ``ramp_1m_ratio``, ``ramp_10m_ratio``
+     - ``startup_long``: slow ramps, each read 200 us after it ends
+   * - ``dip_*_ratio``, ``dip_*_t90_us``
+     - ``startup_long``: nine dips in one transient, to 0, 0.2, 0.4 and 0.6 V for 10 and 100 us and to 0.2 V for
+       1 ms, each back on a 10 us ramp, timed from the start of the return and read 50 us after it
+   * - ``t90_us``
+     - ``startup_long``: the slowest of the half-charged start and every return
 
-Each ratio is isnk0 at the end of its run over the operating current. The row ``zero_state`` holds
-``zero_ratio_min``, and the own row ``startup_release`` holds ``held_ratio`` to 0.99 to 1.01, so that a second
-stable state with the start-up on fails sign-off. The largest time steps (0.2 us, 1 us on the 1 ms ramp and
-2 us on the 10 ms ramp) and a voltage tolerance of 100 uV keep one launch near 40 s on the schematic. A step
-of 1 us in the brown-out run once let the run at tt and 1.8 V jump to a false state with ``ng`` at 2.9 V and
-read 0.006, so the steps were not made coarser. With the default tolerance of 1 uV the slow ramps of the
-extracted core crawl in steps of tens of ns near 0 V, and one launch at fs and 1.2 V had not ended after 12
-minutes.
-
-Runs
-----
-
-The bench was run once outside CI on 2026-12-25, on the netlists of this commit (schematic, code 0), with
-``.lib sky130.lib.spice CORNER`` from the kit's combined models, ``.temp`` set per row, and ``set
-ngbehavior=hsa`` in ``.spiceinit`` as signoff runs ngspice. Every transient ratio was between 0.9993 (brown-out at sf, 125 C, 1.2 V) and 1.001, and
-``held_ratio`` between 0.9999 and 1.001.
-
-.. list-table:: t90 on the 10 us ramp, us
-   :header-rows: 1
-
-   * - corner, temperature
-     - 1.2 V
-     - 1.8 V
-   * - tt, 27 C
-     - 10.67
-     - 7.76
-   * - ss, 27 C
-     - 11.45
-     - 8.15
-   * - ff, 27 C
-     - 10.15
-     - 7.42
-   * - sf, 27 C
-     - 11.33
-     - 8.10
-   * - fs, 27 C
-     - 10.62
-     - 7.72
-   * - ss, -40 C
-     - 12.22
-     - 8.34
-   * - ff, 125 C
-     - 9.67
-     - 7.21
-   * - sf, -40 C
-     - 12.16
-     - 8.32
-   * - sf, 125 C
-     - 10.63
-     - 7.81
-   * - fs, -40 C
-     - 11.06
-     - 7.84
-   * - fs, 125 C
-     - 10.23
-     - 7.58
-
-The sizer does not count PU's current in its supply estimate, so its report reads about 45 nA low at ff and
-1.8 V against the ``dc`` bench.
+RUNS_TO_FILL

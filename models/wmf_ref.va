@@ -47,7 +47,8 @@ module wmf_ref_va(vdd, vss, trim4, trim3, trim2, trim1, trim0, isrc0, isrc1, isn
     // START-UP
     parameter real v_start = -1 from [0:10);        // V
     parameter real v_span = 0 from (0:10);          // V
-    parameter real tau = 0 from (0:1);              // s
+    parameter real tau = 0 from (0:1);              // s, at v_ref
+    parameter real tau_slope = 1e30 from [-20:20];  // 1/V
 
     // MISMATCH
     parameter real sigma = -1 from [0:1);
@@ -78,7 +79,7 @@ module wmf_ref_va(vdd, vss, trim4, trim3, trim2, trim1, trim0, isrc0, isrc1, isn
         end
     endfunction
 
-    real supply, dv, chain, law, tk, tr, thermal, src, snk, x, start, on;
+    real supply, dv, chain, law, tk, tr, thermal, src, snk, x, start, on, lag;
 
     analog begin
         supply = V(vdd, vss);
@@ -102,8 +103,9 @@ module wmf_ref_va(vdd, vss, trim4, trim3, trim2, trim1, trim0, isrc0, isrc1, isn
         snk = i_snk * law * thermal * (1 + s1_snk * dv + s2_snk * dv * dv);
 
         // START-UP
-        // run follows the start factor with the time constant tau, so an operating point is either
-        // running or dead and a supply ramp gives the block's delay.
+        // run follows the start factor with a time constant of tau at v_ref that falls by tau_slope per volt
+        // of supply, so an operating point is either running or dead and a supply ramp gives the block's
+        // delay at either end of the range.
         if (supply >= v_start + v_span) begin
             start = 1;
         end else if (supply > v_start) begin
@@ -112,8 +114,9 @@ module wmf_ref_va(vdd, vss, trim4, trim3, trim2, trim1, trim0, isrc0, isrc1, isn
         end else begin
             start = 0;
         end
+        lag = tau * exp(-tau_slope * (supply - v_ref));
         I(run) <+ V(run) - start;
-        I(run) <+ ddt(tau * V(run));
+        I(run) <+ lag * ddt(V(run));
         on = max(V(run), 0);
 
         // OUTPUTS AND SUPPLY

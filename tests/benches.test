@@ -574,7 +574,7 @@ test long-edge-slow-ramps {a core kicked only by a supply edge parks on the slow
     set figures [bench::run startup_long startup_edge -expect $long_figures]
     # A running x sits at 0.3 V, a ratio of 1, and a parked one at 0. The 1 us high-pass j settles at 1 us
     # times the supply slope: 0.18 V on a 10 us ramp from 0, at least 0.12 V on a return from 0.6 V, but only
-    # 1.8 mV and 0.18 mV on the 1 ms and 10 ms ramps, against a kick threshold of 50 mV. jb starts the
+    # 1.8 mV and 0.18 mV on the 1 ms and 10 ms ramps, against a kick threshold of 50 mV. k starts the
     # half-charged run.
     set expected [dict map {name run} $long_runs {expr 1}]
     dict set expected ramp_1m_ratio 0

@@ -32,7 +32,7 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * Guesses at 1.2 V, the first point of the sweep.
 .nodeset v(xdut.xcore.pg)=0.6 v(xdut.xcore.pc)=0.51 v(xdut.xcore.ng)=0.39 v(xdut.xcore.x)=0.3
 .nodeset v(xdut.s)=0.084 v(xdut.vc)=0.75 v(xdut.nd)=0.45 v(xdut.xcore.nb1)=0.29
-.nodeset v(xdut.xcore.j)=0.002 v(xdut.xcore.jb)=1.2 v(isnk0)=0.6 v(isnk1)=0.6 v(isrc0)=0.42 v(isrc1)=0.42
+.nodeset v(xdut.xcore.j)=0.002 v(xdut.xcore.k)=1.2 v(isnk0)=0.6 v(isnk1)=0.6 v(isrc0)=0.42 v(isrc1)=0.42
 
 * TOLERANCES
 * S comes from 10 mV differences, so the default reltol of 1e-3 alone can read as an S of 0.05. The tighter

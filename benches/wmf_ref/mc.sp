@@ -24,7 +24,7 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * Guesses at 1.5 V, so that no sample needs gmin stepping, which can overflow in the resistor model.
 .nodeset v(xdut.xcore.pg)=0.9 v(xdut.xcore.pc)=0.81 v(xdut.xcore.ng)=0.39 v(xdut.xcore.x)=0.3
 .nodeset v(xdut.s)=0.084 v(xdut.vc)=0.75 v(xdut.nd)=0.45 v(xdut.xcore.nb1)=0.29
-.nodeset v(xdut.xcore.j)=0.002 v(xdut.xcore.jb)=1.5
+.nodeset v(xdut.xcore.j)=0.002 v(xdut.xcore.k)=1.5
 
 .control
 * A one-point sweep holds the supply at 1.5 V at every corner.

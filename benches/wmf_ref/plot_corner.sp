@@ -33,7 +33,7 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * The guesses of the dc bench, on the net names of the extracted block. The transient runs with guess=0.
 .nodeset v(xdut.xcore_pg)={guess*0.6} v(xdut.xcore_pc)={guess*0.51} v(xdut.xcore_ng)={guess*0.39}
 .nodeset v(xdut.xcore_x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
-.nodeset v(xdut.xcore_nb1)={guess*0.29} v(xdut.xcore_j)={guess*0.002} v(xdut.xcore_jb)={guess*1.2}
+.nodeset v(xdut.xcore_nb1)={guess*0.29} v(xdut.xcore_j)={guess*0.002} v(xdut.xcore_k)={guess*1.2}
 
 * TOLERANCES
 * Those of the dc bench for the DC parts. The transient takes the startup bench's.

@@ -18,18 +18,19 @@ Vsnk1 snkref isnk1 0
 Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 * ZERO STATE, LATCH RELEASED
-* Core gates at their off rails, j low and jb high, as a core that stopped with the supply up leaves them.
+* Core gates at their off rails and j low, as a core that stopped with the supply up leaves them. The sense
+* node k starts high, as a running core leaves it, so that PA does not help and PU alone must arm j.
 * Only the uic run starts from these values. The ramp run starts at vdd 0, where they hold anyway. vdd is
 * set too, since uic would otherwise charge every capacitor to vdd as if the supply stepped up at 0.
 .ic v(xdut.xcore.pg)={up*vdd} v(xdut.xcore.pc)={up*vdd} v(xdut.xcore.ng)=0 v(xdut.vc)=0
-.ic v(xdut.xcore.j)=0 v(xdut.xcore.jb)={up*vdd} v(vdd)={up*vdd}
+.ic v(xdut.xcore.j)=0 v(xdut.xcore.k)={up*vdd} v(vdd)={up*vdd}
 
 * RUNNING STATE
 * Plain Newton from these guesses lands on the running point, where gmin stepping overflows in the resistor
 * model. ngspice also starts a uic run from the nodesets, so the transients run with guess=0.
 .nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
 .nodeset v(xdut.xcore.x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
-.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)=0 v(xdut.xcore.jb)={guess*vdd}
+.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)=0 v(xdut.xcore.k)={guess*vdd}
 
 * Voltage tolerance of 100 uV. With the default 1 uV the extracted core's nodes near 0 V hold slow ramps to
 * steps of tens of ns, and one launch took over 12 minutes (36 s with 100 uV). The ratios and t90 moved by

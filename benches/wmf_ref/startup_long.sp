@@ -7,6 +7,7 @@ wmf_ref startup_long: no second state, slow ramps, a start from half-charged gat
 .param guess=1
 .param held=0
 .param v_ng0=0
+.param v_k0=0
 
 * DIP CHAIN
 * Up on the 10 us ramp, then nine dips, each falling in 1 us to its level, held there, and back on a 10 us
@@ -63,18 +64,20 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 * HALF-CHARGED GATES, LATCH RELEASED
 * The state that a dip leaves: the supply back up, the pfet gates at vdd and the latch released, but ng still
 * holding the charge that M1 drains only at the nA level through the dip (0.27 to 0.30 V after 100 us at 0.2
-* V in the runs of DR15, so v_ng0 = 0.3 V). Only the uic run starts from these values; every other run
-* starts at vdd 0, where they hold anyway.
+* V in the runs of DR15, so v_ng0 = 0.3 V). k starts at v_k0 = 0.3 V: through a dip PK conducts backwards and
+* leaves k near the dip's level (-0.06 to 0.32 V at the end of the 0.2 V dips of the chain at 1.8 V, on the schematic at
+* ss, sf and ff). Only the uic run starts from these values; every other run starts at vdd 0, where they hold
+* anyway.
 .ic v(xdut.xcore.pg)={up*vdd} v(xdut.xcore.pc)={up*vdd} v(xdut.xcore.ng)={v_ng0} v(xdut.vc)=0
-.ic v(xdut.xcore.j)=0 v(xdut.xcore.jb)={up*vdd} v(vdd)={up*vdd}
+.ic v(xdut.xcore.j)=0 v(xdut.xcore.k)={v_k0} v(vdd)={up*vdd}
 
 * RUNNING STATE
-* As in the startup bench. With held=1 the start-up is set on (j at vdd, jb at 0, pg pulled to 0 by the
-* injector), and the operating point must still release it. With pg left at its running guess there, Newton
+* As in the startup bench. With held=1 the start-up is set on (j at vdd, k and pg at 0, as the injectors
+* pull them), and the operating point must still release it. With pg left at its running guess there, Newton
 * overflowed in the resistor model at sf and 1.2 V.
 .nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)*(1-held)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
 .nodeset v(xdut.xcore.x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
-.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.jb)={guess*(1-held)*vdd}
+.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.k)={guess*(1-held)*vdd}
 
 * Voltage tolerance of 100 uV, as in the startup bench.
 .option method=gear vntol=1e-4
@@ -102,6 +105,7 @@ alterparam held=0
 * Timed from 0 as a return is, and read 50 us in. A core still below the threshold 80 us in prints no t90.
 alterparam guess=0
 alterparam v_ng0=0.3
+alterparam v_k0=0.3
 reset
 tran 0.5u 80u uic
 meas tran half_end find i(Vsnk0) at=80u
@@ -129,6 +133,7 @@ else
   echo "isnk0 is below 90% of the operating current 80 us after the start from half-charged gates"
 end
 alterparam v_ng0=0
+alterparam v_k0=0
 
 * SLOW RAMPS
 * Each read 200 us after the ramp ends. The largest steps are 1 us on the 1 ms ramp and 2 us on the 10 ms

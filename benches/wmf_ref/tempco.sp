@@ -26,7 +26,7 @@ Xdut vdd vss trim4 trim3 trim2 trim1 trim0 isrc0 isrc1 isnk0 isnk1 wmf_ref
 * guesses.
 .nodeset v(xdut.xcore.pg)=0.74 v(xdut.xcore.pc)=0.66 v(xdut.xcore.ng)=0.40 v(xdut.xcore.x)=0.28
 .nodeset v(xdut.s)=0.089 v(xdut.vc)=0.70 v(xdut.nd)=0.44 v(xdut.xcore.nb1)=0.26
-.nodeset v(xdut.xcore.j)=0.0014 v(xdut.xcore.jb)=1.5
+.nodeset v(xdut.xcore.j)=0.0014 v(xdut.xcore.k)=1.5
 
 * TOLERANCES
 * As in the dc bench. With the defaults, the first operating point at sf and 1.5 V, where furrow calibrate

@@ -22,17 +22,31 @@ set mirror_left 0.18
 set mirror_x0 [expr {$mirror_left + 0.77}]
 set mirror_right [expr {$mirror_x0 + $mirror_cols * $slot_pitch - 0.4 + 0.77}]
 
-set long_width -0.4
-foreach spec [list [dict get $bias pvc] [dict get $startup pj] [dict get $bias pb] [dict get $startup pinv]] {
-    set long_width [expr {$long_width + [stack_width $spec 0.3] + 0.4}]
-}
 set cascode_p [dict get $design cascode_p]
 set cascode_n [dict get $design cascode_n]
-set needed [expr {max($long_width, [row_width 0.5 {*}[lrepeat 5 $cascode_p]]) + 1.25}]
-set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 $cascode_n $cascode_n $cascode_n [dict get $bias nb2]])}]
-set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 [dict get $startup nsu] [dict get $bias nb1] \
-    [dict get $bias npc] [dict get $startup ninv]])}]
-set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 [dict get $startup ns] [dict get $startup cjb]])}]
+
+# PU folds into two stacks of half its length in the right column
+set pull_up [dict get $startup pu]
+if {[dict get $pull_up series] % 2} {error "PU folds into two stacks of equal length"}
+set pull_up_half [dict replace $pull_up series [expr {[dict get $pull_up series] / 2}]]
+
+# P rows: half of PU with PVC and PB, the other half with PK, then PA and the cascodes
+set first_row [stack_width $pull_up_half 0.3]
+foreach spec [list [dict get $bias pvc] [dict get $bias pb]] {
+    set first_row [expr {$first_row + 0.4 + [stack_width $spec 0.3]}]
+}
+set second_row [expr {[stack_width $pull_up_half 0.3] + 0.4 + [stack_width [dict get $startup pk] 0.3]}]
+set third_row [row_width 0.5 [dict get $startup pa] {*}[lrepeat 5 $cascode_p]]
+set needed [expr {max($first_row, $second_row, $third_row) + 1.25}]
+
+# N rows
+set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 $cascode_n $cascode_n $cascode_n [dict get $bias nb2] \
+    [dict get $startup ck]])}]
+set needed [expr {max($needed, 1.18 + 1.54 + [stack_width [dict get $startup ma] 0.3] + 0.5 \
+    + [row_width 0.5 [dict get $bias nb1] [dict get $bias npc] [dict get $startup kpc] [dict get $startup kng] \
+    [dict get $startup kvc]])}]
+set needed [expr {max($needed, 1.18 + 1.54 + [row_width 0.5 [dict get $startup nsu] [dict get $startup nsd] \
+    [dict get $startup ns]])}]
 
 # CORE ARRAY
 # P-taps also run between the ring rows and the inner rows: no n-diffusion
@@ -155,61 +169,73 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
 }
 
 # BIAS AND START-UP, P SIDE
-# Long devices turned beside the first mirror row, cascodes below them, in a
-# ring of n-taps that shares the mirror's right side.
+# Three rows beside the mirror, in a ring of n-taps that shares the mirror's right side. PU is folded: its
+# first half runs from vdd at the middle tap, and its second half turns back under it, so that the two ends
+# meet across that tap at the right and j leaves from the left.
 
 set bias_right [expr {$core_right - 0.18}]
 set tap_top [expr {$mirror_top - 0.235}]
-set long_specs [list PVC [dict get $bias pvc] PJ [dict get $startup pj] \
-    PB [dict get $bias pb] PINV [dict get $startup pinv]]
-set long_top [expr {$mirror_y(0) + $slot_top}]
-foreach {name spec} $long_specs {
-    set long_top [expr {min($long_top, $mirror_y(0) + $slot_top + 0.3 - [rail_clearance $spec])}]
-}
-set tap_middle [rail_tap 1 top]
-foreach {name spec} $long_specs {
-    lassign [outline_of $spec 270] - y1 - y2
-    set tap_middle [expr {min($tap_middle, $long_top - $y2 + $y1 - 0.535)}]
-}
-tap n [expr {$mirror_right - 0.47}] [expr {$tap_top - 0.235}] $bias_right $mirror_top
-tap n [expr {$mirror_right - 0.47}] [expr {$tap_middle - 0.235}] $bias_right [expr {$tap_middle + 0.235}]
+set p_left [expr {$mirror_right + 0.3}]
+lassign [outline_of $pull_up_half 270] - long_y1 - long_y2
 
-# Long devices
-set x [expr {$mirror_right + 0.3}]
-foreach {name spec} $long_specs {
+# First row
+set first_specs [list PVC [dict get $bias pvc] PB [dict get $bias pb]]
+set clearance 0.3
+foreach {name spec} $first_specs {
+    set clearance [expr {max($clearance, [rail_clearance $spec])}]
+}
+set first_top [expr {$tap_top - 0.235 - $clearance}]
+set long(PUA) [stack PUA $pull_up_half $p_left [expr {$first_top - $long_y2}] bottom]
+set x [expr {[stack_right $long(PUA)] + 0.4}]
+foreach {name spec} $first_specs {
     lassign [outline_of $spec 270] - y1 - y2
-    set long($name) [stack $name $spec $x [expr {$long_top - $y2}] top]
+    set long($name) [stack $name $spec $x [expr {$first_top - $y2}] top]
     jog [lindex $long($name) 0] S $tap_top
     set x [expr {[stack_right $long($name)] + 0.4}]
 }
-if {$x - 0.4 > $bias_right - 0.77 + 1e-6} {error "long devices overrun the cell"}
-if {[llength $long(PB)] > 1 || [llength $long(PINV)] > 1} {error "PB and PINV are single devices"}
+if {$x - 0.4 > $bias_right - 0.77 + 1e-6} {error "first P row overruns the cell"}
+if {[llength $long(PB)] > 1} {error "PB is a single device"}
 diode PB
+set tap_fold [expr {$first_top - $long_y2 + $long_y1 - [rail_clearance $pull_up_half] - 0.235}]
 
-# Cascodes
-set y [expr {$tap_middle - 0.535 - [top_of $cascode_p] + [bottom_of $cascode_p]}]
-set x [upright_row [expr {$mirror_right + 0.3}] $y 0.5 \
-    P1C $cascode_p P2C $cascode_p PS0C $cascode_p PS1C $cascode_p PFC $cascode_p]
-if {$x > $bias_right - 0.27 + 1e-6} {error "cascodes overrun the cell"}
-# Bottom and right taps, well
-set tap_low [expr {$y - 0.535}]
-tap n [expr {$mirror_right - 0.47}] [expr {$tap_low - 0.235}] $bias_right [expr {$tap_low + 0.235}]
+# Second row
+set pk [dict get $startup pk]
+set second_top [expr {$tap_fold - 0.235 - max([rail_clearance $pull_up_half], [rail_clearance $pk])}]
+set long(PUB) [stack PUB $pull_up_half $p_left [expr {$second_top - $long_y2}] top]
+lassign [outline_of $pk 270] - y1 - y2
+set long(PK) [stack PK $pk [expr {[stack_right $long(PUB)] + 0.4}] [expr {$second_top - $y2}] top]
+if {[stack_right $long(PK)] > $bias_right - 0.77 + 1e-6} {error "second P row overruns the cell"}
+jog [lindex $long(PUA) 0] [rail_key bottom] $tap_fold
+jog [lindex $long(PK) 0] S $tap_fold
+set tap_third [expr {$second_top - $long_y2 + $long_y1 - 0.535}]
+
+# The two halves of PU joined across the middle tap, which is broken for it
+set fold_a [terminal [lindex $long(PUA) end] [output_key $long(PUA) bottom]]
+set fold_b [terminal [lindex $long(PUB) end] [output_key $long(PUB) top]]
+if {abs([lindex $fold_a 0] - [lindex $fold_b 0]) > 1e-6} {error "the halves of PU are not aligned"}
+lassign $fold_a fold_x1 - fold_x2 fold_y2
+rect metal1 $fold_x1 [lindex $fold_b 1] $fold_x2 $fold_y2
+tap n [expr {$mirror_right - 0.47}] [expr {$tap_fold - 0.235}] [expr {$fold_x1 - 0.3}] [expr {$tap_fold + 0.235}]
+tap n [expr {$fold_x2 + 0.3}] [expr {$tap_fold - 0.235}] $bias_right [expr {$tap_fold + 0.235}]
+
+# Third row: the arming switch PA, then the cascodes, on one line. PA's gate stays a lane's pitch below the
+# cascodes' gates, whose pc lane runs over it to its trunk.
+set pa [dict get $startup pa]
+set cascode_height [expr {[top_of $cascode_p] - [bottom_of $cascode_p]}]
+if {[top_of $pa] - [bottom_of $pa] + 0.6 > $cascode_height} {error "PA reaches the cascodes' gates"}
+set tap_low [expr {$tap_third - 0.535 - $cascode_height - 0.535}]
+set x [upright_row $p_left [expr {$tap_low + 0.535}] 0.5 \
+    PA $pa P1C $cascode_p P2C $cascode_p PS0C $cascode_p PS1C $cascode_p PFC $cascode_p]
+if {$x - 0.5 > $bias_right - 0.77 + 1e-6} {error "third P row overruns the cell"}
+jog PA S $tap_low
+
+# Taps and well
+tap n [expr {$mirror_right - 0.47}] [expr {$tap_top - 0.235}] $bias_right $mirror_top
+foreach y [list $tap_third $tap_low] {
+    tap n [expr {$mirror_right - 0.47}] [expr {$y - 0.235}] $bias_right [expr {$y + 0.235}]
+}
 tap n [expr {$bias_right - 0.47}] [expr {$tap_low - 0.235}] $bias_right $mirror_top
 rect nwell $mirror_right [expr {$tap_low - 0.415}] $core_right [expr {$mirror_top + 0.18}]
-
-# PULL-UP BAND
-# The arming stack PU is far longer than the other long devices, so it gets a band of its own above the
-# mirror, in a ring of n-taps that shares the mirror's top taps.
-set pull_up [dict get $startup pu]
-lassign [outline_of $pull_up 270] - pull_up_y1 - pull_up_y2
-set pull_up_y [expr {$mirror_top + 0.3 - $pull_up_y1}]
-set band_top [expr {$pull_up_y + $pull_up_y2 + [rail_clearance $pull_up] + 0.47}]
-set x [expr {$mirror_left + 0.77}]
-if {$x + [stack_width $pull_up 0.3] > $bias_right - 0.77 + 1e-6} {error "PU overruns the cell"}
-set long(PU) [stack PU $pull_up $x $pull_up_y top]
-ring n $mirror_left [expr {$mirror_top - 0.47}] $bias_right $band_top
-jog [lindex $long(PU) 0] S [expr {$band_top - 0.235}]
-rect nwell 0 $mirror_top $core_right [expr {$band_top + 0.18}]
 
 # BIAS AND START-UP, N SIDE
 # Ring of p-taps 1 um clear of the n-wells, sharing the core's top taps
@@ -219,37 +245,62 @@ set n_side_top [expr {$tap_low - 1.415}]
 ring p $n_side_left [expr {$core_top - 0.47}] $core_right $n_side_top
 
 # Lower row
-set x [upright_row [expr {$n_side_left + 0.77}] [expr {$core_top + 0.3}] 0.5 \
-    MCD_0 $cascode_n M2C $cascode_n MCD_1 $cascode_n NB2 [dict get $bias nb2]]
+# CK stands 0.1 um higher than the rest, so that its gate's lane to the k trunk clears NB2's lane to the vc
+# trunk, which runs at NB2's gate beside it.
+set lower_row [list MCD_0 $cascode_n M2C $cascode_n MCD_1 $cascode_n NB2 [dict get $bias nb2] \
+    CK [dict get $startup ck]]
+set x [upright_row [expr {$n_side_left + 0.77}] [expr {$core_top + 0.3}] 0.5 {*}[lrange $lower_row 0 end-2]]
+set x [upright_row $x [expr {$core_top + 0.4}] 0.5 {*}[lrange $lower_row end-1 end]]
 if {$x > $core_right - 0.27 + 1e-6} {error "bottom row overruns the cell"}
-set n_side_tap [expr {[row_top MCD_0 - M2C - MCD_1 - NB2 -] + 0.535}]
+set n_side_tap [expr {[row_top {*}$lower_row] + 0.535}]
 
-# Upper row
+# Upper row, the sense stack MA turned at its left and the injectors NKC, NKG and NKV at its right. Each
+# injector sits a step above the one before, so that its lanes pass over the lower ones' vias to the trunks.
 tap p $n_side_left [expr {$n_side_tap - 0.235}] $core_right [expr {$n_side_tap + 0.235}]
-set x [upright_row [expr {$n_side_left + 0.77}] [expr {$n_side_tap + 0.535}] 0.5 \
-    NSU [dict get $startup nsu] NB1 [dict get $bias nb1] NPC [dict get $bias npc] NINV [dict get $startup ninv]]
+set sense [dict get $startup ma]
+lassign [outline_of $sense 270] - sense_y1
+set sense_stack [stack MA $sense [expr {$n_side_left + 0.77}] [expr {$n_side_tap + 0.535 - $sense_y1}] top]
+set x [upright_row [expr {[stack_right $sense_stack] + 0.5}] [expr {$n_side_tap + 0.535}] 0.5 \
+    NB1 [dict get $bias nb1] NPC [dict get $bias npc]]
+set y [expr {$n_side_tap + 0.535}]
+foreach {inst key} {NKC kpc NKG kng NKV kvc} {
+    set x [upright_row $x $y 0.5 $inst [dict get $startup $key]]
+    set y [expr {[row_top $inst -] + 0.3}]
+}
 if {$x > $core_right - 0.27 + 1e-6} {error "upper row overruns the cell"}
-set n_side_tap_high [expr {[row_top NSU - NB1 - NPC - NINV -] + 0.535}]
+set upper_row {}
+foreach inst [list {*}$sense_stack NB1 NPC NKC NKG NKV] {
+    lappend upper_row $inst -
+}
+set n_side_tap_high [expr {[row_top {*}$upper_row] + 0.535}]
 
 # Third row
+# NSD is placed left of NSU so that the two strips of nsd face each other, and one metal1 bar joins them.
 tap p $n_side_left [expr {$n_side_tap_high - 0.235}] $core_right [expr {$n_side_tap_high + 0.235}]
 set x [upright_row [expr {$n_side_left + 0.77}] [expr {$n_side_tap_high + 0.535}] 0.5 \
-    NS [dict get $startup ns] CJB [dict get $startup cjb]]
+    NSD [dict get $startup nsd] NSU [dict get $startup nsu] NS [dict get $startup ns]]
 if {$x > $core_right - 0.27 + 1e-6} {error "third row overruns the cell"}
-if {[row_top NS - CJB -] > $n_side_top - 0.77 + 1e-6} {error "third row reaches the taps"}
+if {[row_top NSD - NSU - NS -] > $n_side_top - 0.77 + 1e-6} {error "third row reaches the taps"}
+lassign [terminal NSD D] x1 low_left - high_left
+lassign [terminal NSU S] - low_right x2 high_right
+rect metal1 $x1 [expr {max($low_left, $low_right)}] $x2 [expr {min($high_left, $high_right)}]
 
 # Dummies, sources and diodes
 foreach inst {MCD_0 MCD_1} {
     cover $inst [expr {$core_top - 0.235}]
 }
-foreach {inst key} {NSU S NB1 S NPC S NINV S} {
+foreach {inst key} {CK S CK D} {
+    jog $inst $key [expr {$core_top - 0.235}]
+}
+foreach {inst key} {NB1 S NPC S NKC S} {
     jog $inst $key $n_side_tap
 }
-foreach {inst key} {NS S CJB S CJB D} {
+foreach {inst key} {NSD S NS S} {
     jog $inst $key $n_side_tap_high
 }
 diode NB1
 diode NB2
+diode NSD
 
 # ROUTING
 # Wires are listed first, most constrained first, and drawn once the trunks are placed.
@@ -258,9 +309,22 @@ diode NB2
 foreach inst {P1C P2C PS0C PS1C PFC} {
     wire pc $inst G
 }
-foreach {inst net} {NS ng CJB jb NINV j NSU j NB1 nb1 NPC nb1 NB2 vc M2C vc} {
+foreach {inst net} {NS ng CK k NB1 nb1 NPC nb1 NB2 vc M2C vc PA k NSU j NKC j NKG j NKV j} {
     wire $net $inst G
 }
+
+# Strips of the narrow devices, whose vias have little room to move
+wire pg NSU D
+# The injectors' trunks lie to their left, so a drain's lane passes under the gate's and the source's vias.
+# It keeps to the foot of its strip, and the source's lane to the top, under the gate's lane.
+foreach {inst net} {NKC pc NKG vdd NKV vdd} {
+    wire $net $inst D [lindex [via_places $inst D] 1]
+}
+foreach {inst net} {NKG ng NKV vc} {
+    wire $net $inst S [lindex [via_places $inst S] 2]
+}
+# vdd for the drains of NKG and NKV, from PA's source strip, which is jogged to the n-tap below it
+wire vdd PA S
 
 foreach {group units} $core_units {
     if {$group ni {M1 M2}} {error "core_n: no wiring for group $group"}
@@ -271,12 +335,12 @@ foreach {group units} $core_units {
     }
 }
 
-# Cascode sources and drains
+# Cascode sources and drains, at the foot of their strips
 foreach {inst net} {P1C y1 P2C y2 PS0C ys0 PS1C ys1 PFC yf} {
-    wire $net $inst S
+    wire $net $inst S [lindex [via_places $inst S] 1]
 }
-wire pg P1C D
-wire ng P2C D
+wire pg P1C D [lindex [via_places P1C D] 1]
+wire ng P2C D [lindex [via_places P2C D] 1]
 
 # Mirror drains and gates
 set drains {P1 y1 P2 y2 PS0 ys0 PS1 ys1 PF yf}
@@ -315,22 +379,23 @@ foreach inst $long(PVC) {
     wire pg $inst G
 }
 wire vc [lindex $long(PVC) end] [output_key $long(PVC) top]
-foreach inst $long(PJ) {
-    wire jb $inst G
+foreach inst $long(PK) {
+    wire pg $inst G
 }
-wire j [lindex $long(PJ) end] [output_key $long(PJ) top]
+wire k [lindex $long(PK) end] [output_key $long(PK) top]
 
-# Pull-up gates on one vss lane, and that lane's trunk tied down to NS's source
-lassign [terminal [lindex $long(PU) 0] G] - gate_low - gate_high
-foreach inst $long(PU) {
-    wire vss $inst G [mid $gate_low $gate_high]
+# Pull-up gates on one vss lane in each row, and that lane's trunk tied down to NS's source. j leaves from
+# the free end of the second half.
+foreach half {PUA PUB} {
+    lassign [terminal [lindex $long($half) 0] G] - gate_low - gate_high
+    foreach inst $long($half) {
+        wire vss $inst G [mid $gate_low $gate_high]
+    }
 }
-lassign [terminal [lindex $long(PU) end] [output_key $long(PU) top]] - strip_low - strip_high
-wire j [lindex $long(PU) end] [output_key $long(PU) top] [mid $strip_low $strip_high]
+lassign [terminal [lindex $long(PUB) 0] [rail_key top]] - strip_low - strip_high
+wire j [lindex $long(PUB) 0] [rail_key top] [mid $strip_low $strip_high]
 wire vss NS S
 wire pc PB G
-wire j PINV G
-wire jb PINV D
 
 # N side
 wire pg M2C D
@@ -338,20 +403,25 @@ wire x M2C S
 wire nb1 NB2 S
 wire pc NPC D
 wire j NS D
-wire jb NINV D
+foreach inst $sense_stack {
+    wire ng $inst G
+}
+wire s [lindex $sense_stack 0] [rail_key top]
+wire k [lindex $sense_stack end] [output_key $sense_stack top]
 
-# Start-up injector drain to pg
-wire pg NSU D
+# Arming switch
+wire j PA D
 
 # Trunks and lanes
-# Nets fed by a cascode get their trunk on its strip, so those lanes cross nothing.
+# Nets fed by a cascode get their trunk on its strip, and vdd on PA's source strip, so those lanes cross nothing.
 set preferred {}
 foreach {inst net} {P1C y1 P2C y2 PS0C ys0 PS1C ys1 PFC yf} {
     dict set preferred $net [lindex [via_places $inst S] 0]
 }
 dict set preferred pg [lindex [via_places P1C D] 0]
 dict set preferred ng [lindex [via_places P2C D] 0]
-place_trunks {pg ng y1 y2 ys0 ys1 yf pc vc j jb nb1 x s vss} $preferred \
+dict set preferred vdd [lindex [via_places PA S] 0]
+place_trunks {pg ng y1 y2 ys0 ys1 yf vdd pc vc j k nb1 x s vss} $preferred \
     [expr {$mirror_right + 0.4}] [expr {$core_right - 0.4}]
 foreach wire $wires {
     set y [lane {*}$wire]
@@ -382,7 +452,7 @@ foreach net {vdd vss s nd vc isrc0 isrc1} {
     incr index
 }
 # Probes
-foreach net {pg ng pc j jb x nb1 y1 y2 ys0 ys1 yf} {
+foreach net {pg ng pc j k x nb1 y1 y2 ys0 ys1 yf} {
     pin $net metal3 {*}[trunk_middle $net]
 }
 

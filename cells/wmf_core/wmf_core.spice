@@ -147,11 +147,20 @@ XPU_28 PU_s28 vss PU_s27 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XPU_29 PU_s29 vss PU_s28 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XPU_30 PU_s30 vss PU_s29 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XPU_31 j vss PU_s30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XPJ_0 PJ_s0 jb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XPJ_1 j jb PJ_s0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XNS j ng vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8
-XPINV jb j vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-XNINV jb j vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-XCJB vss jb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=5
-XNSU pg j vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XPA j k vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XNS j ng vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8
+XPK_0 PK_s0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPK_1 PK_s1 pg PK_s0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPK_2 PK_s2 pg PK_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPK_3 PK_s3 pg PK_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPK_4 PK_s4 pg PK_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XPK_5 k pg PK_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XMA_0 MA_s0 ng s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+XMA_1 k ng MA_s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+XCK vss k vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5
+XNKG vdd j ng vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XNKV vdd j vc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XNKC pc j vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XNSU pg j nsd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+XNSD nsd nsd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 .ends

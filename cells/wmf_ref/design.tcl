@@ -16,12 +16,16 @@ dict set design bias {
 }
 dict set design startup {
     pu   {type pfet_01v8_lvt w 0.42 l 20 series 32}
-    pj   {type pfet_01v8_lvt w 0.42 l 20 series 2}
-    ns   {type nfet_01v8_lvt w 12 l 8}
-    pinv {type pfet_01v8_lvt w 0.42 l 8}
-    ninv {type nfet_01v8_lvt w 0.42 l 1}
-    cjb  {type nfet_01v8_lvt w 20 l 5}
-    nsu  {type nfet_01v8 w 1 l 0.5}
+    pa   {type pfet_01v8_lvt w 1 l 1}
+    ns   {type nfet_01v8_lvt w 6 l 8}
+    pk   {type pfet_01v8_lvt w 0.42 l 20 series 6}
+    ma   {type nfet_01v8_lvt w 1 l 8 series 2}
+    ck   {type nfet_01v8_lvt w 1.5 l 1.5}
+    kng  {type nfet_01v8_lvt w 1 l 0.5}
+    kvc  {type nfet_01v8_lvt w 1 l 0.5}
+    kpc  {type nfet_01v8_lvt w 0.42 l 1}
+    nsd  {type nfet_01v8_lvt w 0.42 l 4}
+    nsu  {type nfet_01v8_lvt w 0.42 l 4}
 }
 dict set design trim {unit {type res_xhigh_po_0p69 l 4.69} fixed 45 bits 5 switch {type nfet_01v8 w 8 l 0.15}}
 dict set design arrays {

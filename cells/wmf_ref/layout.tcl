@@ -8,9 +8,11 @@ foreach cell {wmf_core wmf_trim wmf_sink} {
 
 # PLACEMENT
 # The core at the left, the trim at its lower right with its switch ring facing the core's vss return,
-# and the sink above the trim. Cells keep 1.5 um apart so that their rings stay separate.
+# and the sink above the trim. Cells keep apart so that their rings stay separate. The sink's vss strap runs
+# on metal2 in the middle of the gap beside the core, and 0.61 um is the least gap that keeps it 0.14 um from
+# the ends of the core's metal2 lanes at its ring (met2.2).
 
-set gap 1.5
+set gap 0.61
 lassign [place_cell xcore wmf_core 0 0] - - core_right -
 lassign [place_cell xtrim wmf_trim [expr {$core_right + $gap}] 0] trim_left - - trim_top
 place_cell xsink wmf_sink $trim_left [expr {$trim_top + $gap}]
@@ -46,15 +48,18 @@ rect metal4 [expr {$core_s_x - 0.2}] [expr {$core_s_y - 0.2}] [expr {$trim_s_x +
 rect metal4 [expr {$trim_s_x - 0.2}] [expr {$core_s_y - 0.2}] [expr {$trim_s_x + 0.2}] $trim_s_y
 
 # ND
-# A straight metal4 run from the core's cascode drain to the sink's trunk
+# A metal4 run from the core's cascode drain over to the sink's trunk, and along it where the drain lies
+# beyond the trunk's ends
 
 lassign [pin_at $core nd] - core_nd_x core_nd_y
 lassign [pin_at $sink nd] - sink_nd_x sink_nd_y
 lassign [paint_run xsink metal3 $sink_nd_x $sink_nd_y] low high
-if {$core_nd_y < $low + 0.2 || $core_nd_y > $high - 0.2} {error "the sink's nd trunk misses the core's nd at $core_nd_y"}
+set nd_land [expr {min(max($core_nd_y, $low + 0.2), $high - 0.2)}]
 stack_up $core_nd_x $core_nd_y
-via3 $sink_nd_x $core_nd_y
+via3 $sink_nd_x $nd_land
 rect metal4 [expr {$core_nd_x - 0.2}] [expr {$core_nd_y - 0.2}] [expr {$sink_nd_x + 0.2}] [expr {$core_nd_y + 0.2}]
+rect metal4 [expr {$sink_nd_x - 0.2}] [expr {min($core_nd_y, $nd_land) - 0.2}] [expr {$sink_nd_x + 0.2}] \
+    [expr {max($core_nd_y, $nd_land) + 0.2}]
 
 # VC
 # The sink's vc pad sits at its top, above the core's vc trunk, so vc runs over the core at the pad's height
@@ -99,7 +104,7 @@ foreach {cell net} [list $core isrc0 $core isrc1 $sink isnk0 $sink isnk1] {
 
 # PROBES
 # Inner nets that the benches set or probe, labelled in the top cell so that a faulty layout keeps them
-foreach net {pg ng pc x j jb nb1} {
+foreach net {pg ng pc x j k nb1} {
     lassign [pin_at $core $net] layer x y
     pin xcore/$net $layer $x $y
 }

@@ -35,15 +35,26 @@ dict set spec template bias {
 }
 
 # START-UP
-# PU is the static arming of the latch, a few nA that NS, three times M1, overpowers once the core runs.
+# The latch node j is high while armed (doc/startup.rst). PU, a few nA always on, arms it statically, and PA
+# arms it hard while the sense node k is low. PK, a copy of P1 (1/43), pulls k up; MA, a copy of the M2 array
+# with its source on s (1/128), pulls it down, so k rises only once M2 carries less than about three times
+# M1's current, near 60% of the running current at every corner. NS, 1.5 times M1, then releases j against
+# PU. While j is high, the followers NKG and NKV lift ng and vc, NKC pulls the cascode bias pc down, and NSU
+# pulls pg down onto the diode NSD, which stops pg a threshold above vss, so that x keeps its voltage and MA
+# still sees the real s. NSD sits below NSU: with the diode on pg, the node between the two floated on
+# leakage alone and the operating point of the extracted block at sf and -7 C did not converge.
 dict set spec template startup {
     pu   {type pfet_01v8_lvt w 0.42 l 20 series 32}
-    pj   {type pfet_01v8_lvt w 0.42 l 20 series 2}
-    ns   {type nfet_01v8_lvt w 12 l 8}
-    pinv {type pfet_01v8_lvt w 0.42 l 8}
-    ninv {type nfet_01v8_lvt w 0.42 l 1}
-    cjb  {type nfet_01v8_lvt w 20 l 5}
-    nsu  {type nfet_01v8 w 1 l 0.5}
+    pa   {type pfet_01v8_lvt w 1 l 1}
+    ns   {type nfet_01v8_lvt w 6 l 8}
+    pk   {type pfet_01v8_lvt w 0.42 l 20 series 6}
+    ma   {type nfet_01v8_lvt w 1 l 8 series 2}
+    ck   {type nfet_01v8_lvt w 1.5 l 1.5}
+    kng  {type nfet_01v8_lvt w 1 l 0.5}
+    kvc  {type nfet_01v8_lvt w 1 l 0.5}
+    kpc  {type nfet_01v8_lvt w 0.42 l 1}
+    nsd  {type nfet_01v8_lvt w 0.42 l 4}
+    nsu  {type nfet_01v8_lvt w 0.42 l 4}
 }
 
 # TRIM

@@ -52,7 +52,7 @@ value="tcleval(
 * Running-state guesses of the dc bench. Plain zeros can need gmin stepping, which can overflow in the resistor model.
 .nodeset v(x1.xcore.pg)=1.2 v(x1.xcore.pc)=1.11 v(x1.xcore.ng)=0.39 v(x1.xcore.x)=0.3
 .nodeset v(x1.s)=0.084 v(x1.vc)=0.75 v(x1.nd)=0.45 v(x1.xcore.nb1)=0.29
-.nodeset v(x1.xcore.j)=0.002 v(x1.xcore.jb)=1.8
+.nodeset v(x1.xcore.j)=0.002 v(x1.xcore.k)=1.8
 .control
 op
 let i_src0_na = i(Vsrc0) * 1e9

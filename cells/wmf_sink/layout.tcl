@@ -52,11 +52,13 @@ lassign [outline_of $unit 270] - slot_bottom - slot_top
 set slot_pitch [expr {[stack_width $unit 0.3] + 0.4}]
 set pitch_y [expr {$slot_top - $slot_bottom + 1.07}]
 set array_x0 0.77
-set cell_right [expr {$array_x0 + $cols * $slot_pitch - 0.4 + 0.77}]
+set column_x [expr {$array_x0 + $cols * $slot_pitch - 0.4 + 0.3}]
+set cell_right [expr {$column_x + [width_of $cascode] + 0.77}]
 for {set r 0} {$r < $rows} {incr r} {
     set row_y($r) [expr {0.77 - $slot_bottom + ($rows - 1 - $r) * $pitch_y}]
 }
 set array_top [expr {$row_y(0) + $slot_top}]
+set cell_top [expr {$array_top + 0.77}]
 
 # Tap beside a row's rail strips
 proc rail_tap {r rail} {
@@ -65,11 +67,15 @@ proc rail_tap {r rail} {
     return [expr {$row_y($r) + $slot_bottom - 0.535}]
 }
 
-# Cascodes upright in a row above the array, between its top taps and the ring's top side
-set cascode_y [expr {$array_top + 1.07}]
-set x [upright_row $array_x0 $cascode_y 0.5 NDC $cascode NS0C $cascode NS1C $cascode]
-if {$x - 0.5 > $cell_right - 0.77 + 1e-6} {error "cascodes overrun the cell"}
-set cell_top [expr {[row_top NDC - NS0C - NS1C -] + 0.77}]
+# Cascodes upright in a column beside the top row of dummies, between the tap under that row and the
+# ring's top side. NDC sits lowest, so that the nd trunk from the slots' gates ends at its drain below the
+# short isnk0 and isnk1 trunks on the same strip.
+set y [expr {[rail_tap 1 top] + 0.535}]
+foreach inst {NDC NS0C NS1C} {
+    upright_row $column_x $y 0.5 $inst $cascode
+    set y [expr {[row_top $inst -] + 0.5}]
+}
+if {$y - 0.5 > $cell_top - 0.77 + 1e-6} {error "cascodes overrun the top row"}
 
 # Ring and taps
 ring p 0 0 $cell_right $cell_top

@@ -18,7 +18,7 @@ namespace eval furrow::model {
         t_ref xt tc2
         v_src n_src go_src v_snk n_snk go_snk
         k_q i_q q1 q2
-        v_start v_span tau
+        v_start v_span tau tau_slope
         sigma
     }
     variable generator tools/characterise.tcl
@@ -411,16 +411,20 @@ proc furrow::model::largest_error {pairs} {
     return $largest
 }
 
-# Model's t90 on a ramp to supply for a time constant, by exact steps of the first-order lag over samples of
-# 20 ns with the start factor held over each
-proc furrow::model::ramp_t90 {samples tau threshold} {
+# Model's t90 on a ramp to supply for a time constant tau at v_ref and its slope per volt of supply, by exact
+# steps of the first-order lag over samples of 20 ns with the start factor and the time constant held over each
+proc furrow::model::ramp_t90 {samples tau threshold {slope 0.0} {v_ref 0.0}} {
     set x 0.0
     set time ""
     set before_time 0.0
     set before 0.0
-    set decay [expr {exp(-[lindex $samples 0 0] / $tau)}]
+    set step [lindex $samples 0 0]
     foreach sample $samples {
-        lassign $sample now share current
+        lassign $sample now share current vdd
+        if {$vdd eq ""} {
+            set vdd $v_ref
+        }
+        set decay [expr {exp(-$step / ($tau * exp(-$slope * ($vdd - $v_ref))))}]
         set x [expr {$share + ($x - $share) * $decay}]
         set value [expr {$x * $current}]
         if {($before < $threshold) != ($value < $threshold)} {
@@ -431,6 +435,14 @@ proc furrow::model::ramp_t90 {samples tau threshold} {
     }
     if {$time eq "" || $before < $threshold} {
         error "furrow: the model never reaches 90% on the ramp (tau $tau)"
+    }
+    return $time
+}
+
+# The same, or past the ramp's samples for a lag that never reaches the threshold there, for the bisections
+proc furrow::model::ramp_t90_or_end {samples tau threshold slope v_ref} {
+    if {[catch {ramp_t90 $samples $tau $threshold $slope $v_ref} time]} {
+        return [expr {2.0 * [lindex $samples end 0]}]
     }
     return $time
 }
@@ -448,7 +460,7 @@ proc furrow::model::ramp_samples {params supply} {
         set h [expr {max($vdd - $load, 0.0)}]
         set current [expr {[intrinsic $params snk 0 $vdd] *
             [knee $h [dict get $params v_snk] [dict get $params n_snk] [dict get $params go_snk]]}]
-        lappend samples [list $now [start $vdd [dict get $params v_start] [dict get $params v_span]] $current]
+        lappend samples [list $now [start $vdd [dict get $params v_start] [dict get $params v_span]] $current $vdd]
     }
     return $samples
 }
@@ -570,35 +582,53 @@ proc furrow::model::fit {results law temperature} {
     dict set params v_span [expr {($v_90 - $v_10) / ($x_90 - $x_10)}]
     dict set params v_start [expr {$v_10 - $x_10 * [dict get $params v_span]}]
 
-    # tau that balances the model's t90 error on the two 10 us ramps
+    # tau at v_ref and its slope, so that the model's t90 meets the block's on both 10 us ramps: for each slope
+    # tau meets the ramp to the highest supply, and the slope is bisected until the lowest one meets too
     set measured [dict get [figures $results] t90]
     set cases {}
     foreach supply $ramp_supplies {
         set threshold [expr {0.9 * [dict get [loaded $params 0 $supply] snk]}]
         lappend cases [ramp_samples $params $supply] $threshold [dict get $measured "ramp to $supply V"]
     }
-    set low [expr {log(1e-8)}]
-    set high [expr {log(1e-4)}]
-    for {set i 0} {$i < 50} {incr i} {
-        set middle [expr {($low + $high) / 2}]
-        set tau [expr {exp($middle)}]
-        set sum 0.0
-        foreach {samples threshold block} $cases {
-            set sum [expr {$sum + [ramp_t90 $samples $tau $threshold] / $block - 1}]
+    set v_ref [dict get $params v_ref]
+    set first [lrange $cases 0 2]
+    set last [lrange $cases end-2 end]
+    set fit_tau {{slope first v_ref} {
+        lassign $first samples threshold block
+        set low [expr {log(1e-8)}]
+        set high [expr {log(1e-3)}]
+        for {set i 0} {$i < 50} {incr i} {
+            set middle [expr {($low + $high) / 2}]
+            if {[furrow::model::ramp_t90_or_end $samples [expr {exp($middle)}] $threshold $slope $v_ref] > $block} {
+                set high $middle
+            } else {
+                set low $middle
+            }
         }
-        if {$sum > 0} {
-            set high $middle
+        expr {exp(($low + $high) / 2)}
+    }}
+    lassign $last samples threshold block
+    set low -15.0
+    set high 15.0
+    for {set i 0} {$i < 40} {incr i} {
+        set slope [expr {($low + $high) / 2}]
+        set tau [apply $fit_tau $slope $first $v_ref]
+        # A steeper slope lengthens the lag below v_ref, and the first supply is the higher one
+        if {[ramp_t90_or_end $samples $tau $threshold $slope $v_ref] > $block} {
+            set high $slope
         } else {
-            set low $middle
+            set low $slope
         }
     }
-    set tau [expr {exp(($low + $high) / 2)}]
+    set slope [expr {($low + $high) / 2}]
+    set tau [apply $fit_tau $slope $first $v_ref]
     if {$tau < 1.1e-8 || $tau > 0.9e-4} {
         error "furrow: no start-up time constant between 10 ns and 100 us meets the block's t90"
     }
     dict set params tau $tau
+    dict set params tau_slope $slope
     foreach supply $ramp_supplies {samples threshold block} $cases {
-        dict set notes t90_${supply}_pct [expr {100 * ([ramp_t90 $samples $tau $threshold] / $block - 1)}]
+        dict set notes t90_${supply}_pct [expr {100 * ([ramp_t90 $samples $tau $threshold $slope $v_ref] / $block - 1)}]
         dict set notes t90_${supply}_us [expr {$block * 1e6}]
     }
 

@@ -169,13 +169,18 @@ proc furrow::netlist::reference {design source outdir} {
     lappend core {*}[device NPC pc nb1 vss vss [dict get $bias npc]]
     lappend core {*}[device PB pc pc vdd vdd [dict get $bias pb]]
 
+    # Start-up (doc/startup.rst): the latch node j, its sense node k and the injectors on ng, vc, pc and pg
     lappend core {*}[device PU j vss vdd vdd [need $startup pu]]
-    lappend core {*}[device PJ j jb vdd vdd [dict get $startup pj]]
-    lappend core {*}[device NS j ng vss vss [dict get $startup ns]]
-    lappend core {*}[device PINV jb j vdd vdd [dict get $startup pinv]]
-    lappend core {*}[device NINV jb j vss vss [dict get $startup ninv]]
-    lappend core {*}[device CJB vss jb vss vss [dict get $startup cjb]]
-    lappend core {*}[device NSU pg j vss vss [dict get $startup nsu]]
+    lappend core {*}[device PA j k vdd vdd [need $startup pa]]
+    lappend core {*}[device NS j ng vss vss [need $startup ns]]
+    lappend core {*}[device PK k pg vdd vdd [need $startup pk]]
+    lappend core {*}[device MA k ng s vss [need $startup ma]]
+    lappend core {*}[device CK vss k vss vss [need $startup ck]]
+    lappend core {*}[device NKG vdd j ng vss [need $startup kng]]
+    lappend core {*}[device NKV vdd j vc vss [need $startup kvc]]
+    lappend core {*}[device NKC pc j vss vss [need $startup kpc]]
+    lappend core {*}[device NSU pg j nsd vss [need $startup nsu]]
+    lappend core {*}[device NSD nsd nsd vss vss [need $startup nsd]]
 
     write_cell [file join $outdir wmf_core wmf_core.spice] $source "Core, cascode bias and start-up." \
         "vdd vss s nd vc isrc0 isrc1" $core

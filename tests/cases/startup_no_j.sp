@@ -23,4 +23,5 @@ Rng ng vss 1meg
 Rx x vss 1meg
 Rnb1 nb1 vss 1meg
 Rjb jb vss 1meg
+Rk k vss 1meg
 .ends

@@ -27,4 +27,5 @@ Rx x vss 1meg
 Rnb1 nb1 vss 1meg
 Rj j vss 1meg
 Rjb jb vss 1meg
+Rk k vss 1meg
 .ends
