@@ -165,8 +165,9 @@ Review of the built block
      - The ``uic`` run starts with ``j`` at 0, the sense node ``k`` at vdd (``jb`` at vdd before DR15) and
        vdd itself at its value. The former
        ``startup_released`` bench and its known miss are folded into the ``startup`` bench.
-     - Row ``zero_state``. The own row ``startup_release`` holds ``held_ratio``, an operating point started
-       with the latch set, to 0.99 to 1.01, so that a second stable state fails. The bench test
+     - Row ``zero_state``. The own row ``startup_release`` holds ``held_ratio``, the current 200 us after a start
+       with the latch set near the running point (an operating point from that state until 2026-12-26), to
+       0.99 to 1.01, so that a second stable state fails. The bench test
        ``startup-uic-supply-up`` fails on a bench without vdd in the initial conditions.
    * - DR12
      - The top level can break the loop voltage through the ground return.

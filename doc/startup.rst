@@ -32,7 +32,7 @@ Circuit
      - nfet_01v8_lvt 1/8, 2 in series, gate ``ng``, source ``s``
      - copy of the M2 array (1/128 of its W/L) on the same source, pulls ``k`` down
    * - CK
-     - nfet_01v8_lvt 2/2 as a capacitor
+     - nfet_01v8_lvt 1.5/1.5 as a capacitor
      - holds ``k`` low on a supply ramp
    * - NKG, NKV
      - nfet_01v8_lvt 1/0.5, drain at vdd, gate ``j``
@@ -96,7 +96,14 @@ the schematic with the project's lean kit header, outside CI, on 2026-12-26, at 
 - The kick on ``pc``. Without NKC the pfet cascodes waited for NPC to pull ``pc`` down through the bias chain,
   and ``pc`` stayed near vdd for the first 15 us of the ramp at ss and 1.2 V.
 - PA and CK. A smaller PA (0.42/0.5) with a smaller CK (1/1) let ``k`` follow vdd up on the return ramps, and
-  the 0 V dip for 10 us at fs and 1.2 V took 40 us instead of 19 us. 1/1 and 2/2 are used.
+  the 0 V dip for 10 us at fs and 1.2 V took 40 us instead of 19 us. PA is 1/1. CK was 2/2 until the sign-off
+  run of 16:33 on the extracted block failed ``zero_state`` (0.8428) at sf with res high and 1.2 V: from the
+  zero state ``j`` settles near 0.58 V, the kick on ``pg`` is small, and the start waits for MA to discharge
+  ``k`` and CK until PA turns on. The extracted wiring adds about 25 fF to ``k``. From the zero state at that
+  corner the schematic reached 90% at 140.6 us with CK 2/2, 107.5 us with 1.5/1.5 and 86.9 us with 1/1.
+  Other levers were tried there and left: NS at 3/8 (106.8 us) loses the release margin against PU, MA at 2/8
+  (98.4 us) moves the outputs by 1%, MA at 1/4 gave a second state at 3.1 uA, and NSU, NSD or NKG sizes did
+  not help. CK is 1.5/1.5, the wiring's capacitance standing in for the gate area it lost.
 - PU is unchanged. A gate on ``vc`` instead of vss, which would turn PU down once the core runs, kept ``vc``
   near 0.5 V in a dead core at -40 C in an earlier design, and the core stayed parked at ss and sf.
 
@@ -129,7 +136,10 @@ The ``startup`` bench holds the 10 us ramp and the start from the zero state wit
    * - ``t90_us``
      - ``startup``: last crossing of 90% of the operating current on the 10 us ramp, from its start
    * - ``held_ratio``
-     - ``startup_long``: operating point started with ``j`` at vdd and ``k`` and ``pg`` at 0, over the operating current
+     - ``startup_long``: 200 us from a start with the latch set (``j`` at vdd, ``k`` and ``pg`` at 0) and the
+       core's other nodes at their running values, over the operating current. Until the sign-off run of 17:04
+       on 2026-12-26 this was an operating point from the same guesses, which failed to converge at ss with
+       res low and 1.8 V in signoff's compatibility mode
    * - ``half_ratio``, ``half_t90_us``
      - ``startup_long``: start with the supply up from ``ng`` at 0.3 V and ``k`` at 0.3 V, read at 50 us
    * - ``ramp_1m_ratio``, ``ramp_10m_ratio``

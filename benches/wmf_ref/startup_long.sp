@@ -66,18 +66,23 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 * holding the charge that M1 drains only at the nA level through the dip (0.27 to 0.30 V after 100 us at 0.2
 * V in the runs of DR15, so v_ng0 = 0.3 V). k starts at v_k0 = 0.3 V: through a dip PK conducts backwards and
 * leaves k near the dip's level (-0.06 to 0.32 V at the end of the 0.2 V dips of the chain at 1.8 V, on the schematic at
-* ss, sf and ff). Only the uic run starts from these values; every other run starts at vdd 0, where they hold
+* ss, sf and ff). Only the uic runs start from these .ic values; every other run starts at vdd 0, where they hold
 * anyway.
-.ic v(xdut.xcore.pg)={up*vdd} v(xdut.xcore.pc)={up*vdd} v(xdut.xcore.ng)={v_ng0} v(xdut.vc)=0
-.ic v(xdut.xcore.j)=0 v(xdut.xcore.k)={v_k0} v(vdd)={up*vdd}
+*
+* LATCH SET, THEN LET GO
+* With held=1 the uic run starts with the start-up latch set (j at vdd, k and pg at 0, as the injectors pull
+* them) and the core's other nodes at the running guesses below, and the latch is then left alone: a second
+* stable state would keep it set. Until 2026-12-26 this was an operating point from the same guesses, which at
+* ss with res low and 1.8 V (sign-off run of 17:04) spent 14 minutes in gmin and source stepping and failed.
+.ic v(xdut.xcore.pg)={up*vdd*(1-held)} v(xdut.xcore.pc)={up*vdd-held*0.69} v(xdut.xcore.ng)={v_ng0+held*0.39}
+.ic v(xdut.vc)={held*0.75} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.k)={v_k0} v(vdd)={up*vdd}
+.ic v(xdut.xcore.x)={held*0.3} v(xdut.s)={held*0.084} v(xdut.nd)={held*0.45} v(xdut.xcore.nb1)={held*0.29}
 
 * RUNNING STATE
-* As in the startup bench. With held=1 the start-up is set on (j at vdd, k and pg at 0, as the injectors
-* pull them), and the operating point must still release it. With pg left at its running guess there, Newton
-* overflowed in the resistor model at sf and 1.2 V.
-.nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)*(1-held)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
+* As in the startup bench.
+.nodeset v(xdut.xcore.pg)={guess*(vdd-0.6)} v(xdut.xcore.pc)={guess*(vdd-0.69)} v(xdut.xcore.ng)={guess*0.39}
 .nodeset v(xdut.xcore.x)={guess*0.3} v(xdut.s)={guess*0.084} v(xdut.vc)={guess*0.75} v(xdut.nd)={guess*0.45}
-.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.k)={guess*(1-held)*vdd}
+.nodeset v(xdut.xcore.nb1)={guess*0.29} v(xdut.xcore.j)=0 v(xdut.xcore.k)={guess*vdd}
 
 * Voltage tolerance of 100 uV, as in the startup bench.
 .option method=gear vntol=1e-4
@@ -92,12 +97,13 @@ set threshold = "$&threshold"
 let i_op_na = i_op * 1e9
 print i_op_na
 
-* START-UP HELD ON
+* START-UP SET, THEN LET GO
+* Read 200 us in.
 alterparam held=1
 reset
-op
-let held_ratio = i(Vsnk0) / $i_op
-let held_j_v = v(xdut.xcore.j)
+tran 0.5u 200u uic
+let held_ratio = i(Vsnk0)[length(i(Vsnk0)) - 1] / $i_op
+let held_j_v = v(xdut.xcore.j)[length(i(Vsnk0)) - 1]
 print held_ratio held_j_v
 alterparam held=0
 
