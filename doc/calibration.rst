@@ -143,6 +143,30 @@ At nominal resistors every corner stays at code 16, since the untrimmed current 
 resistor corners move it by -14% and +20%, and codes 24 and 5 bring it back within 0.9%. Codes 5 and 24 leave
 five and seven codes of room for mismatch at the ends of the range.
 
+Trimmed parts
+-------------
+
+The ``trimmed`` bench runs the routine on each of 40 fixed-seed Monte Carlo samples at tt, as a tester trims
+a part: it reads isrc0 alone at 1.5 V, picks the code, and then sweeps all four outputs from 1.2 to 1.8 V at
+that code (rows ``trimmed_low`` and ``trimmed_high``). The figures below come from the sample logs of the
+sign-off run of 17:49 on 2026-12-26 (``build/signoff/wmf_ref/spec/trimmed/tt_sample_*/command.log``),
+gathered by a short script that was not kept.
+
+- Untrimmed spread: isrc0 at code 16 and 1.5 V ran from 95.70 to 102.80 nA, mean 99.51 nA, 1-sigma 1.59 nA
+  (1.60%).
+- Codes: the routine picked 14 to 18, for continuous codes of 14.47 to 18.40 that the law asked for, so the
+  mismatch at tt takes two codes either side of 16, of the 16 below and 15 above that the range has.
+- Quantisation: the picked code lies between -0.48 and +0.49 of the continuous one, half a step of about
+  1.4% either way.
+- Trim error on the read output: isrc0 at the picked code and 1.5 V ran from 99.05 to 101.00 nA (mean 100.12,
+  1-sigma 0.59 nA). The law's prediction missed the simulation by 0.30 nA at most, and by 0.43% at most over
+  the picked code and its neighbours.
+- All four outputs over 1.2 to 1.8 V: the lowest of any part was 96.22 nA (sample 17) and the highest 103.09
+  nA (sample 23), inside 96 to 104 nA with 0.22 and 0.91 nA to spare. The spread of one part's four outputs
+  over the supply range was 1.77 nA at the median and 3.06 nA at most. The outputs that the tester does not
+  read carry the mismatch of their own bank against isrc0's, which the trim does not remove; with the supply
+  dependence this puts a part's outputs up to 3.06 nA, about 3%, apart.
+
 Limits
 ------
 

@@ -153,23 +153,23 @@ defaults outside its range.
    * - v_start
      - V
      - supply below which no current flows
-     - 0.775
+     - 0.776
    * - v_span
      - V
      - supply from v_start to the full current
-     - 0.0425
+     - 0.0423
    * - tau
      - s
      - start-up time constant at v_ref
-     - 4.36 u
+     - 4.48 u
    * - tau_slope
      - 1/V
      - fall of the log of the time constant per volt of supply above v_ref
-     - 1.90
+     - 1.87
    * - sigma
      -
      - relative 1-sigma of one output's mismatch
-     - 0.0140
+     - 0.0161
    * - dev_src0 to dev_snk1
      - sigma
      - instance parameters: each output's deviation, 0 by default
@@ -215,12 +215,12 @@ A step of more than 10% in any current between neighbouring points of a sweep fa
 operating point off the running state. The extracted block at sf landed on one at 1.2 V and code 31 (3.3 uA
 out) when that sweep came down from 1.8 V, so the code 31 sweep runs up from 1.2 V.
 
-The committed file was written by ``tclsh tools/characterise.tcl --jobs 8`` on 2026-12-26 at 16:30 on the
+The committed file was written by ``tclsh tools/characterise.tcl --jobs 8`` on 2026-12-26 at 17:04 on the
 block extracted then, on an 8-core machine with nothing else running. The whole command, extraction
-included, took 4 min 18 s and 15 min 17 s of CPU. Each card's comment gives its fit errors. The outputs fit
+included, took 2 min 37 s and 10 min 28 s of CPU. Each card's comment gives its fit errors. The outputs fit
 within 0.34% and the supply current within 0.24% at codes 0, 16 and 31 from 1.2 to 1.8 V, the temperature
 law within 0.32% from -41 to 125 C, t90 within 0.05% on both ramps at every corner (the fit's own
-integration, which the model bench checks in ngspice below), and sigma came out at 0.0140.
+integration, which the model bench checks in ngspice below), and sigma came out at 0.0161.
 
 Model bench
 -----------
@@ -271,16 +271,16 @@ compliance at 1.2 V was within 5.0 mV of the block's (ff, isrc0) at all eleven c
 Figures
 -------
 
-Made by ``signoff sim`` of the ``model`` bench at all eleven corners, on a copy of ``signoff/wmf_ref.toml``
-with the bench and rows added, with ``-j 1`` under ``taskset -c 7`` on 2026-12-26, on an 8-core machine
-shared with other jobs. The cards are the committed ones and the block the same extraction.
+Made by the ``model`` bench in the sign-off run of 17:49 on 2026-12-26 (``signoff run
+signoff/wmf_ref.toml``, rows ``model_*``), with the cards of the characterisation run of 17:04 on the same
+extraction. The machine has 8 cores and ran ``make crossings`` beside the sign-off, about 16 ngspice
+launches at once, so the CPU times below are inflated against an idle machine.
 
-The worst current is 0.34% at ss with res low (isrc0, code 31, 1.8 V), the worst supply current 0.24% at the
-same corner (code 31, 1.8 V), the worst t90 7.6% at ss (the ramp to 1.8 V, where the model is slow), and the
-worst compliance voltage 0.67 mV at sf with res high (isnk0). The speed ratio runs from 429 (tt) to 963 (ss):
-the model's launch takes 16 to 26 ms of CPU. The block's launch took 9.6 to 16.4 s of CPU per corner, 135 s
-for all eleven, so ss and sf miss the 15 s aimed at. Their sweep at code 31 alone takes about 5 s, with
-Newton steps failing near 1.2 V, and the CPU time of one corner moved by up to 20% between runs.
+The worst current is 0.34% at ss with res low, the worst supply current 0.24% at the same corner, the worst
+t90 0.08% at ff with res high (the time constant and its slope in the supply are fitted on the two ramps that
+the bench compares, so this shows the compiled law, not a prediction), and the worst compliance voltage
+0.68 mV at sf with res high. The speed ratio runs from 869 (ff with res high) to 2312 (sf with res high):
+the model's launch takes 19 to 27 ms of CPU, the block's 21.6 to 60.1 s per corner.
 
 .. list-table::
    :header-rows: 1
@@ -293,82 +293,82 @@ Newton steps failing near 1.2 V, and the CPU time of one corner moved by up to 2
      - speed ratio
      - block CPU, s
    * - tt
-     - 0.144
-     - 0.179
-     - 6.53
-     - 0.56
-     - 429
-     - 11.2
-   * - ss
-     - 0.170
-     - 0.185
-     - 7.62
-     - 0.65
-     - 963
-     - 16.4
-   * - ff
-     - 0.114
-     - 0.171
-     - 6.42
-     - 0.17
-     - 688
-     - 11.7
-   * - sf
      - 0.145
-     - 0.188
-     - 6.80
-     - 0.58
-     - 944
-     - 16.1
+     - 0.178
+     - 0.060
+     - 0.57
+     - 1207
+     - 22.9
+   * - ss
+     - 0.171
+     - 0.184
+     - 0.047
+     - 0.65
+     - 1078
+     - 29.1
+   * - ff
+     - 0.115
+     - 0.171
+     - 0.077
+     - 0.14
+     - 991
+     - 25.8
+   * - sf
+     - 0.147
+     - 0.187
+     - 0.066
+     - 0.59
+     - 1865
+     - 42.9
    * - fs
      - 0.142
-     - 0.172
-     - 6.31
-     - 0.32
-     - 597
-     - 11.3
-   * - tt_res_high
      - 0.175
-     - 0.187
-     - 6.63
+     - 0.067
+     - 0.32
+     - 901
+     - 21.6
+   * - tt_res_high
+     - 0.171
+     - 0.186
+     - 0.063
      - 0.65
-     - 608
-     - 9.7
+     - 1083
+     - 23.8
    * - tt_res_low
-     - 0.311
+     - 0.310
      - 0.218
-     - 6.40
+     - 0.063
      - 0.43
-     - 568
-     - 10.2
+     - 950
+     - 24.7
    * - ss_res_low
-     - 0.339
-     - 0.236
-     - 7.48
+     - 0.337
+     - 0.235
+     - 0.053
      - 0.65
-     - 903
-     - 14.4
+     - 1566
+     - 39.2
    * - ff_res_high
-     - 0.194
+     - 0.190
      - 0.178
-     - 6.45
-     - 0.28
-     - 567
-     - 9.6
+     - 0.079
+     - 0.27
+     - 869
+     - 23.5
    * - sf_res_high
-     - 0.170
-     - 0.197
-     - 6.95
-     - 0.67
-     - 832
-     - 13.3
+     - 0.166
+     - 0.196
+     - 0.068
+     - 0.68
+     - 2312
+     - 60.1
    * - fs_res_low
-     - 0.311
-     - 0.223
-     - 6.28
+     - 0.309
+     - 0.225
+     - 0.073
      - 0.20
-     - 537
-     - 10.7
+     - 1007
+     - 27.2
 
 Limits
 ------

@@ -150,4 +150,211 @@ The ``startup`` bench holds the 10 us ramp and the start from the zero state wit
    * - ``t90_us``
      - ``startup_long``: the slowest of the half-charged start and every return
 
-RUNS_TO_FILL
+Figures
+-------
+
+From the sign-off run of 17:49 on 2026-12-26 (``signoff run signoff/wmf_ref.toml`` on the committed tree, the
+extracted block at code 0 and 27 C, one ngspice launch per corner and supply; the logs lie under
+``build/signoff/wmf_ref/spec/startup`` and ``startup_long``), tabulated from those logs by a short script
+that was not kept. The slowest return names its dip by level and length: ``dip 0v0_100u`` fell to 0 V for 100
+us. The half-charged start was never the slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vdd, V
+     - t90 of the 10 us ramp, us
+     - zero state at 200 us
+     - slowest return
+     - its t90, us
+     - lowest ratio of startup_long
+     - latch set, ratio at 200 us
+   * - tt
+     - 1.2
+     - 25.7
+     - 1.000
+     - dip 0v0_100u
+     - 20.9
+     - 0.999
+     - 0.9999
+   * - tt
+     - 1.8
+     - 13.4
+     - 1.000
+     - dip 0v0_100u
+     - 12.1
+     - 1.000
+     - 1.0000
+   * - ss
+     - 1.2
+     - 32.6
+     - 0.984
+     - dip 0v0_100u
+     - 25.4
+     - 0.997
+     - 1.0000
+   * - ss
+     - 1.8
+     - 14.8
+     - 1.000
+     - dip 0v0_100u
+     - 12.7
+     - 1.000
+     - 1.0000
+   * - ff
+     - 1.2
+     - 21.0
+     - 1.000
+     - dip 0v0_100u
+     - 18.0
+     - 0.997
+     - 1.0000
+   * - ff
+     - 1.8
+     - 12.3
+     - 1.000
+     - dip 0v0_100u
+     - 11.3
+     - 1.000
+     - 1.0000
+   * - sf
+     - 1.2
+     - 27.5
+     - 0.998
+     - dip 0v6_10u
+     - 21.8
+     - 0.995
+     - 1.0000
+   * - sf
+     - 1.8
+     - 13.5
+     - 1.000
+     - dip 0v0_100u
+     - 11.7
+     - 1.000
+     - 1.0000
+   * - fs
+     - 1.2
+     - 26.3
+     - 1.000
+     - dip 0v0_10u
+     - 22.8
+     - 0.998
+     - 1.0004
+   * - fs
+     - 1.8
+     - 13.5
+     - 1.000
+     - dip 0v0_10u
+     - 12.4
+     - 1.000
+     - 1.0005
+   * - tt_res_high
+     - 1.2
+     - 26.5
+     - 1.000
+     - dip 0v0_100u
+     - 21.4
+     - 1.000
+     - 1.0000
+   * - tt_res_high
+     - 1.8
+     - 13.5
+     - 1.000
+     - dip 0v0_100u
+     - 12.2
+     - 1.000
+     - 0.9999
+   * - tt_res_low
+     - 1.2
+     - 24.8
+     - 1.000
+     - dip 0v0_100u
+     - 20.4
+     - 0.999
+     - 1.0001
+   * - tt_res_low
+     - 1.8
+     - 13.1
+     - 1.000
+     - dip 0v0_100u
+     - 11.9
+     - 1.000
+     - 1.0001
+   * - ss_res_low
+     - 1.2
+     - 30.9
+     - 0.995
+     - dip 0v0_100u
+     - 24.5
+     - 0.998
+     - 1.0004
+   * - ss_res_low
+     - 1.8
+     - 14.5
+     - 1.000
+     - dip 0v0_100u
+     - 12.5
+     - 1.000
+     - 1.0004
+   * - ff_res_high
+     - 1.2
+     - 21.7
+     - 1.000
+     - dip 0v0_100u
+     - 18.4
+     - 0.996
+     - 1.0000
+   * - ff_res_high
+     - 1.8
+     - 12.4
+     - 1.000
+     - dip 0v0_100u
+     - 11.4
+     - 1.000
+     - 1.0000
+   * - sf_res_high
+     - 1.2
+     - 28.5
+     - 0.995
+     - dip 0v6_10u
+     - 22.0
+     - 0.993
+     - 1.0000
+   * - sf_res_high
+     - 1.8
+     - 13.7
+     - 1.000
+     - dip 0v0_100u
+     - 11.8
+     - 1.000
+     - 1.0000
+   * - fs_res_low
+     - 1.2
+     - 25.3
+     - 1.000
+     - dip 0v0_10u
+     - 22.8
+     - 0.995
+     - 1.0000
+   * - fs_res_low
+     - 1.8
+     - 13.3
+     - 1.000
+     - dip 0v0_10u
+     - 12.3
+     - 1.000
+     - 1.0000
+
+Every corner meets the rows: the 10 us ramp reaches 90% in at most 32.6 us (ss, 1.2 V) against the
+specification's 50 us, every return in at most 25.4 us (ss, 1.2 V, 0 V for 100 us), and the start from the
+zero state stands at 0.984 or more of the operating current 200 us in. Our target of 20 us is met at 1.8 V
+everywhere and missed at 1.2 V on the ramp (21.0 to 32.6 us) and on the slowest returns of every corner but
+ff and ff with res high (``furrow:target:startup_time`` in ``signoff/pending``).
+
+In the same run the supply current at 1.8 V with every output loaded is 0.608 uA at most (fs with res low)
+against the specification's 0.8 uA. Our target of 0.6 uA is missed by 1.4%, through PU
+(``furrow:target:supply_current``).
+
+CROSSINGS_TO_FILL
