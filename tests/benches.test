@@ -451,10 +451,19 @@ test startup-uic-supply-up {a gate capacitor to vdd starts the uic run at vdd, n
         [bench::near $figures zero_ratio_min [expr {1 - exp(-2)}] 0.005]
 } -result {}
 
-# ngspice only warns of an initial condition or nodeset on a missing node, which the harness takes as a failure.
+# ngspice warns of an initial condition or nodeset on a missing node, which the harness takes as a failure.
+# Since the .ic values of the operating point became expressions, ngspice also stops on the .ic line, so the
+# harness reports the exit status first; the warning must still be in the run's stderr.
 test startup-stand-in-without-j {a stand-in without the net j fails the run} -body {
-    bench::run startup startup_no_j -expect $startup_figures
-} -returnCodes error -match glob -result {*non-existent node - xdut.xcore.j*}
+    set code [catch {bench::run startup startup_no_j -expect $startup_figures} message]
+    set warned 0
+    if {[regexp {in (\S+)$} $message -> folder] && [file exists [file join $folder stderr.log]]} {
+        set channel [open [file join $folder stderr.log] r]
+        set warned [string match "*non-existent node - xdut.xcore.j*" [read $channel]]
+        close $channel
+    }
+    list $code [string match "*exited with status 1*" $message] $warned
+} -result {1 1 1}
 
 # STARTUP WITH THE LATCH RELEASED
 test released-parked {a parked core stays at zero} -body {

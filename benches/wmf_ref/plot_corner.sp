@@ -117,13 +117,14 @@ end
 
 * START-UP AT CODE 0
 * reset brings back the deck's code 0, 27 C and tolerances, which the transient then loosens as the startup
-* bench does.
+* bench does. Its steps are the startup bench's too (0.5 us at most): with 0.2 us steps the curve's t90 at fs
+* and 1.2 V came out 0.12 us later than the sign-off run of 17:49 on 2026-12-26 printed.
 if do_startup eq 1
   alterparam guess=0
   alterparam top=$&startup_vdd
   reset
   option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-4 gmin=1e-12
-  tran 0.2u 511u 0 0.2u
+  tran 0.5u 511u 0 0.5u
   wrdata startup.txt v(vdd) i(Vsnk0)
   echo "plot_done startup"
 end

@@ -22,8 +22,13 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 * node k starts high, as a running core leaves it, so that PA does not help and PU alone must arm j.
 * Only the uic run starts from these values. The ramp run starts at vdd 0, where they hold anyway. vdd is
 * set too, since uic would otherwise charge every capacitor to vdd as if the supply stepped up at 0.
-.ic v(xdut.xcore.pg)={up*vdd} v(xdut.xcore.pc)={up*vdd} v(xdut.xcore.ng)=0 v(xdut.vc)=0
-.ic v(xdut.xcore.j)=0 v(xdut.xcore.k)={up*vdd} v(vdd)={up*vdd}
+* With settle=1 the nodes start from the operating point, whose values the control lines below set into the
+* ic_ parameters.
+.param settle=0 ic_pg=0 ic_pc=0 ic_ng=0 ic_vc=0 ic_j=0 ic_k=0 ic_x=0 ic_s=0 ic_nd=0 ic_nb1=0
+.ic v(xdut.xcore.pg)={settle*ic_pg+(1-settle)*up*vdd} v(xdut.xcore.pc)={settle*ic_pc+(1-settle)*up*vdd}
+.ic v(xdut.xcore.ng)={settle*ic_ng} v(xdut.vc)={settle*ic_vc} v(xdut.xcore.j)={settle*ic_j}
+.ic v(xdut.xcore.k)={settle*ic_k+(1-settle)*up*vdd} v(vdd)={up*vdd}
+.ic v(xdut.xcore.x)={settle*ic_x} v(xdut.s)={settle*ic_s} v(xdut.nd)={settle*ic_nd} v(xdut.xcore.nb1)={settle*ic_nb1}
 
 * RUNNING STATE
 * Plain Newton from these guesses lands on the running point, where gmin stepping overflows in the resistor
@@ -39,9 +44,37 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 .control
 * OPERATING CURRENT
+* The operating point from the running guesses, then 300 us on from it, read at the end: at ss and -40 C with
+* 1.8 V the operating point alone settled on a false point (isnk0 153 nA and isrc0 125 nA against 66.5 nA
+* running, make crossings of 2026-12-26), from which a transient falls back to the running current. The
+* point's node voltages go into the ic_ parameters, so that the transient starts from that point.
 op
+let p = v(xdut.xcore.pg)
+alterparam ic_pg = $&p
+let p = v(xdut.xcore.pc)
+alterparam ic_pc = $&p
+let p = v(xdut.xcore.ng)
+alterparam ic_ng = $&p
+let p = v(xdut.vc)
+alterparam ic_vc = $&p
+let p = v(xdut.xcore.j)
+alterparam ic_j = $&p
+let p = v(xdut.xcore.k)
+alterparam ic_k = $&p
+let p = v(xdut.xcore.x)
+alterparam ic_x = $&p
+let p = v(xdut.s)
+alterparam ic_s = $&p
+let p = v(xdut.nd)
+alterparam ic_nd = $&p
+let p = v(xdut.xcore.nb1)
+alterparam ic_nb1 = $&p
+alterparam settle=1
+reset
+tran 2u 300u
+alterparam settle=0
 * Values are carried between analyses in variables, because each analysis starts a new plot.
-let i_op = i(Vsnk0)
+let i_op = i(Vsnk0)[length(i(Vsnk0)) - 1]
 let threshold = 0.9 * i_op
 set i_op = "$&i_op"
 set threshold = "$&threshold"

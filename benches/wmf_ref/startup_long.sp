@@ -74,9 +74,16 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 * them) and the core's other nodes at the running guesses below, and the latch is then left alone: a second
 * stable state would keep it set. Until 2026-12-26 this was an operating point from the same guesses, which at
 * ss with res low and 1.8 V (sign-off run of 17:04) spent 14 minutes in gmin and source stepping and failed.
-.ic v(xdut.xcore.pg)={up*vdd*(1-held)} v(xdut.xcore.pc)={up*vdd-held*0.69} v(xdut.xcore.ng)={v_ng0+held*0.39}
-.ic v(xdut.vc)={held*0.75} v(xdut.xcore.j)={held*vdd} v(xdut.xcore.k)={v_k0} v(vdd)={up*vdd}
-.ic v(xdut.xcore.x)={held*0.3} v(xdut.s)={held*0.084} v(xdut.nd)={held*0.45} v(xdut.xcore.nb1)={held*0.29}
+*
+* OPERATING POINT
+* With settle=1 the nodes start from the operating point, whose values the control lines below set into the
+* ic_ parameters.
+.param settle=0 ic_pg=0 ic_pc=0 ic_ng=0 ic_vc=0 ic_j=0 ic_k=0 ic_x=0 ic_s=0 ic_nd=0 ic_nb1=0
+.ic v(xdut.xcore.pg)={settle*ic_pg+(1-settle)*up*vdd*(1-held)} v(xdut.xcore.pc)={settle*ic_pc+(1-settle)*(up*vdd-held*0.69)}
+.ic v(xdut.xcore.ng)={settle*ic_ng+(1-settle)*(v_ng0+held*0.39)} v(xdut.vc)={settle*ic_vc+(1-settle)*held*0.75}
+.ic v(xdut.xcore.j)={settle*ic_j+(1-settle)*held*vdd} v(xdut.xcore.k)={settle*ic_k+(1-settle)*v_k0} v(vdd)={up*vdd}
+.ic v(xdut.xcore.x)={settle*ic_x+(1-settle)*held*0.3} v(xdut.s)={settle*ic_s+(1-settle)*held*0.084}
+.ic v(xdut.nd)={settle*ic_nd+(1-settle)*held*0.45} v(xdut.xcore.nb1)={settle*ic_nb1+(1-settle)*held*0.29}
 
 * RUNNING STATE
 * As in the startup bench.
@@ -89,8 +96,36 @@ Xdut vdd vss vss vss vss vss vss isrc0 isrc1 isnk0 isnk1 wmf_ref
 
 .control
 * OPERATING CURRENT
+* The operating point from the running guesses, then 300 us on from it, read at the end: at ss and -40 C with
+* 1.8 V the operating point alone settled on a false point (isnk0 153 nA and isrc0 125 nA against 66.5 nA
+* running, make crossings of 2026-12-26), from which a transient falls back to the running current. The
+* point's node voltages go into the ic_ parameters, so that the transient starts from that point.
 op
-let i_op = i(Vsnk0)
+let p = v(xdut.xcore.pg)
+alterparam ic_pg = $&p
+let p = v(xdut.xcore.pc)
+alterparam ic_pc = $&p
+let p = v(xdut.xcore.ng)
+alterparam ic_ng = $&p
+let p = v(xdut.vc)
+alterparam ic_vc = $&p
+let p = v(xdut.xcore.j)
+alterparam ic_j = $&p
+let p = v(xdut.xcore.k)
+alterparam ic_k = $&p
+let p = v(xdut.xcore.x)
+alterparam ic_x = $&p
+let p = v(xdut.s)
+alterparam ic_s = $&p
+let p = v(xdut.nd)
+alterparam ic_nd = $&p
+let p = v(xdut.xcore.nb1)
+alterparam ic_nb1 = $&p
+alterparam settle=1
+reset
+tran 2u 300u
+alterparam settle=0
+let i_op = i(Vsnk0)[length(i(Vsnk0)) - 1]
 let threshold = 0.9 * i_op
 set i_op = "$&i_op"
 set threshold = "$&threshold"
