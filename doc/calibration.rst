@@ -146,11 +146,12 @@ five and seven codes of room for mismatch at the ends of the range.
 Trimmed parts
 -------------
 
-The ``trimmed`` bench runs the routine on each of 40 fixed-seed Monte Carlo samples at tt, as a tester trims
-a part: it reads isrc0 alone at 1.5 V, picks the code, and then sweeps all four outputs from 1.2 to 1.8 V at
+The ``trimmed`` bench runs the routine on each of 40 fixed-seed Monte Carlo samples at tt, as a tester trims a
+part: it reads isrc0 alone at 1.5 V, picks the code, and then sweeps all four outputs from 1.2 to 1.8 V at
 that code (rows ``trimmed_low`` and ``trimmed_high``). The figures below come from the sample logs of the
-sign-off run of 17:49 on 2026-12-26 (``build/signoff/wmf_ref/spec/trimmed/tt_sample_*/command.log``),
-gathered by a short script that was not kept.
+sign-off run started at 17:49 on 2026-12-26 on commit ea05d46
+(``build/signoff/wmf_ref/spec/trimmed/tt_sample_*/command.log``), gathered by a short script that was not
+kept.
 
 - Untrimmed spread: isrc0 at code 16 and 1.5 V ran from 95.70 to 102.80 nA, mean 99.51 nA, 1-sigma 1.59 nA
   (1.60%).

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 We keep here our own record of the findings of the design review of the plan, DR1 to DR9, of the cases
-from the second review, and of the review of the built block, DR10 to DR18. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
+from the second review, and of the review of the built block, DR10 to DR20. Each entry gives the failing case, how severe it is, the fix we carry, and the test or
 run that covers it. Where that part is not built yet, the entry names the part that will cover it, and the item
 stands in ``signoff/pending``. Figures of ``wmf_ref`` in the first two tables come from ``signoff run
 signoff/wmf_ref.toml`` inside the clean-clone CI run of commit 59040fc on 2026-12-25, on the schematic.
@@ -238,3 +238,25 @@ Review of the built block
      - Bench tests on ``tests/cases/dc_unsettled.sp``: a point 4% or 2.1% above its neighbours at every
        setting fails the run, 1.9% passes and is measured, ``s`` at -2 mV fails and at -0.5 mV passes.
        ``make crossings`` runs the bench at ten crossings (``doc/crossings.rst``).
+   * - DR19
+     - The start-up benches took the operating current from one ``op``. At ss and -40 C with 1.8 V it
+       settled on a false point (isnk0 153 nA and isrc0 125 nA against 66.5 nA running, ``make crossings``
+       of 2026-12-26), so every ratio of ``startup_long`` read 0.43; with res high the ``startup`` bench
+       read 0.39 and no t90. The latch-set check was an ``op`` too, and at ss with res low and 1.8 V it
+       failed to converge after 14 minutes of gmin and source stepping (sign-off run of 17:04).
+     - major
+     - Both benches read the operating current 300 us into a transient that starts from the operating
+       point (its node voltages set as initial conditions), which falls back from a false point. The
+       latch-set check is a 200 us run from the latch set near the running point.
+     - Rows ``startup_release``, ``zero_state`` and ``zero_state_long`` at every corner; the crossings
+       ss_cold and ss_cold_res_high at 1.8 V (``doc/crossings.rst``). The bench tests of
+       ``tests/benches.test`` hold the stand-ins' operating current and held ratio as before.
+   * - DR20
+     - From the zero state with the supply up (``j`` at 0, ``k`` at vdd) at -40 C and 1.2 V the core
+       reaches 90% only after the 200 us read: at 249 us at ss in a 20 ms run of the bench's deck, and
+       not by 200 us at sf and at ss with res high. PU charges ``j`` slowly at -40 C, NKG then lifts
+       ``ng`` only to about 0.37 V, and the core creeps until NS releases ``j``.
+     - major (outside the binding corners)
+     - Not mended. The levers tried at 27 C (``doc/startup.rst``, Sizing) trade this start against the
+       dip returns at fs.
+     - Listed in ``signoff/pending`` as ``furrow:crossing:zero_state_cold`` with its figures.

@@ -70,8 +70,9 @@ series. The cells alone add up to 17180 um2, so no placement of the three reache
 12000 um2 (``signoff/pending``, ``furrow:target:area``).
 
 The sizer's estimate (``furrow::size::drawn_area``) counts the slots of each array with its dummies at the
-library's pitches, the rings and the loose devices. For the design of this change it gives 18821 um2 in
-``cells/wmf_ref/size_report.txt``, 3.4% above the drawn 18210 um2.
+library's pitches, the rings and the loose devices. For the committed design (CK at 1.5/1.5) it gives 18427
+um2 in ``cells/wmf_ref/size_report.txt``, 1.2% above the drawn 18210 um2 (signoff's figure in the sign-off
+run started at 18:33 on 2026-12-26).
 
 .. image:: datasheet/layout.png
 

@@ -271,10 +271,10 @@ compliance at 1.2 V was within 5.0 mV of the block's (ff, isrc0) at all eleven c
 Figures
 -------
 
-Made by the ``model`` bench in the sign-off run of 17:49 on 2026-12-26 (``signoff run
-signoff/wmf_ref.toml``, rows ``model_*``), with the cards of the characterisation run of 17:04 on the same
-extraction. The machine has 8 cores and ran ``make crossings`` beside the sign-off, about 16 ngspice
-launches at once, so the CPU times below are inflated against an idle machine.
+Made by the ``model`` bench in the sign-off run started at 17:49 on 2026-12-26 on commit ea05d46 (``signoff
+run signoff/wmf_ref.toml``, rows ``model_*``), with the cards of the characterisation run of 17:04 on the same
+extraction. The machine has 8 cores and ran ``make crossings`` beside the sign-off, about 16 ngspice launches
+at once, so the CPU times below are inflated against an idle machine.
 
 The worst current is 0.34% at ss with res low, the worst supply current 0.24% at the same corner, the worst
 t90 0.08% at ff with res high (the time constant and its slope in the supply are fitted on the two ramps that

@@ -153,11 +153,11 @@ The ``startup`` bench holds the 10 us ramp and the start from the zero state wit
 Figures
 -------
 
-From the sign-off run of 17:49 on 2026-12-26 (``signoff run signoff/wmf_ref.toml`` on the committed tree, the
-extracted block at code 0 and 27 C, one ngspice launch per corner and supply; the logs lie under
-``build/signoff/wmf_ref/spec/startup`` and ``startup_long``), tabulated from those logs by a short script
-that was not kept. The slowest return names its dip by level and length: ``dip 0v0_100u`` fell to 0 V for 100
-us. The half-charged start was never the slowest.
+From the sign-off run started at 18:33 on 2026-12-26 on commit e6a4abe (report of 18:51, ``signoff run
+signoff/wmf_ref.toml``, the extracted block at code 0 and 27 C, one ngspice launch per corner and supply; the
+logs lie under ``build/signoff/wmf_ref/spec/startup`` and ``startup_long``), tabulated from those logs by a
+short script that was not kept. The slowest return names its dip by level and length: ``dip 0v0_100u`` fell to
+0 V for 100 us. The half-charged start was never the slowest.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ us. The half-charged start was never the slowest.
      - dip 0v0_100u
      - 20.9
      - 0.999
-     - 0.9999
+     - 1.0000
    * - tt
      - 1.8
      - 13.4
@@ -204,7 +204,7 @@ us. The half-charged start was never the slowest.
      - 1.0000
    * - ff
      - 1.2
-     - 21.0
+     - 21.1
      - 1.000
      - dip 0v0_100u
      - 18.0
@@ -240,8 +240,8 @@ us. The half-charged start was never the slowest.
      - 1.000
      - dip 0v0_10u
      - 22.8
-     - 0.998
-     - 1.0004
+     - 0.997
+     - 1.0000
    * - fs
      - 1.8
      - 13.5
@@ -249,7 +249,7 @@ us. The half-charged start was never the slowest.
      - dip 0v0_10u
      - 12.4
      - 1.000
-     - 1.0005
+     - 1.0000
    * - tt_res_high
      - 1.2
      - 26.5
@@ -265,7 +265,7 @@ us. The half-charged start was never the slowest.
      - dip 0v0_100u
      - 12.2
      - 1.000
-     - 0.9999
+     - 1.0000
    * - tt_res_low
      - 1.2
      - 24.8
@@ -273,7 +273,7 @@ us. The half-charged start was never the slowest.
      - dip 0v0_100u
      - 20.4
      - 0.999
-     - 1.0001
+     - 1.0000
    * - tt_res_low
      - 1.8
      - 13.1
@@ -281,15 +281,15 @@ us. The half-charged start was never the slowest.
      - dip 0v0_100u
      - 11.9
      - 1.000
-     - 1.0001
+     - 1.0000
    * - ss_res_low
      - 1.2
      - 30.9
-     - 0.995
+     - 0.994
      - dip 0v0_100u
      - 24.5
-     - 0.998
-     - 1.0004
+     - 0.997
+     - 1.0000
    * - ss_res_low
      - 1.8
      - 14.5
@@ -297,7 +297,7 @@ us. The half-charged start was never the slowest.
      - dip 0v0_100u
      - 12.5
      - 1.000
-     - 1.0004
+     - 1.0000
    * - ff_res_high
      - 1.2
      - 21.7
@@ -316,7 +316,7 @@ us. The half-charged start was never the slowest.
      - 1.0000
    * - sf_res_high
      - 1.2
-     - 28.5
+     - 28.4
      - 0.995
      - dip 0v6_10u
      - 22.0
@@ -350,11 +350,22 @@ us. The half-charged start was never the slowest.
 Every corner meets the rows: the 10 us ramp reaches 90% in at most 32.6 us (ss, 1.2 V) against the
 specification's 50 us, every return in at most 25.4 us (ss, 1.2 V, 0 V for 100 us), and the start from the
 zero state stands at 0.984 or more of the operating current 200 us in. Our target of 20 us is met at 1.8 V
-everywhere and missed at 1.2 V on the ramp (21.0 to 32.6 us) and on the slowest returns of every corner but
+everywhere and missed at 1.2 V on the ramp (21.1 to 32.6 us) and on the slowest returns of every corner but
 ff and ff with res high (``furrow:target:startup_time`` in ``signoff/pending``).
 
 In the same run the supply current at 1.8 V with every output loaded is 0.608 uA at most (fs with res low)
 against the specification's 0.8 uA. Our target of 0.6 uA is missed by 1.4%, through PU
 (``furrow:target:supply_current``).
 
-CROSSINGS_TO_FILL
+At -40 and 125 C the same benches ran at the crossings of ``doc/crossings.rst`` (``make crossings`` started
+at 18:33 on 2026-12-26 on commit e6a4abe). At 1.2 V the 10 us ramp took 49.1 us at ss and -40 C, 40.4 us at
+sf and -40 C and 52.6 us at ss, -40 C and res high, which misses the specification's 50 us, against 16.4 us at
+ff and 125 C and 19.2 us at fs and 125 C. The slowest return at -40 C and 1.2 V took 41.2 us. From the zero
+state with the supply up the core has not started 200 us in at -40 C and 1.2 V (ss, sf, ss with res high);
+it reached 90% at 249 us at ss in a longer run. These are listed in ``signoff/pending``
+(``furrow:crossing:zero_state_cold``, ``furrow:crossing:startup_time_cold``; DR20).
+
+At code 31, the largest current, ``make startup-code31`` ran the ``startup_long`` bench once on the extracted
+block at every corner (started at 18:55 on 2026-12-26 on commit e6a4abe, outside CI, 5 min 42 s). Every row of
+the bench held: the slowest start or return took 22.7 us (ss, 1.2 V), the lowest ratio was 0.996 (fs, 1.2 V)
+and the latch-set run ended within 0.99999 to 1.00000 of the operating current.

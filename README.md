@@ -22,6 +22,7 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `tclsh tools/size_benchmark.tcl` | times a sizing run against ngspice sweeps of the same predictions (a benchmark, not a test) |
 | `make datasheet [RUN=FOLDER] [CONFIG=TOML] [JOBS=N]` | writes `doc/wmf_ref_datasheet.rst` and its plots from the sign-off run in `build/signoff/wmf_ref` (or FOLDER, read with the configuration that it used), simulating the curves on that run's extracted netlist |
 | `make crossings` | runs the dc, startup and startup_long benches on the extracted block at the crossings of `signoff/crossings.toml` and the tempco bench at the binding corners, one run folder each under `build/crossings/`, outside CI, and writes their table (see `doc/crossings.rst`) |
+| `make startup-code31` | runs the startup_long bench once at code 31 on the extracted block at every corner of `signoff/wmf_ref.toml`, from copies of the bench and configuration under `build/code31`, outside CI (see `doc/startup.rst`) |
 | `make model` | compiles the Verilog-A model `models/wmf_ref.va` to `build/models/wmf_ref.osdi` |
 | `make characterise` or `tclsh tools/characterise.tcl` | extracts `wmf_ref`, runs it at every corner of `signoff/wmf_ref.toml` (one ngspice launch per corner, in parallel, and one mismatch launch) and writes the model's cards to `models/wmf_ref_params.spice` (see `doc/model.rst`) |
 | `make budget` or `tclsh tools/ci_budget.tcl` | prints the time of each stage of the last `make test` and of each check of the last sign-off against the CI budget on two cores (a benchmark, not a test) |
