@@ -32,7 +32,7 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `$PYTHON_EXE tools/layout_check GDS DESIGN NETLISTS` | checks the arrays of a design file on a GDS: centroids of matched groups within 0.01 um, a dummy at each end of every row and column, a closed tap ring; prints PASS or FAIL per cell |
 | `bin/furrow help` | lists the tool's commands and options |
 
-`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of 9c2a441 on two cores (taskset -c 0,1), the stages took 783 s (bench tests, of which the fit's reproduction of one corner, the re-sizing of `wmf_ref` and the tracking runs take most), 2 s (trim lengths), 7 s (layout check on the four GDS and its tests) and 2300 s (signoff: 733 s for the rows on the extracted block at eleven corners, 1566 s for the six faults, most of it the eleven dc runs of `m_equals_m_prime`, whose dead core needs gmin stepping at nearly every point), about 52 minutes in all with the netlists and layouts. That leaves about 8 minutes of the 60 that CI may take; a slower two-core machine could pass the limit. In the run of 73876ca the same stages took 178 s, 2 s and 1815 s.
+`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of b77a1aa on 2026-12-26, pinned to two cores (taskset -c 0,1) with an empty HOME, the whole run took 3316 s (55.3 minutes) and ended 430 passed, 0 failed with SIGNOFF PASS. Its stages took 4 s (build), 289 s (bench tests, the test files in parallel), 3 s (trim lengths), 10 s (layout check on the four GDS and its tests), 8 s (datasheet tests) and 3000 s (signoff: 61 s for DRC, LVS, extraction and the lock, 2609 s for the rows on the extracted block at eleven corners, 390 s for the six faults). The 22 runs of the `startup_long` bench add up to about 3200 s of the rows (about 145 s each, most of it the 10 ms ramp and the chain of nine dips, read from the run folders' file times). That leaves under 5 of the 60 minutes that CI may take, so a slower two-core machine could pass the limit, and the 30 minutes aimed at are missed (`furrow:ci_time` in `signoff/pending`).
 
 ## Sign-off
 
