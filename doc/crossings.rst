@@ -215,10 +215,10 @@ What broke
   is trimmed once at 27 C, where these corners need codes 5 and 6; its drift is that of the table below.
   Listed as ``furrow:crossing:trim_hot_res_low``.
 - **False operating points in the start-up benches** at ss, -40 C and 1.8 V (DR19). The first run of this
-  study, on commit ce928dd, read every ratio of ``startup_long`` at ss_cold as 0.43 and the ``startup``
-  ramp at ss_cold_res_high as 0.39 with no t90, against an operating current that an ``op`` had put at 153
-  and 145 nA. Both benches now read the operating current 300 us after a start from the operating point,
-  and the run above gives true figures there.
+  study, started at 17:49 on commit ea05d46, read every ratio of ``startup_long`` at ss_cold as 0.43 and the
+  ``startup`` ramp at ss_cold_res_high as 0.39 with no t90, against an operating current that an ``op`` had
+  put at 153 and 145 nA. Both benches now read the operating current 300 us after a start from the operating
+  point, and the run above gives true figures there.
 
 The dc bench gave settled figures at every crossing: none of its logs holds the bench's "not settled" line of
 DR18, so every sweep passed its checks at the first setting. The cascode M2C is closest at -40 C: S reaches

@@ -257,6 +257,6 @@ Review of the built block
        not by 200 us at sf and at ss with res high. PU charges ``j`` slowly at -40 C, NKG then lifts
        ``ng`` only to about 0.37 V, and the core creeps until NS releases ``j``.
      - major (outside the binding corners)
-     - Not mended. The levers tried at 27 C (``doc/startup.rst``, Sizing) trade this start against the
-       dip returns at fs.
+     - Not mended. A smaller CK, the lever that shortened this start at 27 C (``doc/startup.rst``,
+       Sizing), slowed the return from the 0 V dip at fs in an earlier trial; it was not tried at -40 C.
      - Listed in ``signoff/pending`` as ``furrow:crossing:zero_state_cold`` with its figures.
