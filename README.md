@@ -32,7 +32,7 @@ The first parts of the tool are built. `furrow fit` fits device parameters from 
 | `$PYTHON_EXE tools/layout_check GDS DESIGN NETLISTS` | checks the arrays of a design file on a GDS: centroids of matched groups within 0.01 um, a dummy at each end of every row and column, a closed tap ring; prints PASS or FAIL per cell |
 | `bin/furrow help` | lists the tool's commands and options |
 
-`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of 43b5156 on 2026-12-26, pinned to two cores (taskset -c 0,1) with an empty HOME and nothing else running on the machine, the whole run took 2380 s (39.7 minutes) and ended 430 passed, 0 failed with SIGNOFF PASS. Its stages took 5 s (build), 304 s (bench tests, the test files in parallel), 3 s (trim lengths), 10 s (layout check on the four GDS and its tests), 8 s (datasheet tests) and 2048 s (signoff: 69 s for DRC, LVS, extraction and the lock, 1752 s for the rows on the extracted block at eleven corners, 296 s for the six faults). The run of b77a1aa an hour before, on the same two cores while other simulations ran on the other six, took 3316 s (bench tests 289 s, rows 2609 s, faults 390 s), so the time on two cores moves by about 40% with the load of the host. The 22 runs of the `startup_long` bench add up to about 3200 s of the rows in that run (about 145 s each, most of it the 10 ms ramp and the chain of nine dips, read from the run folders' file times). The 60 minutes that CI may take are met, and the 30 minutes aimed at are missed (`furrow:ci_time` in `signoff/pending`).
+`bash .ci/run` installs what CI needs, runs `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`. In the clean-clone CI run of 43b5156 on 2026-12-26, pinned to two cores (taskset -c 0,1) with an empty HOME and nothing else running on the machine, the whole run took 2380 s (39.7 minutes) and ended 430 passed, 0 failed with SIGNOFF PASS. Its stages took 5 s (build), 304 s (bench tests, the test files in parallel), 3 s (trim lengths), 10 s (layout check on the four GDS and its tests), 8 s (datasheet tests) and 2048 s (signoff: 69 s for DRC, LVS, extraction and the lock, 1752 s for the rows on the extracted block at eleven corners, 296 s for the six faults). Two more clean-clone runs on the same two cores took 3316 s (b77a1aa, with other simulations on the other six cores: bench tests 289 s, rows 2609 s, faults 390 s) and 2962 s (1726674, nothing else running: bench tests 268 s, rows 2348 s, faults 314 s), so the time on two cores of this host spreads from 40 to 55 minutes. The 22 runs of the `startup_long` bench add up to about 3200 s of the rows in that run (about 145 s each, most of it the 10 ms ramp and the chain of nine dips, read from the run folders' file times). The 60 minutes that CI may take are met, and the 30 minutes aimed at are missed (`furrow:ci_time` in `signoff/pending`).
 
 ## Sign-off
 
