@@ -118,10 +118,10 @@ Second review
      - already handled
      - The sink diode ND is a wide-swing diode. Its drain sits under the cascode NDC, whose gate is vc, the
        same as that of the output cascodes NS0C and NS1C, so ND and the copies NS0 and NS1 see the same
-       V_DS of about 0.29 V whatever the pin voltage is. The own bench ``dc_diode`` loads each isnk pin with
-       a pfet_01v8_lvt W/L 2/4 diode and each isrc pin with an nfet_01v8_lvt 2/4 diode. At sf and 1.2 V the
-       sink pin sits at 0.561 V, as the case says, and the outputs stay at 99.78 to 100.02 nA with S of
-       0.0066, against 99.76 to 100.03 nA and 0.0066 in the ``dc`` bench. The rows
+       V_DS of about 0.29 V while the pin keeps NS0C and NS1C in saturation. The own bench ``dc_diode``
+       loads each isnk pin with a pfet_01v8_lvt W/L 2/4 diode and each isrc pin with an nfet_01v8_lvt 2/4
+       diode. At sf and 1.2 V the sink pin sits at 0.561 V, as the case says, and the outputs stay at 99.78
+       to 100.02 nA with S of 0.0066, against 99.76 to 100.03 nA and 0.0066 in the ``dc`` bench. The rows
        ``i_out_low_diode_load``, ``i_out_high_diode_load`` and ``supply_sensitivity_diode_load`` keep the
        case.
    * - 4
@@ -260,3 +260,9 @@ Review of the built block
      - Not mended. A smaller CK, the lever that shortened this start at 27 C (``doc/startup.rst``,
        Sizing), slowed the return from the 0 V dip at fs in an earlier trial; it was not tried at -40 C.
      - Listed in ``signoff/pending`` as ``furrow:crossing:zero_state_cold`` with its figures.
+   * - DR21
+     - The documents named no output load. A pfet_01v8 diode at 1.2 V takes isnk below the sink cascodes'
+       saturation, and capacitance on the outputs lengthens the start.
+     - minor
+     - None. The datasheet and start-up note name the loads.
+     - No bench.

@@ -156,7 +156,9 @@ Figures
 From the sign-off run started at 18:33 on 2026-12-26 on commit e6a4abe (report of 18:51, ``signoff run
 signoff/wmf_ref.toml``, the extracted block at code 0 and 27 C, one ngspice launch per corner and supply; the
 logs lie under ``build/signoff/wmf_ref/spec/startup`` and ``startup_long``), tabulated from those logs by a
-short script that was not kept. The slowest return names its dip by level and length: ``dip 0v0_100u`` fell to
+short script that was not kept. The figures are for the sign-off loads, which hold each output pin with a
+source and put no capacitance on the outputs; capacitance on the outputs (a bias line, a large mirror gate)
+lengthens the start. The slowest return names its dip by level and length: ``dip 0v0_100u`` fell to
 0 V for 100 us. The half-charged start was never the slowest.
 
 .. list-table::

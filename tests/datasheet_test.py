@@ -73,12 +73,26 @@ class Table(unittest.TestCase):
 
     def test_supply_rows_split_by_vdd_with_typical_at_tt(self):
         _, lines = table_of(make_run("clean"))
-        found = {line.conditions.rsplit(", ", 1)[1]: line for line in lines if line.row.name == "startup_time"}
+        found = {next(part for part in line.conditions.split(", ") if part.startswith("VDD ")): line
+                 for line in lines if line.row.name == "startup_time"}
         self.assertEqual(sorted(found), ["VDD 1.2 V", "VDD 1.8 V"])
         self.assertEqual((found["VDD 1.2 V"].least, found["VDD 1.2 V"].typical, found["VDD 1.2 V"].greatest),
                          ("10.5", "11.1", "12.1"))
         self.assertEqual(found["VDD 1.8 V"].typical, "8")
         self.assertIn("tt, ss, ff and 2 resistor corners", found["VDD 1.2 V"].conditions)
+
+    def test_loads_are_named_in_the_conditions_of_their_rows_only(self):
+        _, lines = table_of(make_run("clean"))
+        for line in lines:
+            if line.row.name == "startup_time":
+                self.assertTrue(line.conditions.endswith(", no capacitance on the outputs"), line.conditions)
+            else:
+                self.assertNotIn("capacitance", line.conditions)
+                self.assertNotIn("diode", line.conditions)
+
+    def test_every_load_names_a_row_of_the_sign_off_configuration(self):
+        config = datasheet.load_config(ROOT / "signoff" / "wmf_ref.toml")
+        self.assertLessEqual(set(datasheet.LOADS), {row.name for row in config.rows})
 
     def test_statistic_size_and_sample_rows(self):
         _, lines = table_of(make_run("clean"))

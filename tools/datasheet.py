@@ -26,6 +26,14 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
 PNG_LIMIT = 200_000
+# The load that a row's bench puts on the outputs, named in the row's conditions
+DIODE_LOADS = "pfet_01v8_lvt W/L 2/4 diode on each isnk pin, nfet_01v8_lvt 2/4 diode on each isrc pin"
+LOADS = {
+    "i_out_low_diode_load": DIODE_LOADS,
+    "i_out_high_diode_load": DIODE_LOADS,
+    "supply_sensitivity_diode_load": DIODE_LOADS,
+    "startup_time": "no capacitance on the outputs",
+}
 OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
 
 PINS = {
@@ -363,6 +371,8 @@ def conditions_of(config, group, changes):
     if "vdd" in change:
         parts.append(f"VDD {change.pop('vdd')} V")
     parts += [f"{name} {value}" for name, value in change.items()]
+    if first.row in LOADS:
+        parts.append(LOADS[first.row])
     return ", ".join(parts)
 
 
@@ -1075,7 +1085,13 @@ def render(run, lines, pins, layout, plots, held, drawn, netlists):
     out += table(["pin", "kind", "function"], pins, [12, 12, 60])
     out += ["",
             "In the sign-off benches the isrc pins are held at 0.5 V and the isnk pins at vdd - 0.5 V, each by a "
-            "source of its own, and the supply current is the current of the vdd source alone.",
+            "source of its own, and the supply current is the current of the vdd source alone. The output current "
+            "and supply sensitivity rows hold with the pins at those voltages, or into the lvt diode loads named in "
+            "the conditions of the diode-load rows. A load that takes an isnk pin nearer vss, such as a "
+            "standard-threshold pfet_01v8 diode at 1.2 V, leaves the sink cascodes NS0C and NS1C out of "
+            "saturation, and those rows are not held into it. The start-up figures are for the sign-off loads, "
+            "which put no capacitance on the outputs. Capacitance on the outputs (a bias line, a large mirror gate) "
+            "lengthens the start.",
             "",
             "Electrical characteristics",
             "--------------------------",
